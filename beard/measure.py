@@ -1,0 +1,59 @@
+"""Edge timing and worst-of selection on simulated waveforms."""
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossing(times, values, level, rising, start=0.0):
+    """Time of the first crossing of level after start, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is missing or truncated")
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        before, after = values[index - 1], values[index]
+        if any(math.isnan(value) for value in (before, after, times[index - 1], times[index])):
+            raise MeasureError("waveform holds a value that is not a number")
+        crossed = before < level <= after if rising else before > level >= after
+        if crossed:
+            fraction = (level - before) / (after - before)
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start}")
+
+
+def width(times, start_wave, end_wave, level, start_rising=True, end_rising=True, after=0.0):
+    """Time from an edge of start_wave to the next edge of end_wave."""
+    begin = crossing(times, start_wave, level, start_rising, after)
+    end = crossing(times, end_wave, level, end_rising, begin)
+    return end - begin
+
+
+def settle_time(times, values, tolerance=0.01):
+    """Time after which values stay within tolerance of the last value."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is missing or truncated")
+    final = values[-1]
+    if final == 0 or math.isnan(final):
+        raise MeasureError("final value is zero or not a number")
+    for index in range(len(values) - 1, -1, -1):
+        if abs(values[index] - final) > tolerance * abs(final):
+            return times[min(index + 1, len(times) - 1)]
+    return times[0]
+
+
+def worst(figures, lower_is_worse=True):
+    """The worst of several figures: the smallest for a minimum, the largest for a maximum."""
+    values = list(figures)
+    if not values or any(value is None or math.isnan(value) for value in values):
+        raise MeasureError("a figure is missing")
+    return min(values) if lower_is_worse else max(values)
+
+
+def line_error_pct(resistances, widths):
+    """Largest deviation of widths from the least-squares line through zero, in percent."""
+    if len(resistances) != len(widths) or len(widths) < 2:
+        raise MeasureError("need a width for every resistance")
+    slope = sum(r * w for r, w in zip(resistances, widths)) / sum(r * r for r in resistances)
+    return max(abs(w / (slope * r) - 1.0) * 100.0 for r, w in zip(resistances, widths))

@@ -1,0 +1,73 @@
+import math
+
+import pytest
+
+from beard.measure import MeasureError, crossing, line_error_pct, settle_time, width, worst
+
+
+def pulse(start, stop, step=0.1e-6, end=30e-6, edge=5e-9):
+    times, values = [], []
+    t = 0.0
+    while t <= end:
+        times.append(t)
+        values.append(1.2 if start + edge < t < stop else 0.0)
+        t += step
+    return times, values
+
+
+def test_width_off_grid():
+    times = [index * 7e-9 for index in range(4000)]
+    release = [1.2 if t > 1.013e-6 else 0.0 for t in times]
+    output = [1.2 if t > 13.271e-6 else 0.0 for t in times]
+    measured = width(times, release, output, 0.6)
+    assert measured == pytest.approx(12.258e-6, abs=8e-9)
+
+
+def test_width_swapped_edge_differs():
+    times = [index * 5e-9 for index in range(3000)]
+    wave = [1.2 if 2e-6 < t < 9e-6 else 0.0 for t in times]
+    rising_to_falling = width(times, wave, wave, 0.6, True, False)
+    assert rising_to_falling == pytest.approx(7e-6, abs=6e-9)
+    with pytest.raises(MeasureError):
+        width(times, wave, wave, 0.6, False, False, after=10e-6)
+
+
+def test_crossing_sign():
+    times = [0.0, 1.0, 2.0]
+    assert crossing(times, [0.0, 1.0, 2.0], 0.5, True) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        crossing(times, [0.0, 1.0, 2.0], 0.5, False)
+
+
+def test_truncated_and_garbled_fail():
+    with pytest.raises(MeasureError):
+        crossing([0.0], [0.0], 0.5, True)
+    with pytest.raises(MeasureError):
+        crossing([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.5, True)
+    with pytest.raises(MeasureError):
+        settle_time([0.0, 1.0], [1.0])
+
+
+def test_settle_time():
+    times = [index * 1e-6 for index in range(300)]
+    values = [1.0 - math.exp(-t / 20e-6) for t in times]
+    expected = -20e-6 * math.log(0.01 * (1.0 - math.exp(-299e-6 / 20e-6)) / math.exp(0))
+    assert settle_time(times, values) == pytest.approx(expected, abs=1.5e-6)
+
+
+def test_worst_both_orders():
+    assert worst([61.0, 57.5]) == 57.5
+    assert worst([57.5, 61.0]) == 57.5
+    assert worst([12.0, 180.0], lower_is_worse=False) == 180.0
+    assert worst([180.0, 12.0], lower_is_worse=False) == 180.0
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, None])
+
+
+def test_line_error():
+    assert line_error_pct([50e3, 100e3, 200e3], [12.5e-6, 25e-6, 50e-6]) == pytest.approx(0.0, abs=1e-9)
+    bent = line_error_pct([50e3, 100e3, 200e3], [12.5e-6, 25e-6, 51e-6])
+    assert 0.3 < bent < 2.0
+    assert line_error_pct([50e3, 100e3, 200e3], [25e-6, 50e-6, 100e-6]) == pytest.approx(0.0, abs=1e-9)
