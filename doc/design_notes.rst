@@ -27,3 +27,13 @@ Inline comments on device lines
 -------------------------------
 
 A `*` comment after a device line broke ngspice's parser. Inline comments use `$`.
+
+Comparator output high below the threshold (open)
+-------------------------------------------------
+
+The drafted two-stage comparator reads 1.08 V on OUT while RAMP is still below V_TH, and draws 0.72 uA against the 1.44 uA of its two unit currents. The second-stage current source is probably not conducting. The next step is an operating-point print of VBP, VBPC and the first-stage outputs. Two whole unit currents also exceed the 1.2 uA budget at 50k, so the second stage needs less than one unit.
+
+Buffer precharge at 1M
+----------------------
+
+A class-A second stage sources only I = 36 nA at 1M, so charging 5 pF to 0.45 V would take about 62 us against the 16 us of PRECHARGE. The buffer needs a class-AB or adaptively biased output. This is a hand estimate, not a simulation.

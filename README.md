@@ -15,7 +15,7 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Status
 
-The design is at its first cut. The gain stage blocks (`gain_ota`, `gain_divider`, `trim_dac`) and the beta multiplier are drafted in `spice/` and do not meet their own targets yet. The steer, comparator, buffer and bootstrapped switch, the top level, the controller and every bench are not built. `signoff/pending` lists each open row and part with its reason.
+The design is at its first cut. The gain stage blocks (`gain_ota`, `gain_divider`, `trim_dac`), the beta multiplier and the comparator are drafted in `spice/` and do not meet their own targets yet. The steer, buffer and bootstrapped switch, the top level, the controller and every bench are not built. `signoff/pending` lists each open row and part with its reason.
 
 ## Results
 
