@@ -2,15 +2,23 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all gmid test clean
+.PHONY: all gmid rtl test clean
 
-all: gmid
+all: gmid rtl
+
+rtl: build/rtl/tb_beard_ctrl.vvp
+
+build/rtl/tb_beard_ctrl.vvp: rtl/beard_ctrl.sv tests/rtl/tb_beard_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 gmid:
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid
 
-test:
+test: rtl
 	$(PYTHON) -m pytest -v tests
+	vvp -n build/rtl/tb_beard_ctrl.vvp | tee build/rtl/tb_beard_ctrl.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_beard_ctrl.log
 
 clean:
 	rm -rf build

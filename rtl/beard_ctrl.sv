@@ -1,0 +1,141 @@
+// BEARD conversion controller
+`timescale 1ns/1ps
+module beard_ctrl #(
+  parameter int WAKE_CLOCKS = 2048,
+  parameter int TRACK_CLOCKS = 256,
+  parameter int PRECHARGE_CLOCKS = 64,
+  parameter int SHARE_MIN_CLOCKS = 4,
+  parameter int SHARE_TIMEOUT = 64,
+  parameter int RAMP1_TIMEOUT = 4095,
+  parameter int RAMP2_TIMEOUT = 511,
+  parameter int UNDER_COUNT = 25
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        comp,
+  output logic        ramp_en,
+  output logic        reset_sw,
+  output logic        share_sw,
+  output logic        share_reset_sw,
+  output logic        hold_sw,
+  output logic        precharge_sw,
+  output logic        buffer_drive,
+  output logic [11:0] code,
+  output logic        done,
+  output logic        ovr,
+  output logic        undr,
+  output logic        err
+);
+  typedef enum logic [2:0] {WAKE, TRACK, RAMP1, PRECHARGE, SHARE, RAMP2, DONE} state_t;
+
+  state_t state;
+  logic [11:0] timer;
+  logic [11:0] count;
+  logic [11:0] n1;
+  logic [1:0] sync;
+  logic start_seen;
+  logic comp_sync;
+
+  // Synchronise the comparator
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= 2'b00;
+    else sync <= {sync[0], comp};
+  assign comp_sync = sync[1];
+
+  // Sequence the conversion
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= WAKE;
+      timer <= '0;
+      count <= '0;
+      n1 <= '0;
+      code <= '0;
+      ovr <= 1'b0;
+      undr <= 1'b0;
+      err <= 1'b0;
+      start_seen <= 1'b0;
+    end else begin
+      timer <= timer + 12'd1;
+      case (state)
+        WAKE:
+          if (timer == 12'(WAKE_CLOCKS - 1)) begin
+            state <= TRACK;
+            timer <= '0;
+          end
+        TRACK:
+          if (timer == 12'(TRACK_CLOCKS - 1)) begin
+            state <= RAMP1;
+            timer <= '0;
+            count <= '0;
+            ovr <= 1'b0;
+            undr <= 1'b0;
+            err <= 1'b0;
+          end
+        RAMP1: begin
+          count <= count + 12'd1;
+          if (comp_sync || count == 12'(RAMP1_TIMEOUT)) begin
+            n1 <= count;
+            ovr <= !comp_sync;
+            undr <= comp_sync && count < 12'(UNDER_COUNT);
+            if (comp_sync) state <= PRECHARGE;
+            else state <= DONE;
+            code <= comp_sync ? 12'd0 : count;
+            count <= count;
+            timer <= '0;
+          end
+        end
+        PRECHARGE:
+          if (timer == 12'(PRECHARGE_CLOCKS - 1)) begin
+            state <= SHARE;
+            timer <= '0;
+          end
+        SHARE:
+          if (timer >= 12'(SHARE_MIN_CLOCKS - 1) && !comp_sync) begin
+            state <= RAMP2;
+            timer <= '0;
+          end else if (timer == 12'(SHARE_TIMEOUT - 1)) begin
+            state <= DONE;
+            err <= 1'b1;
+            code <= n1;
+          end
+        RAMP2: begin
+          count <= count - 12'd1;
+          if (comp_sync || timer == 12'(RAMP2_TIMEOUT)) begin
+            state <= DONE;
+            code <= count;
+            err <= !comp_sync || !plausible(n1, n1 - count);
+          end
+        end
+        DONE:
+          if (start && !start_seen) begin
+            state <= TRACK;
+            timer <= '0;
+          end
+        default: state <= WAKE;
+      endcase
+      start_seen <= start;
+    end
+  end
+
+  // Check N2 against N1/9.93 within 2 counts plus 2 %
+  function automatic logic plausible(input logic [11:0] first, input logic [11:0] second);
+    int expected, difference;
+    expected = (int'(first) * 100) / 993;
+    difference = int'(second) - expected;
+    if (difference < 0) difference = -difference;
+    return difference * 50 <= 100 + expected;
+  endfunction
+
+  // Drive the switches
+  always_comb begin
+    ramp_en = state == RAMP1 || state == RAMP2;
+    reset_sw = state == WAKE || state == TRACK || state == DONE;
+    share_sw = state == SHARE;
+    share_reset_sw = state != SHARE;
+    hold_sw = state == WAKE || state == TRACK || state == DONE;
+    precharge_sw = state == PRECHARGE;
+    buffer_drive = state == PRECHARGE;
+    done = state == DONE;
+  end
+endmodule

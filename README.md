@@ -15,7 +15,7 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Status
 
-The design is at its first cut. The gain stage blocks (`gain_ota`, `gain_divider`, `trim_dac`), the beta multiplier and the comparator are drafted in `spice/` and do not meet their own targets yet. The steer, buffer and bootstrapped switch, the top level, the controller and every bench are not built. `signoff/pending` lists each open row and part with its reason.
+The design is at its first cut. The gain stage blocks (`gain_ota`, `gain_divider`, `trim_dac`), the beta multiplier and the comparator are drafted in `spice/` and do not meet their own targets yet. The controller `rtl/beard_ctrl.sv` runs its sequence test in Icarus. The steer, buffer and bootstrapped switch, the top level, the controller's d_cosim build and every bench are not built. `signoff/pending` lists each open row and part with its reason.
 
 ## Results
 
@@ -29,11 +29,11 @@ No row of the specification has a figure yet. The only figures so far come from 
 
 ## Tools
 
-You need ngspice 45, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because every row is still open.
+You need ngspice 45, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because every row is still open.
 
 ## Use
 
-Build the gm/ID tables and run the tests:
+Build the gm/ID tables, then run the measurement tests and the controller's sequence test:
 
 ```
 make gmid
