@@ -8,7 +8,8 @@ module beard_ctrl #(
   parameter int SHARE_TIMEOUT = 64,
   parameter int RAMP1_TIMEOUT = 4095,
   parameter int RAMP2_TIMEOUT = 511,
-  parameter int UNDER_COUNT = 25
+  parameter int UNDER_COUNT = 25,
+  parameter int RECHARGE_CLOCKS = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -36,6 +37,7 @@ module beard_ctrl #(
   logic [1:0] sync;
   logic start_seen;
   logic comp_sync;
+  logic recharge;
 
   // Synchronise the comparator
   always_ff @(posedge clk or negedge rst_n)
@@ -118,22 +120,27 @@ module beard_ctrl #(
     end
   end
 
-  // Check N2 against N1/9.93 within 2 counts plus 2 %
+  // Check N2 against N1/9.93 within 4 counts plus 50 %
+  // The band is this wide because comparator and buffer offsets of up to 15 mV add the same time to
+  // both pulses at 1M, which moves N2 well away from N1/9.93 while CODE stays right.
   function automatic logic plausible(input logic [11:0] first, input logic [11:0] second);
     int expected, difference;
     expected = (int'(first) * 100) / 993;
     difference = int'(second) - expected;
     if (difference < 0) difference = -difference;
-    return difference * 50 <= 100 + expected;
+    return 2 * difference <= 8 + expected;
   endfunction
 
   // Drive the switches
+  // Open every bootstrapped switch for the first clocks of TRACK so that its boost capacitor,
+  // drained while the switch was held closed through DONE, is charged again.
   always_comb begin
+    recharge = state == TRACK && timer < 12'(RECHARGE_CLOCKS);
     ramp_en = state == RAMP1 || state == RAMP2;
-    reset_sw = state == WAKE || state == TRACK || state == DONE;
+    reset_sw = (state == WAKE || state == TRACK || state == DONE) && !recharge;
     share_sw = state == SHARE;
-    share_reset_sw = state != SHARE;
-    hold_sw = state == WAKE || state == TRACK || state == DONE;
+    share_reset_sw = state != SHARE && !recharge;
+    hold_sw = (state == WAKE || state == TRACK || state == DONE) && !recharge;
     precharge_sw = state == PRECHARGE;
     buffer_drive = state == PRECHARGE;
     done = state == DONE;
