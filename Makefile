@@ -6,7 +6,14 @@ export PDK = ihp-sg13g2
 
 all: gmid rtl
 
-rtl: build/rtl/tb_beard_ctrl.vvp
+# Shortened WAKE for the transistor benches; the startup bench shows the bias settled by then
+BENCH_WAKE_CLOCKS = 64
+
+rtl: build/rtl/tb_beard_ctrl.vvp build/rtl/beard_ctrl_bench
+
+build/rtl/beard_ctrl_bench: rtl/beard_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -P beard_ctrl.WAKE_CLOCKS=$(BENCH_WAKE_CLOCKS) -o $@ $^
 
 build/rtl/tb_beard_ctrl.vvp: rtl/beard_ctrl.sv tests/rtl/tb_beard_ctrl.sv
 	mkdir -p build/rtl

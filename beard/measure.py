@@ -57,3 +57,51 @@ def line_error_pct(resistances, widths):
         raise MeasureError("need a width for every resistance")
     slope = sum(r * w for r, w in zip(resistances, widths)) / sum(r * r for r in resistances)
     return max(abs(w / (slope * r) - 1.0) * 100.0 for r, w in zip(resistances, widths))
+
+
+def edges(times, values, level, rising):
+    """Times of every crossing of level in one direction, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is missing or truncated")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if any(math.isnan(value) for value in (before, after, times[index - 1], times[index])):
+            raise MeasureError("waveform holds a value that is not a number")
+        crossed = before < level <= after if rising else before > level >= after
+        if crossed:
+            fraction = (level - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def average(times, values, start, stop):
+    """Time average of values between start and stop, trapezoidal."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform is missing or truncated")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the record")
+    area = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        area += 0.5 * (at_left + at_right) * (right - left)
+    if math.isnan(area):
+        raise MeasureError("waveform holds a value that is not a number")
+    return area / (stop - start)
+
+
+def code_from_bits(levels, threshold):
+    """Unsigned integer from bit levels, most significant first."""
+    if not levels or any(math.isnan(level) for level in levels):
+        raise MeasureError("a code bit is missing")
+    code = 0
+    for level in levels:
+        if abs(level - threshold) < 0.1 * threshold:
+            raise MeasureError(f"code bit at {level} V is neither low nor high")
+        code = 2 * code + (level > threshold)
+    return code

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from beard.measure import MeasureError, crossing, line_error_pct, settle_time, width, worst
+from beard.measure import (MeasureError, average, code_from_bits, crossing, edges, line_error_pct,
+                           settle_time, width, worst)
 
 
 def pulse(start, stop, step=0.1e-6, end=30e-6, edge=5e-9):
@@ -71,3 +72,32 @@ def test_line_error():
     bent = line_error_pct([50e3, 100e3, 200e3], [12.5e-6, 25e-6, 51e-6])
     assert 0.3 < bent < 2.0
     assert line_error_pct([50e3, 100e3, 200e3], [25e-6, 50e-6, 100e-6]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edges_both_directions():
+    times = [index * 1e-9 for index in range(1000)]
+    wave = [1.2 if (100.5e-9 < t < 300.5e-9) or (600.5e-9 < t < 900.5e-9) else 0.0 for t in times]
+    assert edges(times, wave, 0.6, True) == pytest.approx([100.5e-9, 600.5e-9], abs=1e-12)
+    assert edges(times, wave, 0.6, False) == pytest.approx([300.5e-9, 900.5e-9], abs=1e-12)
+    with pytest.raises(MeasureError):
+        edges(times[:1], wave[:1], 0.6, True)
+
+
+def test_average_known():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 2.0, 2.0, 6.0]
+    assert average(times, values, 0.0, 4.0) == pytest.approx((1.0 + 2.0 + 8.0) / 4.0)
+    assert average(times, values, 0.5, 1.5) == pytest.approx(1.75)
+    with pytest.raises(MeasureError):
+        average(times, values, 1.0, 5.0)
+    with pytest.raises(MeasureError):
+        average(times, [0.0, float("nan"), 1.0, 1.0], 0.0, 4.0)
+
+
+def test_code_from_bits():
+    assert code_from_bits([1.2, 0.0, 0.0, 1.19], 0.6) == 9
+    assert code_from_bits([0.0, 0.0, 1.2, 0.0], 0.6) == 2
+    with pytest.raises(MeasureError):
+        code_from_bits([1.2, 0.61], 0.6)
+    with pytest.raises(MeasureError):
+        code_from_bits([], 0.6)

@@ -1,0 +1,96 @@
+"""ngspice runs for the command benches."""
+import os
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def kit():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def write_spiceinit(folder):
+    """ngspice start-up file: one thread and the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        path = kit() / "libs.tech/ngspice/osdi" / name
+        if not path.exists():
+            raise SimulationError(f"missing compiled model {path}")
+        lines.append(f"osdi {path}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, body, params, includes=()):
+    """A deck from the corner header, the cell netlist, the levels above and a bench body."""
+    lines = [f"* {title}",
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+
+def start(folder, text):
+    """Start one ngspice in its own folder and return the process."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / "run.sp").write_text(text)
+    log = (folder / "run.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, process):
+    """Wait for a run and fail on any error that ngspice reports."""
+    code = process.wait()
+    log = (folder / "run.log").read_text(errors="replace")
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if code != 0 or bad:
+        detail = bad[0] if bad else f"exit code {code}"
+        raise SimulationError(f"ngspice failed in {folder}: {detail}")
+    return log
+
+
+def cpu_seconds(log):
+    """CPU time that ngspice reports with rusage."""
+    for line in log.splitlines():
+        if line.strip().lower().startswith("total analysis time") or line.strip().lower().startswith("total elapsed time"):
+            return float(line.split("=")[-1].split()[0])
+    raise SimulationError("ngspice printed no analysis time")
+
+
+def read_columns(path, names):
+    """Vectors written by wrdata: a time column before every value column."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    times, columns = [], {name: [] for name in names}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise SimulationError(f"{path}:{number} has {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number} is not numeric") from error
+        times.append(values[0])
+        for index, name in enumerate(names):
+            columns[name].append(values[2 * index + 1])
+    if len(times) < 2:
+        raise SimulationError(f"{path} holds fewer than two points")
+    return times, columns

@@ -1,0 +1,83 @@
+* BEARD converter testbench body
+
+* supplies through their source resistance
+Vsupply supply 0 {vdd}
+Rsupply supply vdda 10
+Vdigital digital 0 {vdd}
+Rdigital digital vddd 10
+Cdecouple vddd 0 20p
+
+* sensor with pad and cable
+Rsense sense 0 {rsense}
+Csense sense 0 20p
+
+* clock and reset through kit buffers
+Vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 123n 250n)
+Rclock clock_source clock_in 200
+Xclockbuf clock clock_in vddd 0 sg13g2_buf_1
+Vreset reset_source 0 pwl(0 0 1u 0 1.002u {vdd})
+Rreset reset_source reset_in 200
+Xresetbuf reset_n reset_in vddd 0 sg13g2_buf_1
+Rstart start 0 1k
+
+* comparator into the controller
+Xcompbuf comp comp_raw vddd 0 sg13g2_buf_1
+acontrol_in [clock reset_n start comp] [clock_d reset_d start_d comp_d] bridge_in
+.model bridge_in adc_bridge in_low={half_vdd} in_high={half_vdd}
+
+* controller in Icarus
+acontrol [clock_d reset_d start_d comp_d]
++ [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d
++ code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ done_d ovr_d undr_d err_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
+
+* switch controls through kit buffers
+acontrol_out [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d]
++ [ramp_x resetsw_x share_x sharereset_x hold_x precharge_x drive_x] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+Xramp_buf ramp_en ramp_x vddd 0 sg13g2_buf_2
+Xreset_buf resetsw resetsw_x vddd 0 sg13g2_buf_2
+Xshare_buf share share_x vddd 0 sg13g2_buf_2
+Xsharereset_buf sharereset sharereset_x vddd 0 sg13g2_buf_2
+Xhold_buf hold hold_x vddd 0 sg13g2_buf_2
+Xprecharge_buf precharge precharge_x vddd 0 sg13g2_buf_2
+Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
+
+* result bits for the record
+aresult [code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ ovr_d undr_d err_d]
++ [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ovr undr err] bridge_out
+
+* DONE rises slowly so that the run stops only after CODE has settled
+adone [done_d] [done] bridge_done
+.model bridge_done dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=0.5n
+
+* trim pins
+Rtrim0 trim0 t0 1k
+Rtrim1 trim1 t1 1k
+Rtrim2 trim2 t2 1k
+Rtrim3 trim3 t3 1k
+Rtrim4 trim4 t4 1k
+Rtrim5 trim5 t5 1k
+Vtrim0 trim0 0 {vdd*trim_bit0}
+Vtrim1 trim1 0 {vdd*trim_bit1}
+Vtrim2 trim2 0 {vdd*trim_bit2}
+Vtrim3 trim3 0 {vdd*trim_bit3}
+Vtrim4 trim4 0 {vdd*trim_bit4}
+Vtrim5 trim5 0 {vdd*trim_bit5}
+
+* converter
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+
+.control
+save v(ramp_en) v(comp_raw) v(hold) v(done) v(err) v(ovr) v(undr) i(Vsupply) v(vdda) v(sense)
++ v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xafe.ramp) v(xafe.vth) v(xafe.vref)
+stop when v(done) > {half_vdd}
+tran 200n {tstop}
+wrdata record.txt v(ramp_en) v(comp_raw) v(hold) v(done) v(err) v(ovr) v(undr) i(Vsupply) v(vdda)
++ v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xafe.ramp) v(xafe.vth) v(xafe.vref) v(sense)
+rusage totaltime
+.endc

@@ -1,0 +1,55 @@
+* BEARD analog front end
+.subckt beard_afe VDDA VSS SENSE RAMP_EN RESET SHARE SHARE_RESET HOLD PRECHARGE DRIVE
++ T0 T1 T2 T3 T4 T5 COMP
+
+* bias and ramp current
+XBIAS VDDA VSS SENSE IRAMP VBP VBPC betamult
+XSTEER VDDA VSS IRAMP RAMP RAMP_EN steer
+
+* gain of ten and its trim
+XOTA VDDA VSS SENSE TAP VREF FOLDP FOLDN VBP VBPC gain_ota
+XDIV VREF TAP VSS gain_divider
+XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
+
+* threshold hold
+XHOLD VDDA VSS HOLD VREF VTH bootswitch
+XCH1 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h, four C_s units, so the droop over a 1M ramp stays under 0.2 mV
+XCH2 VTH VSS cap_cmim w=19.3u l=19.3u
+XCH3 VTH VSS cap_cmim w=19.3u l=19.3u
+XCH4 VTH VSS cap_cmim w=19.3u l=19.3u
+
+* ramp capacitor, nine units
+* C_r is nine copies of the C_s unit, so k = C_r/(C_r + C_s) = 0.9 is set by matched units.
+XCR1 RAMP VSS cap_cmim w=19.3u l=19.3u $ 0.56 pF unit
+XCR2 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR3 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR4 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR5 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR6 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR7 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR8 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR9 RAMP VSS cap_cmim w=19.3u l=19.3u
+
+* ramp reset and sharing
+XRESET VDDA VSS RESET RAMP VSS bootswitch
+XSHARE VDDA VSS SHARE RAMP CS bootswitch
+XCS CS VSS cap_cmim w=19.3u l=19.3u $ C_s unit
+XCSRESET VDDA VSS SHARE_RESET CS VSS bootswitch
+
+* precharge buffer
+XBUF VDDA VSS VTH BUFOUT BUFOUT DRIVE VBP VBPC buffer
+XPRE VDDA VSS PRECHARGE BUFOUT RAMP bootswitch
+
+* comparator
+XCMP VDDA VSS RAMP VTH COMP VBP VBPC comparator
+
+* wire load
+CWRAMP RAMP VSS 20f
+CWVTH VTH VSS 10f
+CWVREF VREF VSS 10f
+CWCS CS VSS 5f
+CWBUF BUFOUT VSS 5f
+CWIRAMP IRAMP VSS 5f
+CWVBP VBP VSS 20f
+CWVBPC VBPC VSS 20f
+.ends beard_afe
