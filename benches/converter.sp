@@ -79,5 +79,5 @@ tran 200n {tstop}
 wrdata record.txt v(ramp_en) v(comp_raw) v(hold) v(done) v(err) v(ovr) v(undr) i(Vsupply) v(vdda)
 + v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xafe.ramp) v(xafe.vth) v(xafe.vref) v(sense)
-rusage totaltime
+rusage time
 .endc
