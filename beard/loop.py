@@ -1,0 +1,165 @@
+"""Loop gain and phase margin from a Tian probe."""
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+from beard.measure import MeasureError, worst
+
+LOOPS = ("gain", "buffer_idle", "buffer_precharge")
+SENSORS = ("50k", "1m")
+VOLTAGE_RUN = "tian_voltage.txt"
+CURRENT_RUN = "tian_current.txt"
+
+
+def tian(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the probe node voltage and probe source current of both runs.
+
+    The series source is placed with its positive end on the loop input node x,
+    and the shunt source drives current into x.
+    """
+    count = len(v_voltage)
+    if count < 2 or any(len(column) != count for column in (i_voltage, v_current, i_current)):
+        raise MeasureError("probe vectors are missing or of unequal length")
+    gains = []
+    for a, b, c, d in zip(v_voltage, i_voltage, v_current, i_current):
+        inner = 2.0 * (b * c - a * d) + a + d
+        if inner == 0 or inner == 1:
+            raise MeasureError("probe data give no loop gain")
+        gains.append(-1.0 / (1.0 - 1.0 / inner))
+    return gains
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    header, rows = lines[0], lines[1:]
+    if header[0] != "frequency" or (len(header) - 1) % 2:
+        raise MeasureError(f"{path} does not start with a frequency column and complex pairs")
+    names = header[1::2]
+    if header[1::2] != header[2::2]:
+        raise MeasureError(f"{path} has a column that is not a complex pair")
+    frequency = []
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(row)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds a field that is not a number") from None
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+        frequency.append(values[0])
+        for index, name in enumerate(names):
+            columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise MeasureError(f"{path} frequencies do not rise")
+    return frequency, columns
+
+
+def loop_gain(voltage_run, current_run, case):
+    """Frequencies and loop gain of one probe, named probe_CASE with source vtian_CASE."""
+    frequency, first = voltage_run
+    frequency_current, second = current_run
+    if frequency != frequency_current:
+        raise MeasureError("the two probe runs use different frequencies")
+    node, source = f"v(probe_{case})", f"i(vtian_{case})"
+    for name in (node, source):
+        if name not in first or name not in second:
+            raise MeasureError(f"{name} is missing from the probe runs")
+    return frequency, tian(first[node], first[source], second[node], second[source])
+
+
+def phase_deg(gains):
+    """Phase of each point in degrees, unwrapped from the first point."""
+    phases, previous = [], None
+    for gain in gains:
+        angle = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            angle += 360.0 * round((previous - angle) / 360.0)
+        phases.append(angle)
+        previous = angle
+    return phases
+
+
+def phase_margin(frequency, gains):
+    """Smallest phase margin over the unity-gain crossings, and the first crossing's frequency."""
+    if len(frequency) != len(gains) or len(gains) < 2:
+        raise MeasureError("loop gain is missing or truncated")
+    magnitude = [abs(gain) for gain in gains]
+    if magnitude[0] <= 1.0:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, below unity")
+    phases = phase_deg(gains)
+    if abs(phases[0]) > 45.0:
+        raise MeasureError(f"loop phase is {phases[0]:.1f} deg at the lowest frequency, so the feedback is not negative")
+    margins, crossings = [], []
+    for index in range(1, len(gains)):
+        before, after = magnitude[index - 1], magnitude[index]
+        if before > 1.0 >= after:
+            fraction = math.log(before) / (math.log(before) - math.log(after))
+            log_frequency = math.log(frequency[index - 1]) + fraction * (
+                math.log(frequency[index]) - math.log(frequency[index - 1]))
+            phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+            crossings.append(math.exp(log_frequency))
+            margins.append(180.0 + phase)
+    if not margins:
+        raise MeasureError("loop gain never falls through unity")
+    return worst(margins), crossings[0]
+
+
+def peak_db(gains):
+    """Largest loop gain magnitude in dB."""
+    if not gains:
+        raise MeasureError("loop gain is missing")
+    peak = max(abs(gain) for gain in gains)
+    if peak < 1e-6:
+        raise MeasureError(f"loop gain peaks at {peak:.3g}, so the probe does not sit inside a loop")
+    return 20.0 * math.log10(peak)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = pathlib.Path(folder)
+
+    # Read both probe runs
+    print(f"reading probe runs in {folder}", flush=True)
+    voltage_run = read_wrdata(folder / VOLTAGE_RUN)
+    current_run = read_wrdata(folder / CURRENT_RUN)
+
+    # Find each loop's margin
+    for loop in LOOPS:
+        margins = []
+        for sensor in SENSORS:
+            frequency, gains = loop_gain(voltage_run, current_run, f"{loop}_{sensor}")
+            margin, crossing = phase_margin(frequency, gains)
+            print(f"{loop} at {sensor}: dc gain {20.0 * math.log10(abs(gains[0])):.1f} dB, "
+                  f"crossing {crossing:.4g} Hz, margin {margin:.1f} deg", flush=True)
+            margins.append(margin)
+        print(f"pm_{loop}_deg = {worst(margins):.2f}", flush=True)
+
+    # Find the beta multiplier's peak
+    peaks = []
+    for sensor in SENSORS:
+        frequency, gains = loop_gain(voltage_run, current_run, f"betamult_{sensor}")
+        peak = peak_db(gains)
+        at = frequency[max(range(len(gains)), key=lambda index: abs(gains[index]))]
+        print(f"betamult at {sensor}: peak loop gain {peak:.2f} dB at {at:.4g} Hz", flush=True)
+        peaks.append(peak)
+    print(f"betamult_loop_peak_db = {worst(peaks, lower_is_worse=False):.2f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"loop measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

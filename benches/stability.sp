@@ -1,0 +1,218 @@
+* BEARD loop stability, Tian probe
+
+* supply
+VSUP vsup 0 {vdd}
+VLOW low 0 0
+
+* gain loop, 50k
+RSUP_gain_50k vsup vdda_gain_50k 50
+XBIAS_gain_50k vdda_gain_50k 0 sense_gain_50k iramp_gain_50k vbp_gain_50k vbpc_gain_50k betamult
+RSENSE_gain_50k sense_gain_50k 0 50k
+CSENSE_gain_50k sense_gain_50k 0 20p
+VIRAMP_gain_50k iramp_gain_50k 0 0.2
+XOTA_gain_50k vdda_gain_50k 0 sense_gain_50k probe_gain_50k vref_gain_50k foldp_gain_50k foldn_gain_50k vbp_gain_50k vbpc_gain_50k gain_ota
+XDIV_gain_50k vref_gain_50k tap_gain_50k 0 gain_divider
+XTRIM_gain_50k vdda_gain_50k 0 low low low low low vdda_gain_50k foldp_gain_50k foldn_gain_50k vbp_gain_50k vbpc_gain_50k trim_dac
+XHOLD_gain_50k vdda_gain_50k 0 vdda_gain_50k vref_gain_50k vth_gain_50k bootswitch
+XCH1_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH2_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH3_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH4_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+CWIRE_gain_50k vref_gain_50k 0 10f
+VTIAN_gain_50k probe_gain_50k tap_gain_50k DC 0 AC 1
+ITIAN_gain_50k 0 probe_gain_50k DC 0 AC 0
+
+* gain loop, 1M
+RSUP_gain_1m vsup vdda_gain_1m 50
+XBIAS_gain_1m vdda_gain_1m 0 sense_gain_1m iramp_gain_1m vbp_gain_1m vbpc_gain_1m betamult
+RSENSE_gain_1m sense_gain_1m 0 1meg
+CSENSE_gain_1m sense_gain_1m 0 20p
+VIRAMP_gain_1m iramp_gain_1m 0 0.2
+XOTA_gain_1m vdda_gain_1m 0 sense_gain_1m probe_gain_1m vref_gain_1m foldp_gain_1m foldn_gain_1m vbp_gain_1m vbpc_gain_1m gain_ota
+XDIV_gain_1m vref_gain_1m tap_gain_1m 0 gain_divider
+XTRIM_gain_1m vdda_gain_1m 0 low low low low low vdda_gain_1m foldp_gain_1m foldn_gain_1m vbp_gain_1m vbpc_gain_1m trim_dac
+XHOLD_gain_1m vdda_gain_1m 0 vdda_gain_1m vref_gain_1m vth_gain_1m bootswitch
+XCH1_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH2_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH3_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH4_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+CWIRE_gain_1m vref_gain_1m 0 10f
+VTIAN_gain_1m probe_gain_1m tap_gain_1m DC 0 AC 1
+ITIAN_gain_1m 0 probe_gain_1m DC 0 AC 0
+
+* buffer idle, 50k
+* V_th comes from a bench source through 1 Meg onto C_h, which leaves C_h alone at the loop's frequencies.
+RSUP_buffer_idle_50k vsup vdda_buffer_idle_50k 50
+XBIAS_buffer_idle_50k vdda_buffer_idle_50k 0 sense_buffer_idle_50k iramp_buffer_idle_50k vbp_buffer_idle_50k vbpc_buffer_idle_50k betamult
+RSENSE_buffer_idle_50k sense_buffer_idle_50k 0 50k
+CSENSE_buffer_idle_50k sense_buffer_idle_50k 0 20p
+VIRAMP_buffer_idle_50k iramp_buffer_idle_50k 0 0.2
+VTH_buffer_idle_50k vth_source_buffer_idle_50k 0 0.4
+RTH_buffer_idle_50k vth_source_buffer_idle_50k vth_buffer_idle_50k 1meg
+XCH1_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH2_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH3_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH4_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XBUF_buffer_idle_50k vdda_buffer_idle_50k 0 vth_buffer_idle_50k probe_buffer_idle_50k out_buffer_idle_50k low vbp_buffer_idle_50k vbpc_buffer_idle_50k buffer
+XPRE_buffer_idle_50k vdda_buffer_idle_50k 0 low out_buffer_idle_50k ramp_buffer_idle_50k bootswitch
+XCR1_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR2_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR3_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR4_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR5_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR6_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR7_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR8_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCR9_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+CWIRE_buffer_idle_50k out_buffer_idle_50k 0 10f
+VTIAN_buffer_idle_50k probe_buffer_idle_50k out_buffer_idle_50k DC 0 AC 1
+ITIAN_buffer_idle_50k 0 probe_buffer_idle_50k DC 0 AC 0
+
+* buffer idle, 1M
+RSUP_buffer_idle_1m vsup vdda_buffer_idle_1m 50
+XBIAS_buffer_idle_1m vdda_buffer_idle_1m 0 sense_buffer_idle_1m iramp_buffer_idle_1m vbp_buffer_idle_1m vbpc_buffer_idle_1m betamult
+RSENSE_buffer_idle_1m sense_buffer_idle_1m 0 1meg
+CSENSE_buffer_idle_1m sense_buffer_idle_1m 0 20p
+VIRAMP_buffer_idle_1m iramp_buffer_idle_1m 0 0.2
+VTH_buffer_idle_1m vth_source_buffer_idle_1m 0 0.4
+RTH_buffer_idle_1m vth_source_buffer_idle_1m vth_buffer_idle_1m 1meg
+XCH1_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH2_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH3_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH4_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XBUF_buffer_idle_1m vdda_buffer_idle_1m 0 vth_buffer_idle_1m probe_buffer_idle_1m out_buffer_idle_1m low vbp_buffer_idle_1m vbpc_buffer_idle_1m buffer
+XPRE_buffer_idle_1m vdda_buffer_idle_1m 0 low out_buffer_idle_1m ramp_buffer_idle_1m bootswitch
+XCR1_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR2_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR3_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR4_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR5_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR6_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR7_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR8_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCR9_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+CWIRE_buffer_idle_1m out_buffer_idle_1m 0 10f
+VTIAN_buffer_idle_1m probe_buffer_idle_1m out_buffer_idle_1m DC 0 AC 1
+ITIAN_buffer_idle_1m 0 probe_buffer_idle_1m DC 0 AC 0
+
+* buffer driving C_r, 50k
+RSUP_buffer_precharge_50k vsup vdda_buffer_precharge_50k 50
+XBIAS_buffer_precharge_50k vdda_buffer_precharge_50k 0 sense_buffer_precharge_50k iramp_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k betamult
+RSENSE_buffer_precharge_50k sense_buffer_precharge_50k 0 50k
+CSENSE_buffer_precharge_50k sense_buffer_precharge_50k 0 20p
+VIRAMP_buffer_precharge_50k iramp_buffer_precharge_50k 0 0.2
+VTH_buffer_precharge_50k vth_source_buffer_precharge_50k 0 0.4
+RTH_buffer_precharge_50k vth_source_buffer_precharge_50k vth_buffer_precharge_50k 1meg
+XCH1_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH2_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH3_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH4_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XBUF_buffer_precharge_50k vdda_buffer_precharge_50k 0 vth_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k vdda_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k buffer
+XPRE_buffer_precharge_50k vdda_buffer_precharge_50k 0 vdda_buffer_precharge_50k out_buffer_precharge_50k ramp_buffer_precharge_50k bootswitch
+XCR1_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR2_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR3_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR4_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR5_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR6_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR7_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR8_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCR9_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+CWIRE_buffer_precharge_50k out_buffer_precharge_50k 0 10f
+VTIAN_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k DC 0 AC 1
+ITIAN_buffer_precharge_50k 0 probe_buffer_precharge_50k DC 0 AC 0
+
+* buffer driving C_r, 1M
+RSUP_buffer_precharge_1m vsup vdda_buffer_precharge_1m 50
+XBIAS_buffer_precharge_1m vdda_buffer_precharge_1m 0 sense_buffer_precharge_1m iramp_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m betamult
+RSENSE_buffer_precharge_1m sense_buffer_precharge_1m 0 1meg
+CSENSE_buffer_precharge_1m sense_buffer_precharge_1m 0 20p
+VIRAMP_buffer_precharge_1m iramp_buffer_precharge_1m 0 0.2
+VTH_buffer_precharge_1m vth_source_buffer_precharge_1m 0 0.4
+RTH_buffer_precharge_1m vth_source_buffer_precharge_1m vth_buffer_precharge_1m 1meg
+XCH1_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH2_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH3_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH4_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XBUF_buffer_precharge_1m vdda_buffer_precharge_1m 0 vth_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m vdda_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m buffer
+XPRE_buffer_precharge_1m vdda_buffer_precharge_1m 0 vdda_buffer_precharge_1m out_buffer_precharge_1m ramp_buffer_precharge_1m bootswitch
+XCR1_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR2_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR3_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR4_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR5_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR6_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR7_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR8_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCR9_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+CWIRE_buffer_precharge_1m out_buffer_precharge_1m 0 10f
+VTIAN_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m DC 0 AC 1
+ITIAN_buffer_precharge_1m 0 probe_buffer_precharge_1m DC 0 AC 0
+
+* beta multiplier, 50k
+* A probe in the SENSE wire reads no loop gain, because the loop closes inside the block between
+* two one-ports. The post script fails on it until the block offers a break at the pair's gates.
+RSUP_betamult_50k vsup vdda_betamult_50k 50
+XBIAS_betamult_50k vdda_betamult_50k 0 probe_betamult_50k iramp_betamult_50k vbp_betamult_50k vbpc_betamult_50k betamult
+RSENSE_betamult_50k sense_betamult_50k 0 50k
+CSENSE_betamult_50k sense_betamult_50k 0 20p
+VIRAMP_betamult_50k iramp_betamult_50k 0 0.2
+VTIAN_betamult_50k probe_betamult_50k sense_betamult_50k DC 0 AC 1
+ITIAN_betamult_50k 0 probe_betamult_50k DC 0 AC 0
+
+* beta multiplier, 1M
+RSUP_betamult_1m vsup vdda_betamult_1m 50
+XBIAS_betamult_1m vdda_betamult_1m 0 probe_betamult_1m iramp_betamult_1m vbp_betamult_1m vbpc_betamult_1m betamult
+RSENSE_betamult_1m sense_betamult_1m 0 1meg
+CSENSE_betamult_1m sense_betamult_1m 0 20p
+VIRAMP_betamult_1m iramp_betamult_1m 0 0.2
+VTIAN_betamult_1m probe_betamult_1m sense_betamult_1m DC 0 AC 1
+ITIAN_betamult_1m 0 probe_betamult_1m DC 0 AC 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* find the operating point
+* A closed bootswitch leaves its boost nodes with no DC path, so every node gets 1 Tohm to ground.
+option rshunt=1e12
+op
+
+* print it
+let sense_50k_mv = 1000*v(sense_gain_50k)
+let sense_1m_mv = 1000*v(sense_gain_1m)
+let vref_50k_v = v(vref_gain_50k)
+let vref_1m_v = v(vref_gain_1m)
+let buffer_idle_offset_50k_mv = 1000*(v(out_buffer_idle_50k)-v(vth_buffer_idle_50k))
+let buffer_drive_offset_50k_mv = 1000*(v(out_buffer_precharge_50k)-v(vth_buffer_precharge_50k))
+print sense_50k_mv sense_1m_mv vref_50k_v vref_1m_v buffer_idle_offset_50k_mv buffer_drive_offset_50k_mv
+
+* inject voltage
+ac dec 20 0.01 1g
+wrdata tian_voltage.txt v(probe_gain_50k) i(vtian_gain_50k) v(probe_gain_1m) i(vtian_gain_1m) v(probe_buffer_idle_50k) i(vtian_buffer_idle_50k) v(probe_buffer_idle_1m) i(vtian_buffer_idle_1m) v(probe_buffer_precharge_50k) i(vtian_buffer_precharge_50k) v(probe_buffer_precharge_1m) i(vtian_buffer_precharge_1m) v(probe_betamult_50k) i(vtian_betamult_50k) v(probe_betamult_1m) i(vtian_betamult_1m)
+
+* swap to current injection
+alter @vtian_gain_50k[acmag]=0
+alter @itian_gain_50k[acmag]=1
+alter @vtian_gain_1m[acmag]=0
+alter @itian_gain_1m[acmag]=1
+alter @vtian_buffer_idle_50k[acmag]=0
+alter @itian_buffer_idle_50k[acmag]=1
+alter @vtian_buffer_idle_1m[acmag]=0
+alter @itian_buffer_idle_1m[acmag]=1
+alter @vtian_buffer_precharge_50k[acmag]=0
+alter @itian_buffer_precharge_50k[acmag]=1
+alter @vtian_buffer_precharge_1m[acmag]=0
+alter @itian_buffer_precharge_1m[acmag]=1
+alter @vtian_betamult_50k[acmag]=0
+alter @itian_betamult_50k[acmag]=1
+alter @vtian_betamult_1m[acmag]=0
+alter @itian_betamult_1m[acmag]=1
+
+* inject current
+ac dec 20 0.01 1g
+wrdata tian_current.txt v(probe_gain_50k) i(vtian_gain_50k) v(probe_gain_1m) i(vtian_gain_1m) v(probe_buffer_idle_50k) i(vtian_buffer_idle_50k) v(probe_buffer_idle_1m) i(vtian_buffer_idle_1m) v(probe_buffer_precharge_50k) i(vtian_buffer_precharge_50k) v(probe_buffer_precharge_1m) i(vtian_buffer_precharge_1m) v(probe_betamult_50k) i(vtian_betamult_50k) v(probe_betamult_1m) i(vtian_betamult_1m)
+rusage totaltime
+.endc
+.end
