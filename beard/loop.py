@@ -152,7 +152,9 @@ def main():
         frequency, gains = loop_gain(voltage_run, current_run, f"betamult_{sensor}")
         peak = peak_db(gains)
         at = frequency[max(range(len(gains)), key=lambda index: abs(gains[index]))]
-        print(f"betamult at {sensor}: peak loop gain {peak:.2f} dB at {at:.4g} Hz", flush=True)
+        margin, crossing = phase_margin(frequency, gains)
+        print(f"betamult at {sensor}: peak loop gain {peak:.2f} dB at {at:.4g} Hz, "
+              f"crossing {crossing:.4g} Hz, margin {margin:.1f} deg", flush=True)
         peaks.append(peak)
     print(f"betamult_loop_peak_db = {worst(peaks, lower_is_worse=False):.2f}", flush=True)
 

@@ -150,23 +150,22 @@ VTIAN_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m DC 0
 ITIAN_buffer_precharge_1m 0 probe_buffer_precharge_1m DC 0 AC 0
 
 * beta multiplier, 50k
-* A probe in the SENSE wire reads no loop gain, because the loop closes inside the block between
-* two one-ports. The post script fails on it until the block offers a break at the pair's gates.
+* Break the positive loop between the 1x diode's drain and the pair's gates.
 RSUP_betamult_50k vsup vdda_betamult_50k 50
-XBIAS_betamult_50k vdda_betamult_50k 0 probe_betamult_50k iramp_betamult_50k vbp_betamult_50k vbpc_betamult_50k betamult
+XBIAS_betamult_50k vdda_betamult_50k 0 sense_betamult_50k iramp_betamult_50k vbp_betamult_50k vbpc_betamult_50k ngd_betamult_50k probe_betamult_50k betamult_core
 RSENSE_betamult_50k sense_betamult_50k 0 50k
 CSENSE_betamult_50k sense_betamult_50k 0 20p
 VIRAMP_betamult_50k iramp_betamult_50k 0 0.2
-VTIAN_betamult_50k probe_betamult_50k sense_betamult_50k DC 0 AC 1
+VTIAN_betamult_50k probe_betamult_50k ngd_betamult_50k DC 0 AC 1
 ITIAN_betamult_50k 0 probe_betamult_50k DC 0 AC 0
 
 * beta multiplier, 1M
 RSUP_betamult_1m vsup vdda_betamult_1m 50
-XBIAS_betamult_1m vdda_betamult_1m 0 probe_betamult_1m iramp_betamult_1m vbp_betamult_1m vbpc_betamult_1m betamult
+XBIAS_betamult_1m vdda_betamult_1m 0 sense_betamult_1m iramp_betamult_1m vbp_betamult_1m vbpc_betamult_1m ngd_betamult_1m probe_betamult_1m betamult_core
 RSENSE_betamult_1m sense_betamult_1m 0 1meg
 CSENSE_betamult_1m sense_betamult_1m 0 20p
 VIRAMP_betamult_1m iramp_betamult_1m 0 0.2
-VTIAN_betamult_1m probe_betamult_1m sense_betamult_1m DC 0 AC 1
+VTIAN_betamult_1m probe_betamult_1m ngd_betamult_1m DC 0 AC 1
 ITIAN_betamult_1m 0 probe_betamult_1m DC 0 AC 0
 
 .control
@@ -213,6 +212,6 @@ alter @itian_betamult_1m[acmag]=1
 * inject current
 ac dec 20 0.01 1g
 wrdata tian_current.txt v(probe_gain_50k) i(vtian_gain_50k) v(probe_gain_1m) i(vtian_gain_1m) v(probe_buffer_idle_50k) i(vtian_buffer_idle_50k) v(probe_buffer_idle_1m) i(vtian_buffer_idle_1m) v(probe_buffer_precharge_50k) i(vtian_buffer_precharge_50k) v(probe_buffer_precharge_1m) i(vtian_buffer_precharge_1m) v(probe_betamult_50k) i(vtian_betamult_50k) v(probe_betamult_1m) i(vtian_betamult_1m)
-rusage totaltime
+rusage time
 .endc
 .end

@@ -1,11 +1,17 @@
 * BEARD betamult
 .subckt betamult VDDA VSS SENSE IRAMP VBP VBPC
+XCORE VDDA VSS SENSE IRAMP VBP VBPC NG NG betamult_core
+.ends betamult
+
+* The 1x diode's drain (NGD) and gate (NG) are separate ports of the core, so that the
+* stability bench can break the positive loop there with a probe.
+.subckt betamult_core VDDA VSS SENSE IRAMP VBP VBPC NGD NG
 
 * NMOS pair 1:4
 * Thick-oxide devices keep NG near 0.45 V at 1M, so the 1x diode stays saturated and
 * its drain sits close to the 4x drain (VBP). The thin-oxide pair at L = 1 um had NG at
 * 30 to 100 mV and lost about 15 mV of V_R to DIBL.
-XN1 NG NG VSS VSS sg13_hv_nmos w=40u l=1u $ weak inversion up to 0.75 uA, NG above 0.33 V at 1M and 70 C
+XN1 NGD NG VSS VSS sg13_hv_nmos w=40u l=1u $ weak inversion up to 0.75 uA, NG above 0.33 V at 1M and 70 C
 XN2A VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1, four make the 4x device
 XN2B VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 XN2C VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
@@ -13,7 +19,7 @@ XN2D VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 
 * PMOS mirror, one unit a branch
 XP1 mirror1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
-XC1 NG VBPC mirror1 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
+XC1 NGD VBPC mirror1 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 XP2 mirror2 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit, diode through XC2
 XC2 VBP VBPC mirror2 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 
@@ -27,7 +33,7 @@ XPB VBPC VBPC VDDA VDDA sg13_lv_pmos w=0.15u l=25u $ sets VBPC 0.12 V (1M) to 0.
 XSA startup VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 XSB startup VSS VSS VSS sg13_hv_nmos w=0.3u l=1u $ discharges the node when the supply is off, under 0.2 pA once started
 XSC startup VSS cap_cmim w=7u l=7u $ about 75 fF, holds XSI on for microseconds at power-up
-XSI NG startup VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ minimum thick-oxide injector, off once started
+XSI NGD startup VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ minimum thick-oxide injector, off once started
 
 * output I/5, five unit pairs in series
 * The output cascodes are in series too, so that they run at the density of XC2 and
@@ -57,4 +63,4 @@ Ccasc1 casc1 VSS 1f
 Ccasc2 casc2 VSS 1f
 Ccasc3 casc3 VSS 1f
 Ccasc4 casc4 VSS 1f
-.ends betamult
+.ends betamult_core
