@@ -59,8 +59,8 @@ def write_runs(folder, loops):
 
 def default_loops():
     loops = {case: two_pole(1000.0, 10.0, 2e4) for case in CASES}
-    loops["betamult_50k"] = lambda frequency: -0.5 / (1 + 1j * frequency / 1e5)
-    loops["betamult_1m"] = lambda frequency: -0.8 / (1 + 1j * frequency / 1e4)
+    loops["betamult_50k"] = two_pole(90.0, 100.0, 1e7)
+    loops["betamult_1m"] = two_pole(100.0, 10.0, 1e6)
     return loops
 
 
@@ -137,7 +137,7 @@ def test_worst_of_both_orders(tmp_path, order):
     values = figures(result.stdout)
     for loop in ("gain", "buffer_idle", "buffer_precharge"):
         assert values[f"pm_{loop}_deg"] == pytest.approx(exact_margin(poor), abs=0.5)
-    assert values["betamult_loop_peak_db"] == pytest.approx(20 * math.log10(0.8), abs=0.05)
+    assert values["betamult_loop_peak_db"] == pytest.approx(20 * math.log10(100.0), abs=0.05)
 
 
 def test_peak():
