@@ -3,17 +3,27 @@
 
 * ten source-tied PMOS diodes
 * Each device sits in its own n-well tied to its source, so no body effect skews the ratio.
-XM1 VSS VSS TAP TAP sg13_lv_pmos w=10u l=1u $ wide and short to lift the 36 mV current above leakage
-XM2 TAP TAP n2 n2 sg13_lv_pmos w=10u l=1u
-XM3 n2 n2 n3 n3 sg13_lv_pmos w=10u l=1u
-XM4 n3 n3 n4 n4 sg13_lv_pmos w=10u l=1u
-XM5 n4 n4 n5 n5 sg13_lv_pmos w=10u l=1u
-XM6 n5 n5 n6 n6 sg13_lv_pmos w=10u l=1u
-XM7 n6 n6 n7 n7 sg13_lv_pmos w=10u l=1u
-XM8 n7 n7 n8 n8 sg13_lv_pmos w=10u l=1u
-XM9 n8 n8 n9 n9 sg13_lv_pmos w=10u l=1u
-XM10 n9 n9 TOP TOP sg13_lv_pmos w=10u l=1u
+* The string carries 5.7 pA at tt. Its current sets a systematic input offset of I/gm at 1M, and L above 4 um
+* made the tap ratio scatter by 0.1 % between operating points in ngspice.
+XM1 VSS VSS TAP TAP sg13_lv_pmos w=3u l=3u $ W/L 1 for 5 pA, 9 um2 for matching
+XM2 TAP TAP n2 n2 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM3 n2 n2 n3 n3 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM4 n3 n3 n4 n4 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM5 n4 n4 n5 n5 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM6 n5 n5 n6 n6 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM7 n6 n6 n7 n7 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM8 n7 n7 n8 n8 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM9 n8 n8 n9 n9 sg13_lv_pmos w=3u l=3u $ same as XM1
+XM10 n9 n9 TOP TOP sg13_lv_pmos w=3u l=3u $ same as XM1
 
 * wire load
 CTAP TAP VSS 3f
+Cn2 n2 VSS 2f
+Cn3 n3 VSS 2f
+Cn4 n4 VSS 2f
+Cn5 n5 VSS 2f
+Cn6 n6 VSS 2f
+Cn7 n7 VSS 2f
+Cn8 n8 VSS 2f
+Cn9 n9 VSS 2f
 .ends gain_divider
