@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from beard import measure, spice
+from beard import measure, offset, spice
 
 CLOCK_PERIOD = 250e-9
 RAMP_CAPACITANCE = 9 * 0.5615e-12
@@ -25,13 +25,28 @@ def stop_time(resistance):
     return 1e-6 + BENCH_CLOCKS * CLOCK_PERIOD + 1.5 * first + 10e-6
 
 
-def conversion_deck(resistance, trim_code, vdd, temperature=None):
+def settled_threshold(folder, resistance, trim_code, vdd, temperature):
+    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
+    if round(temperature) == 27:
+        control = ["op", "let threshold = v(OUT)"]
+    else:
+        control = [f"dc temp 27 {temperature:g} {-1 if temperature < 27 else 1}",
+                   "let sweep = v(OUT)", "let threshold = sweep[length(sweep) - 1]"]
+    control.append('echo "threshold = $&threshold"')
+    text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
+                        trim_code, "\n".join(control), sensor_ohms=resistance)
+    folder.mkdir(parents=True, exist_ok=True)
+    offset.spiceinit(folder)
+    return offset.run_deck(folder, "threshold", text, ["threshold"])["threshold"]
+
+
+def conversion_deck(resistance, trim_code, vdd, temperature, threshold):
     body = (spice.ROOT / "benches/converter.sp").read_text()
+    body = body.replace("{threshold}", f"{threshold:.6f}")
     body = body.replace("{controller}", str(controller()))
     body = body.replace("{half_vdd}", f"{vdd / 2:.4f}")
     body = body.replace("{tstop}", f"{stop_time(resistance):.4e}")
-    if temperature is not None:
-        body = f".temp {temperature}\n" + body
+    body = f".temp {temperature}\n" + body
     params = {"rsense": f"{resistance:.6g}"}
     params.update({f"trim_bit{bit}": (trim_code >> bit) & 1 for bit in range(6)})
     stdcells = spice.kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -61,8 +76,16 @@ def evaluate(folder, vdd):
             "power": power, **flags}
 
 
+def start_conversion(folder, resistance, trim_code, vdd, temperature):
+    """Settle the threshold, then start the whole conversion in its own ngspice."""
+    threshold = settled_threshold(folder, resistance, trim_code, vdd, temperature)
+    print(f"{folder.name}: C_h starts at the settled VREF of {threshold:.5f} V", flush=True)
+    return spice.start(folder, conversion_deck(resistance, trim_code, vdd, temperature, threshold))
+
+
 def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
+    temperature = float(spice.environment("SIGNOFF_TEMP"))
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
     resistances = {"50k": 50e3, "100k": 100e3, "200k": 200e3}
 
@@ -70,12 +93,13 @@ def main():
     runs = {}
     for name, resistance in resistances.items():
         print(f"starting the {name} conversion", flush=True)
-        runs[name] = spice.start(folder / name, conversion_deck(resistance, 32, vdd))
+        runs[name] = start_conversion(folder / name, resistance, 32, vdd, temperature)
 
     # Measure each one
     results, failed = {}, []
-    for name, process in runs.items():
-        log = spice.finish(folder / name, process)
+    with spice.stop_on_failure(runs):
+        measured = {name: spice.finish(folder / name, process) for name, process in runs.items()}
+    for name, log in measured.items():
         result = evaluate(folder / name, vdd)
         result["cpu"] = spice.cpu_seconds(log)
         results[name] = result

@@ -2,48 +2,10 @@
 import pathlib
 import sys
 
-from beard import convert, measure, spice
+from beard import convert, offset, spice
 
 RESISTANCE = 100e3
 TEMPERATURES = (0, 27, 70)
-CODES = range(64)
-
-
-def offset_deck():
-    """Gain stage at 100k and 27 C, input offset printed for every trim code."""
-    lines = ["Vsupply supply 0 {vdd}", "Rsupply supply vdda 10", "Rsense sense 0 100k", "Csense sense 0 20p",
-             "XBIAS vdda 0 sense iramp vbp vbpc betamult", "Vramp iramp 0 0.3",
-             "XOTA vdda 0 sense tap vref foldp foldn vbp vbpc gain_ota", "XDIV vref tap 0 gain_divider",
-             "XTRIM vdda 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc trim_dac",
-             "Chold vref 0 2.2p"]
-    lines += [f"Vtrim{bit} t{bit} 0 0" for bit in range(6)]
-    lines += [".control", "let code = 0", f"while code < {len(CODES)}"]
-    for bit in range(6):
-        lines.append(f"  let level = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})")
-        lines.append(f"  alter Vtrim{bit} = $&level * {{vdd_value}}")
-    lines += ["  op", "  let offset_mv = 1000 * (v(vref) / 10 - v(sense))",
-              "  echo \"trim $&code offset $&offset_mv\"", "  let code = code + 1", "end", ".endc"]
-    return "\n".join(lines)
-
-
-def offsets_from_log(log):
-    """Offset in millivolts for every code, from the echo lines."""
-    found = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "trim" and fields[2] == "offset":
-            found[int(float(fields[1]))] = float(fields[3])
-    missing = [code for code in CODES if code not in found]
-    if missing:
-        raise measure.MeasureError(f"no offset printed for codes {missing[:5]}")
-    return found
-
-
-def nearest_zero(offsets):
-    """The code whose offset is smallest in magnitude; the lower code wins a tie."""
-    if not offsets:
-        raise measure.MeasureError("no offsets to search")
-    return min(sorted(offsets), key=lambda code: abs(offsets[code]))
 
 
 def drift_ppm_per_c(widths):
@@ -57,21 +19,29 @@ def main():
 
     # Search the trim code at 27 C
     print("searching the trim code at 27 C", flush=True)
-    text = spice.deck("BEARD trim search", ".temp 27\n" + offset_deck().replace("{vdd_value}", f"{vdd}"), {})
-    log = spice.finish(folder / "trim", spice.start(folder / "trim", text))
-    offsets = offsets_from_log(log)
-    code = nearest_zero(offsets)
-    print(f"trim code {code}: offset {offsets[code]:.4f} mV (mid-code {offsets[32]:.4f} mV)", flush=True)
+    search = folder / "trim"
+    search.mkdir(parents=True, exist_ok=True)
+    offset.spiceinit(search)
+
+    def measure(code):
+        text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd, code,
+                            offset.offset_control(27), sensor_ohms=RESISTANCE)
+        figures = offset.run_deck(search, f"offset_code{code:02d}", text, ["offset_mv"])
+        print(f"code {code:2d}: offset {figures['offset_mv']:+.4f} mV", flush=True)
+        return figures["offset_mv"]
+
+    code, trimmed, _ = offset.find_trim(measure)
+    print(f"trim code {code}: offset {trimmed:+.4f} mV", flush=True)
 
     # Convert 100k at three temperatures
     runs = {}
     for temperature in TEMPERATURES:
         print(f"starting the 100k conversion at {temperature} C", flush=True)
-        runs[temperature] = spice.start(folder / f"{temperature}C",
-                                        convert.conversion_deck(RESISTANCE, code, vdd, temperature))
+        runs[temperature] = convert.start_conversion(folder / f"{temperature}C", RESISTANCE, code, vdd, temperature)
     widths = {}
-    for temperature, process in runs.items():
-        log = spice.finish(folder / f"{temperature}C", process)
+    with spice.stop_on_failure(runs):
+        logs = {temperature: spice.finish(folder / f"{temperature}C", process) for temperature, process in runs.items()}
+    for temperature, log in logs.items():
         result = convert.evaluate(folder / f"{temperature}C", vdd)
         widths[temperature] = result["t1"] - result["t2"]
         print(f"{temperature} C: width {widths[temperature] * 1e6:.5f} us, CODE {result['code']}, "

@@ -77,8 +77,8 @@ def parse_figures(text, names):
     return values
 
 
-def bench(header, netlist, vdd, code, control):
-    """Gain stage on a betamult with a 50k sensor, loaded by the divider and the closed hold switch."""
+def bench(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
+    """Gain stage on a betamult with its sensor, loaded by the divider and the closed hold switch."""
     pins = "\n".join(
         f"VT{bit} T{bit}_drive 0 {level}\nRT{bit} T{bit}_drive T{bit} 1k"
         for bit, level in enumerate(code_bits(code, vdd)))
@@ -90,7 +90,7 @@ def bench(header, netlist, vdd, code, control):
 Vsupply supply 0 {vdd}
 Rsupply supply VDDA 50
 Xbias VDDA 0 SENSE IRAMP VBP VBPC betamult
-Rsensor SENSE 0 {SENSOR_OHMS}
+Rsensor SENSE 0 {sensor_ohms}
 Csensor SENSE 0 20p
 Vramp IRAMP 0 0.3
 

@@ -1,4 +1,5 @@
 """ngspice runs for the command benches."""
+import contextlib
 import os
 import pathlib
 import subprocess
@@ -94,3 +95,15 @@ def read_columns(path, names):
     if len(times) < 2:
         raise SimulationError(f"{path} holds fewer than two points")
     return times, columns
+
+
+@contextlib.contextmanager
+def stop_on_failure(processes):
+    """Kill the runs still going when one of them fails."""
+    try:
+        yield
+    except BaseException:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+        raise

@@ -67,6 +67,11 @@ Vtrim3 trim3 0 {vdd*trim_bit3}
 Vtrim4 trim4 0 {vdd*trim_bit4}
 Vtrim5 trim5 0 {vdd*trim_bit5}
 
+* start from the state a previous conversion leaves
+* C_h holds the settled VREF, found by an operating point of the gain stage alone, because the
+* divider's tap lags VREF by milliseconds and the shortened WAKE cannot settle C_h from power-up.
+.ic v(xafe.vth)={threshold} v(xafe.ramp)=0 v(xafe.cs)=0
+
 * converter
 Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 

@@ -1,17 +1,48 @@
 Design review
 =============
 
-The plan's review found eight faults. The table keeps what covers each one. Most covering runs do not exist yet, because the converter is at its first cut.
+The plan was reviewed before design work, and the first block drafts were reviewed by simulation. This table keeps each finding with the test or run that covers it. A run named as a bench is one of the ``signoff/beard.toml`` benches, run on the schematic. Where the covering run does not exist yet, the table says so.
 
-==== ============================================== ========= ======================================================= =======================================================================================================================
-#    Failing case                                   Severity  Fix                                                     Test or run
-==== ============================================== ========= ======================================================= =======================================================================================================================
-R1   Width rows read from CODE fail by one count    serious   t1 and t2 timed from edges, CODE within one count       pytest of edge timing on off-grid pulses (``tests/test_measure.py``); convert bench missing
-R2   Model INL as a mean over clock phases          serious   INL from code transition levels by bisection            missing: no model yet
-R3   Buffer margin of 5 degrees with Miller out     serious   drive mode drops the first stage's gain to about 5      missing: buffer and stability bench not built
-R4   RAMP2 ends on an unrecovered comparator        serious   SHARE waits for a synchronised low, ERR flag            Icarus test ``tests/rtl/tb_beard_ctrl.sv``, comparator high 0 to 8 clocks into RAMP2; the 1M slow_cold conversion is not run
-R5   Hold capacitor floats between conversions      serious   hold switch closed in DONE and TRACK                    Icarus test ``tests/rtl/tb_beard_ctrl.sv`` checks the hold switch in DONE; the 50 mV entry run is not done
-R6   PTAT trim step drifts after a 27 C trim        serious   DAC step printed at 0, 27 and 70 C                      missing: offset bench not built
-R7   V_R is U_T·ln 4 with the pair's bulk on VSS    minor     numbers use 36 mV, first cut prints V(SENSE)            open: draft reads 52 mV at 50k, see design notes
-R8   WAKE dominates the whole-converter transient   minor     WAKE_CLOCKS a parameter, resistances in parallel        missing: controller and convert bench not built
-==== ============================================== ========= ======================================================= =======================================================================================================================
+Plan review
+-----------
+
+==== ============================================ ========= =================================================== ==========================================================================================
+#    Failing case                                 Severity  Fix                                                 Test or run
+==== ============================================ ========= =================================================== ==========================================================================================
+R1   Width rows read from CODE fail by one count  serious   t1 and t2 timed from edges, CODE within one count   ``convert`` bench times both pulses from the ramp release to the comparator edge and fails
+                                                                                                                when CODE differs from the width by more than one count; pytest of the edge timing on
+                                                                                                                off-grid pulses (``tests/test_measure.py``)
+R2   Model INL as a mean over clock phases        serious   INL from code transition levels by bisection        missing: the model is not built
+R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M; still missed (14.9 degrees at 50k,
+                                                                                                                see the design notes); the precharge transient at 1M and slow_cold is not run
+R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; the 1M conversion at
+                                                                                                                slow_cold is not run yet
+R5   Hold capacitor floats between conversions   serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; the conversion entered with C_h 50 mV
+                                                                                                                off is not run yet
+R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C                  ``offset`` bench prints the step; the trimmed-sample drift run is not made yet
+R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
+R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel    ``convert`` bench builds the controller with 64 WAKE clocks and runs three ngspice
+                                                                                                                processes; it prints CPU seconds, which are over the 3-minute budget (see the design notes)
+R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
+                                                                                                                ERR; the model's comparator offset is not built
+R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
+     boost                                                  first 4 clocks                                      every ``convert`` run starts from reset with the switches held closed through WAKE, so
+                                                                                                                TRACK's recharge is what boosts them
+R11  A dead bias passes the start-up row          serious   settled only with V(SENSE) within 0.75 to 1.5 times ``startup`` bench; pytest of the rule on a dead-bias waveform, a current still moving
+                                                            U_T·ln 4 and a flat last fifth                      and truncated or garbled records (``tests/test_startup.py``)
+==== ============================================ ========= =================================================== ==========================================================================================
+
+Review of the first drafts
+--------------------------
+
+==== ============ ======================================================== ========================================================= ================================================
+#    Block        Failing case                                             Fix                                                       Test or run
+==== ============ ======================================================== ========================================================= ================================================
+F1   betamult     V(SENSE) 52 mV, 1x device unsaturated at 1M              sg13_hv_nmos pair, NG at 0.33 to 0.62 V; ratio held by    ``betamult_op`` bench; ``startup`` bench
+                                                                           series output cascodes
+F2   gain_ota     gate current of the thin-oxide input loads the tap       see the gain stage                                        ``convert`` and ``offset`` benches
+F3   gain_ota     folding sinks and cascodes unsaturated at 1M             see the gain stage                                        ``offset`` bench
+F4   trim_dac     units below their off current at 1M and 70 C             see the gain stage                                        ``offset`` bench, DAC step at 0, 27 and 70 C
+F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage                             ``convert`` bench (OUT rises at both crossings)
+F6   buffer       class-AB output thought necessary                        class-A second stage                                      ``stability`` bench
+==== ============ ======================================================== ========================================================= ================================================
