@@ -26,7 +26,39 @@ When the ramp is released, the steer's IN node falls from the dump level to RAMP
 Gain loop not settled at the end of TRACK
 -----------------------------------------
 
-In the first whole conversion with the draft gain stage, V_th was 0.319 V at 50k and 0.360 V at 200k against 10·V(SENSE) = 0.377 V, and VREF was still moving after the hold switch opened. The edge-timed widths were 15 % short at 50k and 3 % short at 200k, so the linearity error read 9.7 % (``convert`` bench at tt, draft gain stage). The cause was the draft OTA's slew and settling, and the gain stage was redesigned.
+In the first whole conversions, V_th was 0.319 V at 50k against 10·V(SENSE) = 0.377 V, and the linearity error read 9.7 % (``convert`` bench at tt). Two causes were found. The hold capacitor started from the level that the operating point gave a floating node (0.73 V), and the gain loop could not pull it down within the bench's shortened WAKE. The loop itself was slow because each divider diode is about 6 Gohm at 5.7 pA, so the tap lagged VREF by milliseconds and the input gate capacitance on the tap cut the fast feedback factor to about 1/80. Every kick on C_h then left a slow tail. After the hold switch closed again at the end of the recharge clocks, V_th was 0.66 mV high at 50k and 0.38 mV low at 200k when the ramp started, and the linearity error was still 0.61 %.
+
+The divider now has a 0.3 pF capacitor across each diode, so its fast ratio is also close to 1/10 and the loop recovers at the OTA's own speed. The gain-loop margin at tt went from 42.5 to 94 degrees (``stability`` bench). The convert bench starts C_h at the settled VREF, which a gain-stage operating point gives at the same sensor, code and temperature, because the bench's shortened WAKE is far shorter than the power-up settling of the hold node. With both changes, V_th at the ramp start is within 0.2 mV of the settled VREF at every resistance, and the linearity error is 0.41 % (``convert`` bench at tt). The power-up settling of C_h within the product's WAKE of 2048 clocks is not simulated yet.
+
+Folding sinks in triode at 50k
+------------------------------
+
+Low-W/L lv NMOS sinks that reach V_GS = 0.28 V at 1M rise to 0.58 to 0.71 V at 50k, where their V_DSsat exceeds the folding-node voltage. That gave a gain of 10.7 and 2.5 mV of offset at 50k (scratch deck, tt). The sinks are now sg13_hv_nmos 8u/2u, which sit at 0.47 V at 1M while staying near weak inversion at 50k.
+
+Cascode bias branch did not track the current range
+---------------------------------------------------
+
+An I/8 diode of 0.5u/10u set the OTA's cascode gates, and the folding nodes went from 0.12 V (1M) to 0.17 V (50k) with the sinks unsaturated at 50k. The cascodes now share the sinks' gate as two 0.5u/10u lv devices in series, which puts the folding nodes at 0.16 V (50k) and 0.23 V (1M) at tt and removes a bias branch (scratch decks).
+
+Divider ratio scattered with long devices
+-----------------------------------------
+
+With 2u/8u divider devices (1.5 pA) the tap ratio moved by up to 0.14 % between operating points, and the operating point did not converge at reltol 1e-5. With 3u/3u devices (5.7 pA at tt) the scatter is under 1e-4 (scratch decks).
+
+Divider current spans three decades (open)
+------------------------------------------
+
+The string carries 0.19 pA at slow_cold and 221 to 226 pA at fast_hot. At fast_hot and 1M the OTA must supply that current, which is -0.47 mV of input offset and a gain of 9.894. At slow_cold the tap ratio is 9.977 to 9.986 (scratch decks of the gain stage). Feeding the divider's current into OUT from a matched replica would let the string be sized for the cold corner alone, and is not tried yet.
+
+Operating point failed at 0 C
+-----------------------------
+
+The divider carries about 1 pA cold, and with the default gmin and abstol the gain stage's operating point did not converge at 0 C. ngspice then used a transient operating point, which left the divider unsettled (31.8 mV of offset in one run). The offset bench sets nodesets and ``gmin=1e-14 abstol=1e-14 itl1=500``, reaches 0 and 70 C by a temperature sweep from 27 C, and fails on any fallback to a transient operating point. The stability bench uses ``rshunt=1e12`` instead, which loads the divider nodes with about 0.4 pA each, so its printed VREF is not the gain stage's true output.
+
+Trim step 0.9 mV at 50k
+-----------------------
+
+A 10u/2u hv PMOS input pair sits in moderate inversion at 50k, so its gm per current was low and the trim step grew to 0.9 mV. A 20u/1u pair and 20 reference diodes (unit I/320) give 0.54 mV at 50k and 0.51 mV at 1M at 27 C (scratch decks).
 
 Comparator tail headroom at slow_cold
 -------------------------------------

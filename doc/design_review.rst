@@ -46,3 +46,16 @@ F4   trim_dac     units below their off current at 1M and 70 C             see t
 F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage                             ``convert`` bench (OUT rises at both crossings)
 F6   buffer       class-AB output thought necessary                        class-A second stage                                      ``stability`` bench
 ==== ============ ======================================================== ========================================================= ================================================
+
+Findings of the first whole conversion
+--------------------------------------
+
+==== ================================================ ========= ================================================= ============================================
+#    Failing case                                     Severity  Fix                                               Test or run
+==== ================================================ ========= ================================================= ============================================
+C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across each divider diode; conversions     ``convert`` bench at tt (linearity 0.41 %);
+     kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                ``stability`` bench, pm_gain 94 degrees at tt;
+     linearity error read 0.61 % at tt                                                                            power-up settling within WAKE not run
+C2   Gain-stage operating point fails at 0 C, so the  serious   none yet; listed in ``signoff/pending``           ``convert`` and ``stability`` benches at
+     slow_cold conversion and stability runs stop                                                                 slow_cold
+==== ================================================ ========= ================================================= ============================================
