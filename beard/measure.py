@@ -8,18 +8,9 @@ class MeasureError(ValueError):
 
 def crossing(times, values, level, rising, start=0.0):
     """Time of the first crossing of level after start, linearly interpolated."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("waveform is missing or truncated")
-    for index in range(1, len(times)):
-        if times[index] < start:
-            continue
-        before, after = values[index - 1], values[index]
-        if any(math.isnan(value) for value in (before, after, times[index - 1], times[index])):
-            raise MeasureError("waveform holds a value that is not a number")
-        crossed = before < level <= after if rising else before > level >= after
-        if crossed:
-            fraction = (level - before) / (after - before)
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    for time in edges(times, values, level, rising):
+        if time >= start:
+            return time
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start}")
 
 

@@ -7,6 +7,8 @@ import resource
 import subprocess
 import sys
 
+from beard import spice
+
 CODES = 64
 MID_CODE = 32
 WINDOW = 2
@@ -159,10 +161,7 @@ def step_control(vdd):
 
 
 def spiceinit(directory):
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {root / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+    spice.write_spiceinit(pathlib.Path(directory))
 
 
 def run_deck(directory, name, text, names):
