@@ -14,21 +14,21 @@ XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 * threshold hold
 XHOLD VDDA VSS HOLD VREF VTH bootswitch
 XCH1 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h, four C_s units, so the droop over a 1M ramp stays under 0.2 mV
-XCH2 VTH VSS cap_cmim w=19.3u l=19.3u
-XCH3 VTH VSS cap_cmim w=19.3u l=19.3u
-XCH4 VTH VSS cap_cmim w=19.3u l=19.3u
+XCH2 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH3 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH4 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
 
 * ramp capacitor, nine units
 * C_r is nine copies of the C_s unit, so k = C_r/(C_r + C_s) = 0.9 is set by matched units.
 XCR1 RAMP VSS cap_cmim w=19.3u l=19.3u $ 0.56 pF unit
-XCR2 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR3 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR4 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR5 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR6 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR7 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR8 RAMP VSS cap_cmim w=19.3u l=19.3u
-XCR9 RAMP VSS cap_cmim w=19.3u l=19.3u
+XCR2 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR3 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR4 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR5 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR6 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR7 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR8 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
+XCR9 RAMP VSS cap_cmim w=19.3u l=19.3u $ C_r unit
 
 * ramp reset and sharing
 XRESET VDDA VSS RESET RAMP VSS bootswitch
