@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 
 all: gmid rtl
 
-# Shortened WAKE for the transistor benches; the startup bench shows the bias settled by then
+# Shortened WAKE for the transistor benches, which start from a settled operating point
 BENCH_WAKE_CLOCKS = 64
 
 rtl: build/rtl/tb_beard_ctrl.vvp build/rtl/beard_ctrl_bench

@@ -57,7 +57,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the 
 | buffer | two stages, class-A output, Miller capacitor and drive-mode load switched by DRIVE |
 | bootswitch | bootstrapped sg13_hv_nmos switch with a 0.1 pF boost capacitor, all thick-oxide |
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs, the clock and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks instead of 2048, because the startup bench shows the reference current settled within 112 us at every corner and the convert bench starts from an operating point.
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs, the clock and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 33 us at 50k and 112 us at 1M (startup bench), which 64 clocks would not cover.
 
 The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. The settling of C_h from power-up within the full WAKE is not simulated yet.
 
