@@ -40,7 +40,7 @@ At tt the three conversions give these edge-timed widths and codes (convert benc
 | 100k | 25.419 us | 2.828 us | 22.591 us | 90 |
 | 200k | 50.726 us | 5.641 us | 45.086 us | 180 |
 
-The untrimmed offset of the gain stage spans -7.8 to +3.4 mV over the 30 samples, and the drift bench's trim search at 27 C picks code 32. The trim step is 0.49, 0.54 and 0.60 mV at 0, 27 and 70 C at 50k, so it rises with temperature (scratch decks of the gain stage). A conversion takes 283 to 480 CPU seconds when the convert bench runs alone (signoff sim at tt), and up to 715 during a whole sign-off run, over the 3-minute budget.
+The untrimmed offset of the gain stage spans -7.8 to +3.4 mV over the 30 samples, and the drift bench's trim search at 27 C picks code 32. The trim step is 0.49, 0.54 and 0.60 mV at 0, 27 and 70 C at 50k, so it rises with temperature (offset bench at tt, nominal devices). A conversion takes 283 to 480 CPU seconds when the convert bench runs alone (signoff sim at tt), and up to 715 during a whole sign-off run, over the 3-minute budget.
 
 ## Design
 
