@@ -30,6 +30,21 @@ In the first whole conversions, V_th was 0.319 V at 50k against 10·V(SENSE) = 0
 
 The divider now has a 0.3 pF capacitor across each diode, so its fast ratio is also close to 1/10 and the loop recovers at the OTA's own speed. The gain-loop margin at tt went from 42.5 to 94 degrees (``stability`` bench). The convert bench starts C_h at the settled VREF, which a gain-stage operating point gives at the same sensor, code and temperature, because the bench's shortened WAKE is far shorter than the power-up settling of the hold node. With both changes, V_th at the ramp start is within 0.2 mV of the settled VREF at every resistance, and the linearity error is 0.41 % (``convert`` bench at tt). The power-up settling of C_h within the product's WAKE of 2048 clocks is not simulated yet.
 
+Ideal preload switch stopped the transient
+------------------------------------------
+
+A first way to start C_h at V_th was an ideal ngspice switch from VREF to C_h, opened during reset. Its jump from 1 kOhm to 1e16 ohm made the transient stop with "Too many iterations without convergence" (``convert`` bench at tt). The bench now sets ``.ic`` on C_h, RAMP and C_s instead, with the C_h value from an operating point of the gain stage.
+
+Gain-stage operating point fails at slow_cold (open)
+----------------------------------------------------
+
+The convert bench's gain-stage operating point (a temperature sweep from 27 C to 0 C) and the stability deck's operating point both fall back to a transient operating point at slow_cold, so the ratio and the three margins have no figure there (sign-off run). The nodesets and tolerances that the offset bench uses at tt are not enough at ss and 1.08 V.
+
+Orphaned ngspice runs after a failed conversion
+-----------------------------------------------
+
+When one of the three conversions failed, the convert bench exited and left the other two ngspice processes running. The bench now kills the runs that are still going when one of them fails.
+
 Folding sinks in triode at 50k
 ------------------------------
 
@@ -63,7 +78,7 @@ A 10u/2u hv PMOS input pair sits in moderate inversion at 50k, so its gm per cur
 Comparator tail headroom at slow_cold
 -------------------------------------
 
-With a 1u/0.5u input pair whose bulk sat on the tail, the comparator's tail current fell 1 % below its low-input value at a common mode of 0.32 V at slow_cold, below V_th there. A 2u/0.25u pair of the same 0.5 um² gate area sits about 30 mV lower in |V_GS| and moved that point to 0.35 V (scratch deck, 50k bias). It is still the tightest margin in the comparator.
+With a 1u/0.5u input pair whose bulk sat on the tail, the comparator's tail current fell 1 % below its low-input value at a common mode of 0.32 V at slow_cold, below V_th there. A 2u/0.25u pair of the same 0.5 um² gate area sits about 30 mV lower in the magnitude of V_GS and moved that point to 0.35 V (scratch deck, 50k bias). It is still the tightest margin in the comparator.
 
 Buffer drive-mode offset from device geometry
 ---------------------------------------------

@@ -17,7 +17,7 @@ R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the
                                                                                                                 see the design notes); the precharge transient at 1M and slow_cold is not run
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; the 1M conversion at
                                                                                                                 slow_cold is not run yet
-R5   Hold capacitor floats between conversions   serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; the conversion entered with C_h 50 mV
+R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; the conversion entered with C_h 50 mV
                                                                                                                 off is not run yet
 R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C                  ``offset`` bench prints the step; the trimmed-sample drift run is not made yet
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
@@ -26,8 +26,8 @@ R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parame
 R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
                                                                                                                 ERR; the model's comparator offset is not built
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
-     boost                                                  first 4 clocks                                      every ``convert`` run starts from reset with the switches held closed through WAKE, so
-                                                                                                                TRACK's recharge is what boosts them
+     boost                                                  first 4 clocks                                      the conversion that starts with every boost capacitor discharged is not run yet (the
+                                                                                                                ``convert`` runs start with the boost capacitors charged by the operating point)
 R11  A dead bias passes the start-up row          serious   settled only with V(SENSE) within 0.75 to 1.5 times ``startup`` bench; pytest of the rule on a dead-bias waveform, a current still moving
                                                             U_T·ln 4 and a flat last fifth                      and truncated or garbled records (``tests/test_startup.py``)
 ==== ============================================ ========= =================================================== ==========================================================================================
@@ -38,13 +38,18 @@ Review of the first drafts
 ==== ============ ======================================================== ========================================================= ================================================
 #    Block        Failing case                                             Fix                                                       Test or run
 ==== ============ ======================================================== ========================================================= ================================================
-F1   betamult     V(SENSE) 52 mV, 1x device unsaturated at 1M              sg13_hv_nmos pair, NG at 0.33 to 0.62 V; ratio held by    ``betamult_op`` bench; ``startup`` bench
-                                                                           series output cascodes
-F2   gain_ota     gate current of the thin-oxide input loads the tap       see the gain stage                                        ``convert`` and ``offset`` benches
-F3   gain_ota     folding sinks and cascodes unsaturated at 1M             see the gain stage                                        ``offset`` bench
-F4   trim_dac     units below their off current at 1M and 70 C             see the gain stage                                        ``offset`` bench, DAC step at 0, 27 and 70 C
-F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage                             ``convert`` bench (OUT rises at both crossings)
-F6   buffer       class-AB output thought necessary                        class-A second stage                                      ``stability`` bench
+F1   betamult     V(SENSE) 52 mV, 1x device unsaturated at 1M              sg13_hv_nmos pair, NG at 0.33 to 0.62 V; ratio held by    ``betamult_op`` bench (recorded at 0, 27, 70 C);
+                                                                           series output cascodes                                    ``startup`` bench
+F2   gain_ota     gate current of the thin-oxide input loads the tap       sg13_hv_pmos input pair, under 1e-16 A into the tap       ``convert`` bench (linearity 0.41 % at tt);
+                                                                                                                                     ``offset`` bench
+F3   gain_ota     folding sinks and cascodes unsaturated at 1M             hv NMOS sinks, cascodes on the sinks' gate; folding       ``offset`` bench at tt; still 0.112 V at fast_hot
+                                                                           nodes at 0.16 V (50k) and 0.23 V (1M) at tt               and 50k (scratch deck), corners not closed
+F4   trim_dac     units below their off current at 1M and 70 C             hv NMOS units of I/320 and hv switches                    ``offset`` bench prints the step at 0, 27, 70 C
+                                                                                                                                     (0.49, 0.54, 0.60 mV at tt)
+F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage; current with OUT high      ``convert`` bench (OUT rises at both crossings);
+                                                                           still over budget (listed)                                ``signoff/pending`` comparator_current
+F6   buffer       class-AB output thought necessary                        class-A second stage                                      ``stability`` bench (drive-mode margin still
+                                                                                                                                     missed, see R3)
 ==== ============ ======================================================== ========================================================= ================================================
 
 Findings of the first whole conversion
