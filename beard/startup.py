@@ -77,17 +77,20 @@ def main():
     temperature_c = float(temperature)
     print(f"startup: reading {directory} at {temperature_c:g} C")
 
+    # A record that cannot be read voids the run; a bias judged dead prints a failing figure
     status = 0
     for name, file_name in SENSORS:
         try:
             times, currents, voltages = read_record(directory / file_name)
             settled_us, reason = judge(times, currents, voltages, temperature_c)
         except (MeasureError, OSError) as error:
-            settled_us, reason = None, str(error)
+            print(f"startup: {name} FAILED: {error}")
+            print(f"settle_{name}_us = {FAILED_US:g}")
+            status = 1
+            continue
         if reason is not None:
             print(f"startup: {name} FAILED: {reason}")
             print(f"settle_{name}_us = {FAILED_US:g}")
-            status = 1
             continue
         print(f"startup: {name} final I = {currents[-1] * 1e9:.4g} nA, "
               f"V(SENSE) = {voltages[-1] * 1e3:.4g} mV")

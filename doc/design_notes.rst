@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and its fix or its state. Every figure comes from a schematic simulation, and each entry names the run. Runs marked "scratch deck" were made by hand decks that the project does not keep.
+Each entry is a failure met while building the converter, with its cause and its fix or its state. Each entry names the run behind its figures and says whether the gain core was simulated from its schematic or its extracted layout. Runs marked "scratch deck" were made by hand decks that the project does not keep.
 
 Sensor voltage 45 % high
 ------------------------
@@ -119,3 +119,59 @@ Inline comments on device lines
 -------------------------------
 
 A ``*`` comment after a device line broke ngspice's parser. Inline comments use ``$``.
+
+Leakage on the high-impedance nodes
+-----------------------------------
+
+The ``leakage`` bench holds each high-impedance node at its conversion level with the 1M sensor and meters every block terminal on it (``make leakage``, recorded in ``doc/runs/leakage.txt``; gain core extracted, other blocks schematic). The table gives fast_hot, where leakage is largest. C_h and the tap sit at VREF (0.435 V) and 0.1·VREF, RAMP at half of VREF, C_s at 0 V. Currents flow out of the node.
+
+============== ================================ ============= ===================================================
+Node           Terminal                         fast_hot, pA  Against its budget
+============== ================================ ============= ===================================================
+SENSE          gain_ota input gate (hv)         0.0001        I is 44 nA
+Tap            gain_ota input gate (hv)         0.0002        string current 220 pA
+Tap string     n-well junction of one device    1.85          estimate, see below
+C_h            hold switch, open                0.001
+C_h            buffer input gate (lv)           0.80
+C_h            comparator INN gate (lv)         1.74          2.54 pA in all, 1.1 mV/ms on 2.25 pF
+RAMP           reset switch, open               4.99
+RAMP           share switch, open               4.99
+RAMP           precharge switch, open           0.002
+RAMP           comparator INP gate (lv)         -0.25
+RAMP           steer, loss to the dump          1.81          11.5 pA in all against 20 pA (I/5 is 8.83 nA)
+Boost top      closed switch, A at VREF         75 V/s        gate droop; the boost lasts about 20 ms
+Boost top      closed switch, A at VSS          -20 V/s       the gate rises
+DAC unit       unit current against its own off 140 / 0.42    330 times its off current
+============== ================================ ============= ===================================================
+
+Two nodes miss their budget or have no model. The hold capacitor loses 0.34 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), which is 0.08 % of V_th against 0.05 %. Nearly all of it is the gate current of the thin-oxide inputs of the buffer and the comparator. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 1.4 pA (tt) and 1.85 pA (fast_hot) for one 5 um by 6 um well at 0.4 V, nearly flat in voltage, which reads like a measurement floor rather than a junction. Taken at face value it is a quarter of the string's 5.7 pA at tt. At slow_cold the bench's operating point leaves VREF unsettled (0.049 V), so that corner's line in the record is not used.
+
+Gain stage settles for milliseconds after power-up (open)
+---------------------------------------------------------
+
+From a supply ramp, VREF reached 0.229 V after 2 ms and 0.375 V only after 8 ms at tt with the 1M sensor, against 0.376 V settled (scratch deck from the ``leakage`` bench, schematic). At power-up the tap is pulled above its share of VREF, and the divider's capacitors keep that charge. Only the string's picoamps can move it, at a time constant of about 1.7 ms a stage at tt, and a hundred times that at slow_cold. WAKE (2048 clocks, 512 us) is far shorter, so the first conversions after power-up use a low V_th. Resetting the charge of each divider capacitor during WAKE with a thick-oxide PMOS across each device, inside that device's own well, would leave only the error of the tap's gate capacitance. This has not been tried.
+
+Start-up post voided a judged dead bias
+---------------------------------------
+
+A beta multiplier whose start-up capacitor sat on the wrong rail gave a current still moving at the end of the 1M record. The start-up post printed the failing figure but also exited non-zero, so signoff voided the run instead of failing the row. The post now exits non-zero only for a record it cannot read, and prints 1e9 us for a bias that it judges dead or unsettled (``tests/test_startup.py``).
+
+Divider substrate left untied
+-----------------------------
+
+The first divider extraction had an ``untied_substrate`` node with about 6 fF to each string node, because the cell holds only PMOS in wells. In simulation that node would float. A pSD tie strip on VSS now runs under the string (``signoff extract signoff/gain_core.toml gain_divider``).
+
+pSD around thick-oxide PMOS gates
+---------------------------------
+
+The first DRC found 12 pSD.i1 errors on the input-pair row, because a thick-oxide PMOS gate needs 0.40 um of pSD around it rather than 0.30 um. The script draws 0.45 um (``signoff run signoff/gain_core.toml --only drc``).
+
+Short Metal3 tracks
+-------------------
+
+A net that reaches a routing channel through one stub got a 0.4 um track, under the 0.144 um² minimum area of Metal3 (one error in trim_dac). Every track is now at least 0.7 um long.
+
+Hold switch in the gain-loop bench
+----------------------------------
+
+The bootswitch block leaves its boost nodes with no DC path, and the 1 Tohm rshunt that would give them one loads the divider. The ``gain_loop`` bench of the drawn core therefore loads VREF with the switch's own hv NMOS, its gate held at VREF + 0.93·VDDA (the boost measured in a transient), and C_h behind it.

@@ -30,15 +30,4 @@ XCC7 n7 n6 cap_cmim w=14u l=14u $ same as XCC1
 XCC8 n8 n7 cap_cmim w=14u l=14u $ same as XCC1
 XCC9 n9 n8 cap_cmim w=14u l=14u $ same as XCC1
 XCC10 TOP n9 cap_cmim w=14u l=14u $ same as XCC1
-
-* wire load
-CTAP TAP VSS 3f
-Cn2 n2 VSS 2f
-Cn3 n3 VSS 2f
-Cn4 n4 VSS 2f
-Cn5 n5 VSS 2f
-Cn6 n6 VSS 2f
-Cn7 n7 VSS 2f
-Cn8 n8 VSS 2f
-Cn9 n9 VSS 2f
 .ends gain_divider

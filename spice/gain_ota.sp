@@ -35,16 +35,4 @@ XN4b casc_n mirror FOLDN VSS sg13_lv_nmos w=0.5u l=10u $ matches XN3b
 * Thick oxide holds V_GS near 0.47 V at 1M, far above the off current, while staying in weak inversion at 50k.
 XN1 FOLDP mirror VSS VSS sg13_hv_nmos w=8u l=2u $ W/L 4 keeps V_DSsat near 0.1 V at 50k
 XN2 FOLDN mirror VSS VSS sg13_hv_nmos w=8u l=2u $ same as XN1
-
-* wire load
-Ctail tail VSS 5f
-Ctail_m tail_m VSS 2f
-CFOLDP FOLDP VSS 5f
-CFOLDN FOLDN VSS 5f
-Cmirror mirror VSS 4f
-Ccasc_p casc_p VSS 2f
-Ccasc_n casc_n VSS 2f
-Csrc_a3 src_a3 VSS 2f
-Csrc_b3 src_b3 VSS 2f
-COUT OUT VSS 3f
 .ends gain_ota

@@ -146,35 +146,4 @@ XI5p T5_n T5 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ minimum inverter for the co
 XI5n T5_n T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter for the complement
 XW5p FOLDP T5 sink5 VSS sg13_hv_nmos w=1u l=0.45u $ thick oxide puts no gate current on FOLDP
 XW5n FOLDN T5_n sink5 VSS sg13_hv_nmos w=1u l=0.45u $ thick oxide puts no gate current on FOLDN
-
-* wire load
-Cgate gate VSS 10f
-Cref_0 ref_0 VSS 1f
-Cref_1 ref_1 VSS 1f
-Cref_2 ref_2 VSS 1f
-Cref_3 ref_3 VSS 1f
-Cref_4 ref_4 VSS 1f
-Cref_5 ref_5 VSS 1f
-Cref_6 ref_6 VSS 1f
-Cref_7 ref_7 VSS 1f
-Cref_8 ref_8 VSS 1f
-Cref_9 ref_9 VSS 1f
-Cref_10 ref_10 VSS 1f
-Cref_11 ref_11 VSS 1f
-Cref_12 ref_12 VSS 1f
-Cref_13 ref_13 VSS 1f
-Cref_14 ref_14 VSS 1f
-Cref_15 ref_15 VSS 1f
-Csink0 sink0 VSS 2f
-CT0_n T0_n VSS 1f
-Csink1 sink1 VSS 3f
-CT1_n T1_n VSS 1f
-Csink2 sink2 VSS 4f
-CT2_n T2_n VSS 1f
-Csink3 sink3 VSS 5f
-CT3_n T3_n VSS 1f
-Csink4 sink4 VSS 6f
-CT4_n T4_n VSS 1f
-Csink5 sink5 VSS 7f
-CT5_n T5_n VSS 1f
 .ends trim_dac

@@ -112,3 +112,17 @@ def test_good_run_prints_both_figures(tmp_path, monkeypatch, capsys):
     print(output)
     assert "settle_50k_us = 23." in output
     assert "settle_1m_us = 9" in output
+
+
+def test_dead_bias_prints_a_failing_figure(tmp_path, monkeypatch, capsys):
+    # A judged dead bias is a result that fails the row, not a run that could not be read
+    dead = [3e-12 * (1.0 - math.exp(-index * STEP / 2e-6)) for index in range(801)]
+    record(tmp_path / "startup_50k.txt", good_start(tau=5e-6, final=0.72e-6), resistance=50e3)
+    record(tmp_path / "startup_1m.txt", dead)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert startup.main() == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "1m FAILED" in output
+    assert "settle_1m_us = 1e+09" in output
