@@ -26,8 +26,9 @@ R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parame
 R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
                                                                                                                 ERR; the model's comparator offset is not built
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
-     boost                                                  first 4 clocks                                      the conversion that starts with every boost capacitor discharged is not run yet (the
-                                                                                                                ``convert`` runs start with the boost capacitors charged by the operating point)
+     boost                                                  first 4 clocks                                      ``make boost-discharged``: a 100k conversion whose boost capacitors are drained during
+                                                                                                                WAKE gives CODE 90, as the settled one does (tt, gain core extracted,
+                                                                                                                ``doc/runs/boost_discharged.txt``)
 R11  A dead bias passes the start-up row          serious   settled only with V(SENSE) within 0.75 to 1.5 times ``startup`` bench; pytest of the rule on a dead-bias waveform, a current still moving
                                                             U_T·ln 4 and a flat last fifth                      and truncated or garbled records (``tests/test_startup.py``)
 ==== ============================================ ========= =================================================== ==========================================================================================
