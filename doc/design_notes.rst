@@ -175,3 +175,33 @@ Hold switch in the gain-loop bench
 ----------------------------------
 
 The bootswitch block leaves its boost nodes with no DC path, and the 1 Tohm rshunt that would give them one loads the divider. The ``gain_loop`` bench of the drawn core therefore loads VREF with the switch's own hv NMOS, its gate held at VREF + 0.93·VDDA (the boost measured in a transient), and C_h behind it.
+
+Buffer offset from the second stage's V_DS
+------------------------------------------
+
+The drive-mode offset is the current imbalance at d2 divided by the gm of XM2. XM6 ran at V_DS = OUT while the mirror ran at d1, the switched diode load settled a few mV away from d2, and the second stage's current was 0.6 % away from twice the tail's. That left +0.44 mV at 50k and -0.72 mV at 1M at tt. XM6 now has an NMOS cascode, biased from an I/4 replica of the mirror, that holds its drain at d1, and the second stage is two copies of the tail stack. A triode device from d2 to d1, gated by the cascode bias, replaces the diode load. It carries no current at balance and stays in circuit in both modes. The residue is +0.025 mV at 50k and -0.031 mV at 1M at tt (scratch transient deck, schematic, precharge switch boosted). The buffer now draws about 2.25 I instead of 1.55 I.
+
+Gate current of the buffer's Miller switch
+------------------------------------------
+
+The closed thin-oxide Miller switch puts tens of picoamps into d2 at 1M, which is 0.1 to 0.2 mV of offset. A copy of the switch on d1 cancels it through the mirror.
+
+Buffer residue at the corners (open)
+------------------------------------
+
+At fast_hot and 1M the buffer's mirror runs at I/4 (11 nA) near the leakage floor of the lv NMOS, and the residue is -0.90 mV. At slow_cold and 50k OUT sits within 0.1 V of d1, the new cascode leaves saturation, and the residue is +0.055 mV. A narrower mirror (0.3u/6u) mended fast_hot but cut the idle margin to 38 degrees (scratch decks, schematic).
+
+Comparator crowbar at the threshold
+-----------------------------------
+
+While the buffer holds RAMP at V_th, the comparator's second-stage output rests near 0.27 V, and the lv output inverter drew 1.378 uA in all, with a 6.06 uA peak at the trip point. Thick-oxide inverter devices, whose thresholds add up to about VDDA, bring the comparator to 1.135 uA with OUT high and 1.154 uA at the peak (DC sweep, tt, 50k, scratch deck, schematic).
+
+Unboosted switches in a combined loop deck
+------------------------------------------
+
+An operating point leaves a closed bootstrapped switch unboosted, because its boost nodes have no DC path. In the stability deck the precharge switch then read about 457 kOhm instead of a few kilohms, which isolated C_r and gave the 14.9 degrees of drive-mode margin. In a transient the switch holds its gate 0.93·VDDA above A. With the boost node held there through 1 Gohm, the unchanged buffer had 71.9 to 84.0 degrees in drive mode (scratch deck, schematic). With four bias copies in one deck, the operating point could also land the 1M beta multiplier in its starved state, so single-case decks are preferred.
+
+Sensing RAMP behind the precharge switch
+----------------------------------------
+
+Feeding RAMP back through a second bootstrapped switch removes the switch resistance from the loop, and with it the phase lead of the R_on·C_r zero. It gave 58.4 degrees at tt and 50k against 83.6 for the unchanged buffer, and it puts one more switch on RAMP, so it was not adopted (scratch deck, schematic).

@@ -47,10 +47,12 @@ F3   gain_ota     folding sinks and cascodes unsaturated at 1M             hv NM
                                                                            nodes at 0.16 V (50k) and 0.23 V (1M) at tt               and 50k (scratch deck), corners not closed
 F4   trim_dac     units below their off current at 1M and 70 C             hv NMOS units of I/320 and hv switches                    ``offset`` bench prints the step at 0, 27, 70 C
                                                                                                                                      (0.49, 0.54, 0.60 mV at tt)
-F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage; current with OUT high      ``convert`` bench (OUT rises at both crossings);
-                                                                           still over budget (listed)                                ``signoff/pending`` comparator_current
-F6   buffer       class-AB output thought necessary                        class-A second stage                                      ``stability`` bench (drive-mode margin still
-                                                                                                                                     missed, see R3)
+F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage; thick-oxide output         ``convert`` bench (OUT rises at both crossings);
+                                                                           inverter against the crowbar at the threshold             DC sweep at tt and 50k, 1.135 uA with OUT high
+                                                                                                                                     (scratch deck); delay at 1M not rerun
+F6   buffer       class-AB output thought necessary                        class-A second stage, cascoded to the mirror's V_DS       ``stability`` bench; precharge residue +0.025 mV
+                                                                                                                                     (50k) and -0.031 mV (1M) at tt (scratch transient);
+                                                                                                                                     fast_hot 1M and slow_cold 50k still missed (listed)
 ==== ============ ======================================================== ========================================================= ================================================
 
 Findings of the first whole conversion

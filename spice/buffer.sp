@@ -7,65 +7,66 @@ XT1 tail_b VBP tail_a VDDA sg13_lv_pmos w=2u l=4u $ second unit of the series pa
 XTC tail VBPC tail_b VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
 * input pair
-* Bulk on the tail lowers |VGS|, so the tail stays saturated with V_th near 0.45 V at 1.08 V.
 XM1 d1 INN tail tail sg13_lv_pmos w=2u l=0.25u $ 0.5 um2 of gate, since INP sits on the hold capacitor
 XM2 d2 INP tail tail sg13_lv_pmos w=2u l=0.25u $ matches XM1
 
 * mirror load
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=0.5u l=2u $ weak inversion at I/4
-XM4 d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=2u $ matches XM3
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ W/L of 1/6 keeps d1 clear of the leakage floor at 1M and fast_hot
+XM4 d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ matches XM3
+
+* first-stage load
+* XLD ties d2 to d1 with a triode conductance that follows the bias current. It sets the
+* low first-stage gain that the drive mode needs and carries no current at balance.
+XLDA d2 cbias load VSS sg13_lv_nmos w=0.15u l=8u $ a twelfth of the W/L of XCR, weak against gm of XM2
+XLDB load cbias d1 VSS sg13_lv_nmos w=0.15u l=8u $ second of the series pair
 
 * second stage, I
-XS0 out_s VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ frozen bias unit, I
-XSC OUT VBPC out_s VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
-XM6A OUT d2 VSS VSS sg13_lv_nmos w=0.5u l=2u $ copy of XM4, four in parallel carry I near the mirror VGS
-XM6B OUT d2 VSS VSS sg13_lv_nmos w=0.5u l=2u $ parallel copy of XM4
-XM6C OUT d2 VSS VSS sg13_lv_nmos w=0.5u l=2u $ parallel copy of XM4
-XM6D OUT d2 VSS VSS sg13_lv_nmos w=0.5u l=2u $ parallel copy of XM4
+* Two copies of the tail stack give exactly twice its current, so the second stage
+* balances with d2 at d1.
+XS0 out_a VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ copy of XT0
+XS1 out_b VBP out_a VDDA sg13_lv_pmos w=2u l=4u $ copy of XT1
+XSC OUT VBPC out_b VDDA sg13_lv_pmos w=2u l=1u $ copy of XTC
+XS2 out_c VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ copy of XT0
+XS3 out_d VBP out_c VDDA sg13_lv_pmos w=2u l=4u $ copy of XT1
+XSD OUT VBPC out_d VDDA sg13_lv_pmos w=2u l=1u $ copy of XTC
+XM6A foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ copy of XM4, four carry I at its density
+XM6B foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ parallel copy of XM4
+XM6C foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ parallel copy of XM4
+XM6D foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ parallel copy of XM4
+* The cascodes hold foot at the level of d1, so XM6 sees the V_DS of XM3 and XM4.
+* At 50k and slow_cold OUT sits within 0.1 V of d1 and they leave saturation.
+XC6A OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ wide, low V_DSsat under OUT
+XC6B OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
+XC6C OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
+XC6D OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
+
+* cascode bias, I/4
+XR0 rep_0 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ four units in series give I/4, the current of XM3
+XR1 rep_1 VBP rep_0 VDDA sg13_lv_pmos w=2u l=4u $ series unit
+XR2 rep_2 VBP rep_1 VDDA sg13_lv_pmos w=2u l=4u $ series unit
+XR3 rep_3 VBP rep_2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
+XRC cbias VBPC rep_3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
+XCR cbias cbias replica VSS sg13_lv_nmos w=1u l=0.5u $ copy of a cascode at its current
+XMR replica replica VSS VSS sg13_lv_nmos w=0.5u l=3u $ copy of XM3 at its current, sits at d1
 
 * Miller capacitor, idle mode only
 XI1P DRIVE_B DRIVE VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ static inverter, small
 XI1N DRIVE_B DRIVE VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ static inverter, small
 XSM d2 DRIVE_B miller VSS sg13_lv_nmos w=0.3u l=0.5u $ tens of kilohms on, far below 1/gm of the second stage
-XCC miller OUT cap_cmim w=8u l=8u $ about 100 fF, several times the d2 and OUT load
-
-* switched load, drive mode only
-* The load diode is biased at the level of d2, so closing XSL moves little DC current.
-XL0 load_0 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ twenty units in series give I/20, a fifth of XM2's current
-XL1 load_1 VBP load_0 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL2 load_2 VBP load_1 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL3 load_3 VBP load_2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL4 load_4 VBP load_3 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL5 load_5 VBP load_4 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL6 load_6 VBP load_5 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL7 load_7 VBP load_6 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL8 load_8 VBP load_7 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL9 load_9 VBP load_8 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL10 load_10 VBP load_9 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL11 load_11 VBP load_10 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL12 load_12 VBP load_11 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL13 load_13 VBP load_12 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL14 load_14 VBP load_13 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL15 load_15 VBP load_14 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL16 load_16 VBP load_15 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL17 load_17 VBP load_16 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL18 load_18 VBP load_17 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XL19 load_19 VBP load_18 VDDA sg13_lv_pmos w=2u l=4u $ series unit
-XLC diode VBPC load_19 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
-* Copies of XM3 in series, rather than one long device, keep the halo doping of XM3.
-* Four of them at a fifth of its current sit about 7 mV below d1, where d2 settles.
-XML0 diode diode diode_1 VSS sg13_lv_nmos w=0.5u l=2u $ copy of XM3, four in series give a quarter of its W/L
-XML1 diode_1 diode diode_2 VSS sg13_lv_nmos w=0.5u l=2u $ series copy of XM3
-XML2 diode_2 diode diode_3 VSS sg13_lv_nmos w=0.5u l=2u $ series copy of XM3
-XML3 diode_3 diode VSS VSS sg13_lv_nmos w=0.5u l=2u $ series copy of XM3
-XSL d2 DRIVE diode VSS sg13_lv_nmos w=0.3u l=0.5u $ on resistance far below 1/gm of the load diode
+* The closed XSM leaks tens of picoamps of gate current into d2, which is an offset at 1M.
+* XSMD puts the same current into d1, where the mirror cancels it.
+XSMD d1 DRIVE_B d1 VSS sg13_lv_nmos w=0.3u l=0.5u $ copy of XSM
+XCC miller OUT cap_cmim w=11u l=11u $ about 190 fF, idle margin over 55 degrees at fast_hot
 
 * wire load
 Cd1 d1 VSS 2f
 Cd2 d2 VSS 2f
 Ctail tail VSS 2f
+Cfoot foot VSS 2f
+Ccbias cbias VSS 2f
+Creplica replica VSS 1f
+Cload load VSS 1f
 Cmiller miller VSS 1f
-Cdiode diode VSS 1f
 CDRIVE_B DRIVE_B VSS 1f
 COUT OUT VSS 3f
 .ends buffer

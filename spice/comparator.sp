@@ -21,8 +21,10 @@ XMS3 o2 VBPC s2_b VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 XM6 o2 d2 VSS VSS sg13_lv_nmos w=1u l=2u $ equal to XM4, so I/2 balances at the trip point
 
 * output inverter
-XMIP OUT o2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u $ longer than minimum to limit crowbar current on slow edges
-XMIN OUT o2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ same, trip near mid-supply
+* o2 rests near 0.3 V while the buffer holds RAMP at the threshold. Thick-oxide devices,
+* whose thresholds add up to about VDDA, keep the crowbar current small there.
+XMIP OUT o2 VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ threshold near 0.6 V
+XMIN OUT o2 VSS VSS sg13_hv_nmos w=0.3u l=1u $ off at o2 of 0.3 V
 
 * wire load
 Cd1 d1 VSS 2f
