@@ -13,15 +13,17 @@ Mirror ratio moved with the sensor
 
 With a single output cascode at I/5, the output stack ran at a different V_DS from the mirror's diode side, and IRAMP/I moved by 0.4 to 0.8 % between 50k and 1M. The output cascodes are now five unit cascodes in series, matching the five series output units, so the stack sees the V_DS of the diode side. The ratio now moves by 0.12 % at tt and 0.23 % at slow_cold (``betamult_op`` bench, read at the end of a supply ramp).
 
-Cascode bias has a second operating point (open)
-------------------------------------------------
+Beta multiplier "second state" was a fallback snapshot
+------------------------------------------------------
 
-A plain ``.op`` of the beta multiplier with its steer load can land in a state where VBPC sits high and the 1x mirror device is in triode. In that state the 1x branch carries 6.4 nA while the 4x branch carries 45.6 nA, and V(SENSE) reads 45.6 mV at 1M (scratch deck). The start-up bench's dead-bias window does not catch it, because 45.6 mV lies inside it. Supply-ramp transients never reached it at the three corners. The cascode bias must be made independent of NG, or given its own start-up, before the bias is signed off.
+A plain ``.op`` of the beta multiplier with its steer load once gave V(SENSE) = 45.6 mV at 1M with VBPC high and the 1x mirror device in triode. That point breaks the current balance at SENSE by 40 nA, which the 20 pF sensor capacitor carries. With the steer dumping, RAMP has no DC path, the ``.op`` failed, and ngspice fell back to a transient operating point that stopped before the 1M sensor settled. A scan that forces NG and meters the current into the 1x drain crosses zero once, stably, at every corner and sensor, so the block has one DC solution. An ``.op`` with ``rshunt=1e12`` reaches the intended state from starved, dead and high starting guesses, and a transient started from the snapshot settles at 37.66 mV at tt (scratch decks, schematic). The circuit is unchanged.
 
-Steering step over budget (open)
---------------------------------
+Steering step and the ramp switch
+---------------------------------
 
-When the ramp is released, the steer's IN node falls from the dump level to RAMP and the switches inject their gate charge. Together they move RAMP by 0.25 mV at 50k, which is 8.2 ns against the 5 ns budget, and by 0.18 mV at 1M (scratch deck, tt, ideal control edges). The step is not yet measured at the start of pulse 2, where it partly cancels.
+When the ramp is released, the steer's IN node falls from the dump level to RAMP and the switches inject their gate charge. The part of the step that differs between the two pulses is proportional to 0.9·V_th, so it only scales the result. Fitting t1 - t2 at 50k and 1M splits the error into a fixed part of -0.12, +0.91 and -0.57 ns at tt, slow_cold and fast_hot, against the 5 ns budget, and a scale term of -0.35 to -0.41 %. The step of each pulse (about 60 ns at 50k) cancels in t1 - t2 (scratch deck with a kit buffer on EN, schematic).
+
+The same deck showed that at slow_cold and 50k the 0.5 um ramp switch lost its overdrive to body effect near V_th. IN rose to 1.0 V and the slope of pulse 2 fell by 15 %. The ramp switch XSO is now 4 um wide and drops 21 mV at RAMP = 0.353 V. Its leakage onto RAMP is unchanged (1.81 pA at fast_hot, ``leakage`` bench). A full-size dummy switch driven by the complement cut the step of pulse 1 to a third but moved the fixed part to -3.3 ns, so it was not kept.
 
 Gain loop not settled at the end of TRACK
 -----------------------------------------
