@@ -25,19 +25,44 @@ def stop_time(resistance):
     return 1e-6 + BENCH_CLOCKS * CLOCK_PERIOD + 1.5 * first + 10e-6
 
 
-def settled_threshold(folder, resistance, trim_code, vdd, temperature):
-    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
-    if round(temperature) == 27:
-        control = ["op", "let threshold = v(OUT)"]
+# Newton tolerances of the cold retry
+COLD_OPTIONS = "reltol=1e-3 vntol=1e-6 abstol=1e-13 itl1=1000"
+
+
+def threshold_control(temperature, relaxed=False):
+    """Control lines that print the gain stage's VREF as threshold."""
+    if relaxed:
+        # At slow_cold the divider carries about 0.2 pA and Newton never meets reltol 1e-4 there,
+        # so the retry solves the corner temperature directly with looser tolerances.
+        control = [f"option {COLD_OPTIONS}", "op", "let threshold = v(OUT)", "let tap_ratio = v(OUT) / v(TAP)"]
+    elif round(temperature) == 27:
+        control = ["op", "let threshold = v(OUT)", "let tap_ratio = v(OUT) / v(TAP)"]
     else:
         control = [f"dc temp 27 {temperature:g} {-1 if temperature < 27 else 1}",
-                   "let sweep = v(OUT)", "let threshold = sweep[length(sweep) - 1]"]
-    control.append('echo "threshold = $&threshold"')
-    text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
-                        trim_code, "\n".join(control), sensor_ohms=resistance)
+                   "let sweep = v(OUT)", "let threshold = sweep[length(sweep) - 1]",
+                   "let ratios = v(OUT) / v(TAP)", "let tap_ratio = ratios[length(ratios) - 1]"]
+    control += ['echo "threshold = $&threshold"', 'echo "tap_ratio = $&tap_ratio"']
+    return "\n".join(control)
+
+
+def settled_threshold(folder, resistance, trim_code, vdd, temperature):
+    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
     folder.mkdir(parents=True, exist_ok=True)
     offset.spiceinit(folder)
-    return offset.run_deck(folder, "threshold", text, ["threshold"])["threshold"]
+
+    def solve(name, relaxed):
+        text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
+                            trim_code, threshold_control(temperature, relaxed), sensor_ohms=resistance)
+        return offset.run_deck(folder, name, text, ["threshold", "tap_ratio"])
+
+    # try the sweep, then the looser direct solve
+    try:
+        figures = solve("threshold", False)
+    except offset.OperatingPointError as error:
+        print(f"{folder.name}: {error}; retrying with {COLD_OPTIONS}", flush=True)
+        figures = solve("threshold_relaxed", True)
+    print(f"{folder.name}: VREF/TAP {figures['tap_ratio']:.5f}", flush=True)
+    return figures["threshold"]
 
 
 def conversion_deck(resistance, trim_code, vdd, temperature, threshold):

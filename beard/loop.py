@@ -11,6 +11,8 @@ LOOPS = ("gain", "buffer_idle", "buffer_precharge")
 SENSORS = ("50k", "1m")
 VOLTAGE_RUN = "tian_voltage.txt"
 CURRENT_RUN = "tian_current.txt"
+RUN_LOG = "run.log"
+FALLBACK = "Transient op started"
 
 
 def tian(v_voltage, i_voltage, v_current, i_current):
@@ -29,6 +31,21 @@ def tian(v_voltage, i_voltage, v_current, i_current):
             raise MeasureError("probe data give no loop gain")
         gains.append(-1.0 / (1.0 - 1.0 / inner))
     return gains
+
+
+def check_operating_points(path):
+    """Fail when the deck's log is missing or any operating point fell back to a transient one."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    analyses = text.count("Doing analysis at TEMP")
+    if analyses == 0:
+        raise MeasureError(f"{path} shows no analysis")
+    fallbacks = text.count(FALLBACK)
+    if fallbacks:
+        raise MeasureError(f"{fallbacks} of {analyses} operating points fell back to a transient one, see {path}")
+    return analyses
 
 
 def read_wrdata(path):
@@ -129,6 +146,10 @@ def main():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     folder = pathlib.Path(folder)
+
+    # Check the operating points
+    analyses = check_operating_points(folder / RUN_LOG)
+    print(f"{analyses} operating points converged", flush=True)
 
     # Read both probe runs
     print(f"reading probe runs in {folder}", flush=True)

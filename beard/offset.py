@@ -21,6 +21,10 @@ class TrimError(RuntimeError):
     pass
 
 
+class OperatingPointError(TrimError):
+    pass
+
+
 def find_trim(measure, codes=CODES, window=WINDOW):
     """Code whose offset is nearest zero, for an offset that rises with the code.
 
@@ -174,7 +178,7 @@ def run_deck(directory, name, text, names):
     if re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
         raise TrimError(f"ngspice reported an error on {deck.name}, see {name}.log")
     if "Transient op started" in result.stdout + result.stderr:
-        raise TrimError(f"operating point did not converge on {deck.name}, see {name}.log")
+        raise OperatingPointError(f"operating point did not converge on {deck.name}, see {name}.log")
     return parse_figures(result.stdout, names)
 
 

@@ -168,14 +168,37 @@ VIRAMP_betamult_1m iramp_betamult_1m 0 0.2
 VTIAN_betamult_1m probe_betamult_1m ngd_betamult_1m DC 0 AC 1
 ITIAN_betamult_1m 0 probe_betamult_1m DC 0 AC 0
 
+* boost nodes of the closed switches
+* A closed bootswitch leaves its gate and boost capacitor top with no DC path. Tie them through 1 Tohm
+* to 0.93 VDDA above the switched node, where the recharge leaves them. A global rshunt did this before,
+* but it loaded the divider string, which carries only 0.2 pA at slow_cold, and railed VREF.
+VBOOST_gain_50k boost_gain_50k vref_gain_50k {0.93*vdd}
+RBOOST_gain_50k boost_gain_50k xhold_gain_50k.gate 1e12
+VBOOST_gain_1m boost_gain_1m vref_gain_1m {0.93*vdd}
+RBOOST_gain_1m boost_gain_1m xhold_gain_1m.gate 1e12
+VBOOST_buffer_precharge_50k boost_buffer_precharge_50k out_buffer_precharge_50k {0.93*vdd}
+RBOOST_buffer_precharge_50k boost_buffer_precharge_50k xpre_buffer_precharge_50k.gate 1e12
+VBOOST_buffer_precharge_1m boost_buffer_precharge_1m out_buffer_precharge_1m {0.93*vdd}
+RBOOST_buffer_precharge_1m boost_buffer_precharge_1m xpre_buffer_precharge_1m.gate 1e12
+
+* nodes behind open switches
+* The idle buffer's RAMP sits behind the open precharge switch, and in drive mode the Miller
+* capacitor's plate sits behind the open Miller switch. Each gets 1 Tohm to ground.
+RRAMP_buffer_idle_50k ramp_buffer_idle_50k 0 1e12
+RRAMP_buffer_idle_1m ramp_buffer_idle_1m 0 1e12
+RMILLER_buffer_precharge_50k xbuf_buffer_precharge_50k.miller 0 1e12
+RMILLER_buffer_precharge_1m xbuf_buffer_precharge_1m.miller 0 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * find the operating point
-* A closed bootswitch leaves its boost nodes with no DC path, so every node gets 1 Tohm to ground.
-option rshunt=1e12
+* At slow_cold Newton never meets reltol 1e-4 on the divider string, and the transient operating
+* point that ngspice falls back to leaves the string unsettled, so Newton stops at looser tolerances.
+* The post fails if any operating point of this run falls back.
+option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
 op
 
 * print it

@@ -86,16 +86,20 @@ Buffer drive-mode offset from device geometry
 ---------------------------------------------
 
 A 10 um long load diode and a short second-stage NMOS gave the buffer 25 mV of offset in its drive mode. Devices of different length sit at different V_GS for the same current density. The second stage and the load diode are now copies of the 0.5u/2u mirror device, four in parallel and four in series, and the precharge residue is +0.46 mV at 50k and -0.69 mV at 1M (scratch deck, tt, with a stand-in switch). This is still far over the 50 uV budget.
+Buffer drive mode isolated from C_r by an unboosted switch
+----------------------------------------------------------
 
-Buffer drive mode isolated from C_r by the switch (open)
---------------------------------------------------------
-
-With the precharge switch closed, the buffer's drive-mode margin is 14.9 degrees at 50k, with the crossover at 36 MHz. The switch's on-resistance (6.7 kOhm at tt) isolates C_r at that frequency, so C_r no longer sets the dominant pole (``stability`` bench at tt). The pole 1/(2π·R_on·C_r) must lie well above the crossover, either through a lower-resistance precharge switch or a lower drive-mode crossover at 50k.
+The stability deck once gave the buffer 14.9 degrees in drive mode at 50k, with the crossover at 36 MHz. The deck's operating point left the closed precharge switch unboosted, at about 457 kOhm, which isolated C_r (see "Unboosted switches in a combined loop deck"). The deck now holds each closed switch's gate 0.93·VDDA above its switched node, and the margin is 63.5 degrees at tt (``stability`` bench).
 
 Stability deck operating point
 ------------------------------
 
-A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one and the second AC run failed to find one. The stability deck sets ``option rshunt=1e12`` before ``op``.
+A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one. The deck first set ``option rshunt=1e12``, which loads each divider node with about as much current as the string carries when cold. At slow_cold it railed VREF to 0.91 V in a gain-loop deck, and at tt the fallback had left the 1M beta multiplier at V(SENSE) = 46.1 mV, so the first recorded margins came from a wrong operating point. The deck now ties only the closed switches' gate nets, the idle RAMP and the drive-mode Miller plate through 1 Tohm, solves its operating point at ``reltol=1e-3``, and the post fails the run on any fallback to a transient operating point (``tests/test_loop.py``).
+
+Divider string stops Newton at slow_cold
+----------------------------------------
+
+At ss and 0 C the string carries about 0.2 pA, and Newton at reltol 1e-4 does not converge on it, even for the string alone on a source (scratch deck). One diode's I(V) is smooth down to 1e-22 A, so the solver, not the model, is the limit. The threshold solve of the convert bench retries at ``reltol=1e-3`` and fails if that falls back too. The tap ratio then scatters by up to 0.24 % between option sets. The whole-converter deck's own operating point still falls back at slow_cold, and its transient stops with "Too many iterations without convergence" (``convert`` bench at slow_cold).
 
 Beta multiplier loop has no break at its ports
 ----------------------------------------------

@@ -13,8 +13,8 @@ R1   Width rows read from CODE fail by one count  serious   t1 and t2 timed from
                                                                                                                 when CODE differs from the width by more than one count; pytest of the edge timing on
                                                                                                                 off-grid pulses (``tests/test_measure.py``)
 R2   Model INL as a mean over clock phases        serious   INL from code transition levels by bisection        missing: the model is not built
-R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M; still missed (14.9 degrees at 50k,
-                                                                                                                see the design notes); the precharge transient at 1M and slow_cold is not run
+R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 63.5, 73.8 and 72.0 degrees at tt,
+                                                                                                                slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; the 1M conversion at
                                                                                                                 slow_cold is not run yet
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; the conversion entered with C_h 50 mV
@@ -55,15 +55,23 @@ F6   buffer       class-AB output thought necessary                        class
                                                                                                                                      fast_hot 1M and slow_cold 50k still missed (listed)
 ==== ============ ======================================================== ========================================================= ================================================
 
-Findings of the first whole conversion
---------------------------------------
+Findings of the whole conversion and the corner runs
+----------------------------------------------------
 
 ==== ================================================ ========= ================================================= ============================================
 #    Failing case                                     Severity  Fix                                               Test or run
 ==== ================================================ ========= ================================================= ============================================
-C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across each divider diode; conversions     ``convert`` bench at tt (linearity 0.41 %);
-     kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                ``stability`` bench, pm_gain 94 degrees at tt;
-     linearity error read 0.61 % at tt                                                                            power-up settling within WAKE not run
-C2   Gain-stage operating point fails at 0 C, so the  serious   none yet; listed in ``signoff/pending``           ``convert`` and ``stability`` benches at
-     slow_cold conversion and stability runs stop                                                                 slow_cold
+C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across each divider diode; conversions     ``convert`` bench at tt; ``stability`` bench, pm_gain
+     kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                85.9, 88.0 and 79.2 degrees at tt, slow_cold and
+     linearity error read 0.61 % at tt                                                                            fast_hot; power-up settling fails (see C3)
+C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
+     slow_cold conversion and stability runs stop                through 1 Tohm, looser solve that fails on a      bench at slow_cold still stops (listed)
+                                                                fallback; threshold solve retried the same way
+C3   VREF needs about 8 ms after power-up at tt and   serious   none yet; listed in ``signoff/pending``           scratch deck from the ``leakage`` bench
+     1M, against 512 us of WAKE
+C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three
+     slow_cold and 50k (slope of pulse 2 15 % low)                                                                corners; ``leakage`` bench (1.81 pA at fast_hot)
+C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     none yet; listed in ``signoff/pending``           ``leakage`` bench (``make leakage``)
+     conversion at fast_hot (budget 0.05 %)
+C6   Comparator draws 1.38 uA at INP = INN, tt, 50k   minor     thick-oxide output inverter, 1.135 uA             DC sweep (scratch deck, schematic)
 ==== ================================================ ========= ================================================= ============================================

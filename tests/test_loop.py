@@ -6,10 +6,15 @@ import sys
 
 import pytest
 
-from beard.loop import (CURRENT_RUN, VOLTAGE_RUN, MeasureError, loop_gain, peak_db, phase_margin,
-                        read_wrdata, tian)
+from beard.loop import (CURRENT_RUN, RUN_LOG, VOLTAGE_RUN, MeasureError, check_operating_points, loop_gain,
+                        peak_db, phase_margin, read_wrdata, tian)
 
 FREQUENCIES = [10 ** (index / 20.0) for index in range(0, 181)]
+CONVERGED_LOG = ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
+                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") * 3
+FALLBACK_LOG = CONVERGED_LOG + ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
+                                "Warning: source stepping failed\nNote: Transient op started\n"
+                                "Note: Transient op finished successfully\n")
 CASES = [f"{loop}_{sensor}" for loop in ("gain", "buffer_idle", "buffer_precharge", "betamult")
          for sensor in ("50k", "1m")]
 
@@ -55,6 +60,7 @@ def write_runs(folder, loops):
         current_lines.append(" ".join(current_row))
     (folder / VOLTAGE_RUN).write_text("\n".join(voltage_lines) + "\n")
     (folder / CURRENT_RUN).write_text("\n".join(current_lines) + "\n")
+    (folder / RUN_LOG).write_text(CONVERGED_LOG)
 
 
 def default_loops():
@@ -189,3 +195,31 @@ def test_missing_input_fails(tmp_path):
     assert run_module(tmp_path).returncode != 0
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_converged_operating_points(tmp_path):
+    print("checking a log whose operating points all converged")
+    path = tmp_path / RUN_LOG
+    path.write_text(CONVERGED_LOG)
+    assert check_operating_points(path) == 3
+
+
+def test_fallback_operating_point_fails(tmp_path):
+    print("checking a log with a transient operating point")
+    write_runs(tmp_path, default_loops())
+    (tmp_path / RUN_LOG).write_text(FALLBACK_LOG)
+    with pytest.raises(MeasureError, match="1 of 4"):
+        check_operating_points(tmp_path / RUN_LOG)
+    result = run_module(tmp_path)
+    assert result.returncode != 0
+    assert "fell back" in result.stderr
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    print("checking a missing and an empty simulator log")
+    write_runs(tmp_path, default_loops())
+    (tmp_path / RUN_LOG).unlink()
+    assert run_module(tmp_path).returncode != 0
+    (tmp_path / RUN_LOG).write_text("")
+    with pytest.raises(MeasureError):
+        check_operating_points(tmp_path / RUN_LOG)

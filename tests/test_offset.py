@@ -1,8 +1,11 @@
 import math
+import os
+import textwrap
 
 import pytest
 
-from beard.offset import TrimError, code_bits, find_trim, parse_figures
+from beard import convert
+from beard.offset import OperatingPointError, TrimError, code_bits, find_trim, parse_figures, run_deck
 
 
 def line(offset_mv, step_mv=0.5):
@@ -100,3 +103,60 @@ def test_parse_figures():
         parse_figures("offset_mv = \n", ["offset_mv"])
     with pytest.raises(TrimError):
         parse_figures("offset_mv = nan\n", ["offset_mv"])
+
+
+def fake_ngspice(folder, monkeypatch, converges_when):
+    """An ngspice stand-in that falls back to a transient operating point unless the deck holds a marker."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(textwrap.dedent(f"""\
+        #!/bin/sh
+        deck=$(cat "$2")
+        case "$deck" in
+          *{converges_when!r}*) echo "Note: Dynamic gmin stepping completed" ;;
+          *) echo "Note: Transient op started"; echo "Note: Transient op finished successfully" ;;
+        esac
+        echo "threshold = 0.3342"
+        echo "tap_ratio = 9.9856"
+        echo "offset_mv = -0.125"
+        """))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+
+
+def test_fallback_operating_point_fails(tmp_path, monkeypatch):
+    print("a transient operating point is a failure, not a figure")
+    fake_ngspice(tmp_path, monkeypatch, "never in any deck")
+    with pytest.raises(OperatingPointError):
+        run_deck(tmp_path, "offset", "* deck\n.end\n", ["offset_mv"])
+    assert issubclass(OperatingPointError, TrimError)
+
+
+def test_threshold_retries_with_looser_tolerances(tmp_path, monkeypatch):
+    print("the cold threshold falls back to the looser direct solve")
+    fake_ngspice(tmp_path, monkeypatch, convert.COLD_OPTIONS)
+    threshold = convert.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
+    assert threshold == pytest.approx(0.3342)
+    assert (tmp_path / "run" / "threshold.log").is_file()
+    assert (tmp_path / "run" / "threshold_relaxed.log").is_file()
+
+
+def test_threshold_fails_when_retry_fails(tmp_path, monkeypatch):
+    print("a retry that also falls back stops the bench")
+    fake_ngspice(tmp_path, monkeypatch, "never in any deck")
+    with pytest.raises(OperatingPointError):
+        convert.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
+
+
+def test_threshold_control():
+    print("control lines of the three threshold solves")
+    assert convert.threshold_control(27.0).startswith("op")
+    assert convert.threshold_control(0.0).startswith("dc temp 27 0 -1")
+    assert convert.threshold_control(70.0).startswith("dc temp 27 70 1")
+    relaxed = convert.threshold_control(0.0, relaxed=True).splitlines()
+    assert relaxed[:2] == [f"option {convert.COLD_OPTIONS}", "op"]
+    for temperature, relaxed in ((27.0, False), (0.0, False), (0.0, True)):
+        text = convert.threshold_control(temperature, relaxed)
+        assert 'echo "threshold = $&threshold"' in text and 'echo "tap_ratio = $&tap_ratio"' in text
