@@ -65,7 +65,7 @@ C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across ea
      kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                85.9, 88.0 and 79.2 degrees at tt, slow_cold and
      linearity error read 0.61 % at tt                                                                            fast_hot; power-up settling fails (see C3)
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
-     slow_cold conversion and stability runs stop                through 1 Tohm, looser solve that fails on a      bench at slow_cold still stops (listed)
+     slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold still stops (listed)
                                                                 fallback; threshold solve retried the same way
 C3   VREF needs about 8 ms after power-up at tt and   serious   none yet; listed in ``signoff/pending``           scratch deck from the ``leakage`` bench
      1M, against 512 us of WAKE
