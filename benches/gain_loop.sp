@@ -64,6 +64,9 @@ set wr_singlescale
 set wr_vecnames
 
 * find the operating point
+* At slow_cold Newton never meets reltol 1e-4 on the divider string, which carries about 0.2 pA,
+* and the transient fallback leaves the string unsettled. The post fails any run that falls back.
+option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
 op
 let sense_50k_mv = 1000*v(sense_50k)
 let sense_1m_mv = 1000*v(sense_1m)
