@@ -75,6 +75,9 @@ XWELL well_m vss ddnwpsub w=5u l=6u
 save v(sense) v(vref) v(foldp_ota) v(xboosthigh.gate) v(xboostlow.gate) v(boost_a)
 + i(vinp) i(vinn) i(vtop) i(vfoldp) i(vfoldn) i(vholdb) i(vbufinp) i(vcmpinp) i(vcmpinn)
 + i(vreseta) i(vsharea) i(vpreb) i(vinsteer) i(voutsteer) i(eunitd) i(vwell)
+* At slow_cold Newton does not meet reltol 1e-4 on the divider string (0.2 pA), and a transient
+* fallback would leave the string unsettled, so the starting point is solved at reltol 1e-3.
+option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
 tran 1u 2m
 rusage time
 
