@@ -136,21 +136,23 @@ Node           Terminal                         fast_hot, pA  Against its budget
 ============== ================================ ============= ===================================================
 SENSE          gain_ota input gate (hv)         0.0001        I is 44 nA
 Tap            gain_ota input gate (hv)         0.0002        string current 220 pA
-Tap string     n-well junction of one device    1.85          estimate, see below
+Tap string     n-well junction of one device    0.30          estimate, see below
 C_h            hold switch, open                0.001
 C_h            buffer input gate (lv)           0.80
-C_h            comparator INN gate (lv)         1.74          2.54 pA in all, 1.1 mV/ms on 2.25 pF
+C_h            comparator INN gate (lv)         1.74          2.47 pA in all, 1.1 mV/ms on 2.25 pF
 RAMP           reset switch, open               4.99
 RAMP           share switch, open               4.99
 RAMP           precharge switch, open           0.002
 RAMP           comparator INP gate (lv)         -0.25
 RAMP           steer, loss to the dump          1.81          11.5 pA in all against 20 pA (I/5 is 8.83 nA)
-Boost top      closed switch, A at VREF         75 V/s        gate droop; the boost lasts about 20 ms
+Boost top      closed switch, A at VREF         74 V/s        gate droop; the boost lasts about 20 ms
 Boost top      closed switch, A at VSS          -20 V/s       the gate rises
 DAC unit       unit current against its own off 140 / 0.42    330 times its off current
 ============== ================================ ============= ===================================================
 
-Two nodes miss their budget or have no model. The hold capacitor loses 0.34 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), which is 0.08 % of V_th against 0.05 %. Nearly all of it is the gate current of the thin-oxide inputs of the buffer and the comparator. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 1.4 pA (tt) and 1.85 pA (fast_hot) for one 5 um by 6 um well at 0.4 V, nearly flat in voltage, which reads like a measurement floor rather than a junction. Taken at face value it is a quarter of the string's 5.7 pA at tt. At slow_cold the bench's operating point leaves VREF unsettled (0.049 V), so that corner's line in the record is not used.
+Two nodes miss their budget or have no model. The hold capacitor loses 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), which is 0.08 % of V_th against 0.05 %. Nearly all of it is the gate current of the thin-oxide inputs of the buffer and the comparator. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.
+
+The bench's starting point is solved at ``reltol=1e-3`` with ``gmin=1e-14`` and ``abstol=1e-13``. A first run at the default gmin of 1e-12 S gave 1.4 to 1.9 pA for the same well, which was the gmin conductance across the diode's junctions and not leakage.
 
 Gain stage settles for milliseconds after power-up (open)
 ---------------------------------------------------------
