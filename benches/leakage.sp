@@ -8,9 +8,10 @@ VSUPPLY supply 0 {vdd}
 RSUPPLY supply vdda 50
 VGROUND vss 0 0
 
-* bias at 1M, ramp current into RAMP at mid-ramp
+* bias, ramp current into RAMP at mid-ramp
+.param rsense=1meg
 XBIAS vdda vss sense iramp vbp vbpc betamult
-RSENSE sense vss 1meg
+RSENSE sense vss {rsense}
 CSENSE sense vss 20p
 VINSTEER iramp steer_in 0
 XSTEER vdda vss steer_in steer_out vdda steer

@@ -157,7 +157,16 @@ The bench's starting point is solved at ``reltol=1e-3`` with ``gmin=1e-14`` and 
 Gain stage settles for milliseconds after power-up (open)
 ---------------------------------------------------------
 
-From a supply ramp, VREF reached 0.229 V after 2 ms and 0.375 V only after 8 ms at tt with the 1M sensor, against 0.376 V settled (scratch deck from the ``leakage`` bench, schematic). At power-up the tap is pulled above its share of VREF, and the divider's capacitors keep that charge. Only the string's picoamps can move it, at a time constant of about 1.7 ms a stage at tt, and a hundred times that at slow_cold. WAKE (2048 clocks, 512 us) is far shorter, so the first conversions after power-up use a low V_th. Resetting the charge of each divider capacitor during WAKE with a thick-oxide PMOS across each device, inside that device's own well, would leave only the error of the tap's gate capacitance. This has not been tried.
+From a supply ramp of 10 us, VREF was 303 mV low at tt and 300 mV low at slow_cold 512 us after the ramp with the 1M sensor, and it settled in time at fast_hot (scratch decks with every divider node recorded, schematic). At the end of the ramp the OTA's tail rises to 0.45 to 0.65 V while the string is still near 0 V, and drags the tap through the input device to 47 to 70 mV, against 33 to 38 mV settled. The OTA output then rails low. The steps above the tap stay equal, so the whole error is about 15 fC of excess charge on the tap node, and only the string's picoamps remove it, over milliseconds at tt and far longer at slow_cold. WAKE (2048 clocks, 512 us) is too short, so the first conversions after power-up use a low V_th.
+
+Four repairs were tried at tt and 1M, each in a scratch deck, and each left VREF 119 to 319 mV low at 512 us:
+
+#. A thick-oxide PMOS across each divider device, in that device's own well, released halfway through WAKE. With its gate at VSS it never turns on at the bottom of the string. Driven to -1 V by a stand-in source it resets the string, but its release injects unevenly and leaves VREF 119 mV low.
+#. The tap held at SENSE through an hv NMOS during the first half of WAKE. The OTA has no feedback while it is held, and VREF was still 192 mV low.
+#. A strong replica string switched onto the tap. At 36 mV a wide lv PMOS diode carries no more current than a 3u/3u one (2.4 pA for 100u/1u against 5.3 pA), so the replica pulled nothing. A useful one would need about a thousand unit devices per position and would draw more than the OTA can supply at fast_hot.
+#. An edge through a 12.9 fF capacitor on the tap to cancel the kick. The control line's own rise at power-up puts the same charge in first.
+
+VREF within 0.2 mV needs the tap's charge right to about 7 aC. The repair has to give the string far more current per unit of capacitance when cold, which the present divider cannot.
 
 Start-up post voided a judged dead bias
 ---------------------------------------

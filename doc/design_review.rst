@@ -67,8 +67,8 @@ C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across ea
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
      slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold still stops (listed)
                                                                 fallback; threshold solve retried the same way
-C3   VREF needs about 8 ms after power-up at tt and   serious   none yet; listed in ``signoff/pending``           scratch deck from the ``leakage`` bench
-     1M, against 512 us of WAKE
+C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    scratch decks with every divider node recorded
+     slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``    at three corners
 C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three
      slow_cold and 50k (slope of pulse 2 15 % low)                                                                corners; ``leakage`` bench (1.81 pA at fast_hot)
 C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     none yet; listed in ``signoff/pending``           ``leakage`` bench (``make leakage``)
