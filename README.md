@@ -24,9 +24,9 @@ Every figure below comes from one `signoff run signoff/beard.toml` on the schema
 | power_50k | 10 uW | 5.91 uW | | | convert |
 | drift_100k | 100 ppm/C | 54.7 ppm/C | | | drift |
 | offset_trimmed, 30 samples | 0.4 mV | 0.248 mV worst | | | offset |
-| pm_gain | 55 deg | 94.0 deg | - | 90.6 deg | stability |
-| pm_buffer_idle | 55 deg | 57.5 deg | - | 55.3 deg | stability |
-| pm_buffer_precharge | 55 deg | 14.9 deg (missed) | - | 85.5 deg | stability |
+| pm_gain | 55 deg | 85.9 deg | 88.0 deg | 79.2 deg | stability |
+| pm_buffer_idle | 55 deg | 58.0 deg | 60.1 deg | 56.1 deg | stability |
+| pm_buffer_precharge | 55 deg | 63.5 deg | 73.8 deg | 72.0 deg | stability |
 | startup_50k | 200 us | 17.4 us | 33.1 us | 13.4 us | startup |
 | startup_1m | 200 us | 95.0 us | 111.5 us | 91.6 us | startup |
 | model_inl, model_agreement | 0.25 % FS, 0.5 % | not built | | | model |
@@ -46,26 +46,30 @@ The untrimmed offset of the gain stage spans -7.8 to +3.4 mV over the 30 samples
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each device size beside it. `spice/beard_afe.sp` joins them with the kit's cap_cmim capacitors: C_r is nine 0.56 pF units, C_s one unit and C_h four units.
 
-| block | circuit |
-|---|---|
-| betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector, five series unit pairs for I/5 |
-| steer | two sg13_hv_nmos switches, I/5 to RAMP or to an lv NMOS diode |
-| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes |
-| gain_divider | ten source-tied lv PMOS diodes with a 0.3 pF capacitor across each |
-| trim_dac | 6-bit current DAC of hv NMOS units (I/320) steered into the folding nodes |
-| comparator | two stages, PMOS input, I/2 second stage, output inverter |
-| buffer | two stages, class-A output, Miller capacitor and drive-mode load switched by DRIVE |
-| bootswitch | bootstrapped sg13_hv_nmos switch with a 0.1 pF boost capacitor, all thick-oxide |
+| block | circuit | view in the benches |
+|---|---|---|
+| betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector, five series unit pairs for I/5 | schematic |
+| steer | two sg13_hv_nmos switches (4 um to RAMP, 0.5 um to the dump), I/5 to RAMP or to an lv NMOS diode | schematic |
+| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes | extracted layout |
+| gain_divider | ten source-tied lv PMOS diodes, each in its own n-well, with a 0.3 pF capacitor across each | extracted layout |
+| trim_dac | 6-bit current DAC of hv NMOS units (I/320) steered into the folding nodes | extracted layout |
+| comparator | two stages, PMOS input, I/2 second stage, thick-oxide output inverter | schematic |
+| buffer | two stages, class-A output cascoded to the mirror's V_DS, Miller capacitor switched by DRIVE, triode load from d2 to d1 | schematic |
+| bootswitch | bootstrapped sg13_hv_nmos switch with a 0.1 pF boost capacitor, all thick-oxide | schematic |
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs, the clock and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 33 us at 50k and 112 us at 1M (startup bench), which 64 clocks would not cover.
+The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/gain_core.py`, a gdstk script that `make layout` runs into `build/layout/`. The ten divider devices sit interdigitated in one row, each in its own n-well tied to its source, the OTA's input pair is common-centroid with dummies, and the DAC's 84 units form a common-centroid array. `signoff/gain_core.toml` signs the drawn core off on its own (DRC, LVS and the gain loop on the extracted netlist), and every bench of `signoff/beard.toml` simulates the extracted core. `make layout-png` renders `doc/gain_core.png`.
 
-The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. The settling of C_h from power-up within the full WAKE is not simulated yet.
+![gain core layout](doc/gain_core.png)
+
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 35 us at 50k and 114 us at 1M (startup bench and `make crossings`).
+
+The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (see `signoff/pending` and the design notes).
 
 Design failures met on the way are in `doc/design_notes.rst`, and the findings of the reviews with the runs that cover them in `doc/design_review.rst`.
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and gdstk (and the klayout module for `make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Use
 
@@ -81,4 +85,15 @@ Run the tests (the measurement code's pytest cases and the controller's Icarus s
 make test
 ```
 
-`make gmid` builds the gm/ID tables in `build/gmid`, and `make betamult-op` records the beta multiplier's operating point at 0, 27 and 70 C in `doc/runs/betamult_op.txt`. The whole sign-off is `signoff run signoff/beard.toml`, which takes about 12 minutes on 8 cores.
+`make gmid` builds the gm/ID tables in `build/gmid`, and `make layout` writes the gain core's GDS. The whole sign-off is `signoff run signoff/beard.toml` and `signoff run signoff/gain_core.toml`.
+
+Longer runs stay out of CI. Each is a make target that records its output, failures included, in `doc/runs/`, using `benches/recorded.toml` (the converter's configuration with the crossing corners added):
+
+| target | run | record |
+|---|---|---|
+| `make betamult-op` | beta multiplier operating point at 0, 27 and 70 C | `doc/runs/betamult_op.txt` |
+| `make leakage` | current on each high-impedance node at 1M and 50k, three corners | `doc/runs/leakage.txt` |
+| `make crossings` | start-up, beta multiplier, loop margins and leakage at ss with 1.08 V and 0 C, ff with 1.08 V and 70 C, and passives against transistors | `doc/runs/crossings.txt` |
+| `make convert-1m` | the whole conversion at 1M at each corner, with the comparator's recovery after sharing | `doc/runs/convert_1m.txt` |
+| `make trimmed-drift` | five mismatch samples trimmed at 27 C, then 100k at 0 and 70 C | `doc/runs/trimmed_drift.txt` |
+| `make boost-discharged` | a 100k conversion whose boost capacitors are drained during WAKE, against a settled one | `doc/runs/boost_discharged.txt` |
