@@ -11,7 +11,7 @@ The first beta multiplier read 52 mV on SENSE at 50k against the 35.8 mV of U_TÂ
 Mirror ratio moved with the sensor
 ----------------------------------
 
-With a single output cascode at I/5, the output stack ran at a different V_DS from the mirror's diode side, and IRAMP/I moved by 0.4 to 0.8 % between 50k and 1M. The output cascodes are now five unit cascodes in series, matching the five series output units, so the stack sees the V_DS of the diode side. The ratio now moves by 0.12 % at tt and 0.23 % at slow_cold (``betamult_op`` bench, read at the end of a supply ramp).
+With a single output cascode at I/5, the output stack ran at a different V_DS from the mirror's diode side, and IRAMP/I moved by 0.4 to 0.8 % between 50k and 1M. The output cascodes are now five unit cascodes in series, matching the five series output units, so the stack sees the V_DS of the diode side. The ratio then moved by 0.12 % at tt and 0.23 % at slow_cold (``betamult_op`` bench, read at the end of a supply ramp); see "Mirror ratio at ff and low supply" for its present figures.
 
 Beta multiplier "second state" was a fallback snapshot
 ------------------------------------------------------
@@ -222,3 +222,13 @@ Sensing RAMP behind the precharge switch
 ----------------------------------------
 
 Feeding RAMP back through a second bootstrapped switch removes the switch resistance from the loop, and with it the phase lead of the R_onÂ·C_r zero. It gave 58.4 degrees at tt and 50k against 83.6 for the unchanged buffer, and it puts one more switch on RAMP, so it was not adopted (scratch deck, schematic).
+
+Mirror ratio at ff and low supply
+---------------------------------
+
+At ff, 1.08 V and 70 C, IRAMP/I moved by 0.324 % from 50k to 1M, over the 0.3 % budget (``make crossings``). Holding the IRAMP node anywhere from 0.034 to 0.5 V changed this by about 0.04 %, so the steer load was not the cause. VBP - VBPC sets the V_DS of the reference unit and the output stack: 124 mV at 1M, at the reference unit's saturation edge, and 390 mV at 50k, with its cascode in triode, and the five-unit series stack does not follow one unit's current as V_DS and current change. The cascode bias is now 3I/20 through a 0.3u/33u diode, and the change is at most 0.185 % at every corner and crossing (``betamult_op`` bench). Holding VBP - VBPC at one value for both sensors made it worse (0.5 to 0.76 %). Slow_cold and ff at low supply pull in opposite directions by about 0.35 %, and 2 um of diode length moves the ratio by about 0.07 %, so the ratio must be rechecked after any change to these two devices. The bias now draws about 2.35 I instead of 2.3 I (from the device sizes, not measured).
+
+Start-up slowed by a long cascode-bias diode
+--------------------------------------------
+
+A 0.3u/48u cascode-bias diode at I/10 met the ratio, but start-up at slow_cold took 186 us at 1M against the 200 us limit (``startup`` bench). At 3I/20 through 0.3u/33u the same ratio starts in 94 us.

@@ -74,4 +74,6 @@ C4   Ramp switch starves the mirror near V_th at      serious   ramp switch wide
 C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     none yet; listed in ``signoff/pending``           ``leakage`` bench (``make leakage``)
      conversion at fast_hot (budget 0.05 %)
 C6   Comparator draws 1.38 uA at INP = INN, tt, 50k   minor     thick-oxide output inverter, 1.135 uA             DC sweep (scratch deck, schematic)
+C7   IRAMP/I moves 0.324 % from 50k to 1M at ff,      minor     cascode bias of 3I/20 through a 0.3u/33u diode;   ``betamult_op`` bench at the three corners and
+     1.08 V and 70 C (budget 0.3 %)                             at most 0.185 %                                   the crossing corners; ``startup`` bench
 ==== ================================================ ========= ================================================= ============================================

@@ -23,9 +23,9 @@ XC1 NGD VBPC mirror1 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 XP2 mirror2 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit, diode through XC2
 XC2 VBP VBPC mirror2 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 
-* cascode bias, I/10
-XNB VBPC NG VSS VSS sg13_hv_nmos w=4u l=1u $ one tenth of XN1
-XPB VBPC VBPC VDDA VDDA sg13_lv_pmos w=0.15u l=25u $ sets VBPC 0.12 V (1M) to 0.33 V (50k) below VBP
+* cascode bias, 3I/20
+XNB VBPC NG VSS VSS sg13_hv_nmos w=6u l=1u $ 3/20 of XN1, enough current for XPB at 0.3 um width
+XPB VBPC VBPC VDDA VDDA sg13_lv_pmos w=0.3u l=33u $ VBPC 0.10 V (1M) to 0.37 V (50k) below VBP, length set for the IRAMP/I ratio
 
 * start-up
 * The startup node is held low by XSC at power-up, so XSI pulls NG up. Once I flows,
