@@ -17,9 +17,9 @@ Vdrain drain_gate 0 pwl(0 0 6u 0 6.1u {vdd_boost} 11u {vdd_boost} 11.1u 0)
               for name in SWITCHES)
 
 
-def drained_deck(resistance, vdd, temperature, threshold):
+def drained_deck(resistance, vdd, temperature, start):
     """The conversion deck with the drain transistors before its control block."""
-    text = convert.conversion_deck(resistance, 32, vdd, temperature, threshold)
+    text = convert.conversion_deck(resistance, 32, vdd, temperature, start)
     drain = DRAIN.replace("{vdd_boost}", f"{vdd + 1.0:.3f}")
     if text.count(".control") != 1 or text.count("rusage time") != 1:
         raise spice.SimulationError("the conversion deck has no single control block")
@@ -34,12 +34,12 @@ def main():
     temperature = float(spice.environment("SIGNOFF_TEMP"))
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
 
-    # Start both conversions from the same settled threshold
-    threshold = convert.settled_threshold(folder / "threshold", RESISTANCE, 32, vdd, temperature)
-    print(f"C_h starts at the settled VREF of {threshold:.5f} V", flush=True)
-    runs = {"settled": spice.start(folder / "settled",
-                                   convert.conversion_deck(RESISTANCE, 32, vdd, temperature, threshold)),
-            "drained": spice.start(folder / "drained", drained_deck(RESISTANCE, vdd, temperature, threshold))}
+    # Start both conversions from the same settled gain stage
+    start = convert.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
+    runs = {"settled": convert.launch(folder / "settled", RESISTANCE,
+                                      convert.conversion_deck(RESISTANCE, 32, vdd, temperature, start)),
+            "drained": convert.launch(folder / "drained", RESISTANCE,
+                                      drained_deck(RESISTANCE, vdd, temperature, start))}
     with spice.stop_on_failure(runs):
         logs = {name: spice.finish(folder / name, process) for name, process in runs.items()}
 

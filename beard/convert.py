@@ -7,9 +7,14 @@ from beard import measure, offset, spice
 CLOCK_PERIOD = 250e-9
 RAMP_CAPACITANCE = 9 * 0.5615e-12
 BENCH_CLOCKS = 64 + 256 + 64 + 64 + 16
-BITS = [f"code{bit}" for bit in range(11, -1, -1)]
-SIGNALS = ["ramp_en", "comp_raw", "hold", "done", "err", "ovr", "undr", "supply_current", "vdda"] + BITS + \
-          ["ramp", "vth", "vref", "sense"]
+CLOCK_FIRST_EDGE = 52e-9
+BITS = [f"code{bit}_d" for bit in range(11, -1, -1)]
+FLAGS = ["err", "ovr", "undr"]
+SIGNALS = ["ramp_en", "comp_raw", "hold", "done", "supply_current", "vdda", "ramp", "vth", "vref", "sense"]
+
+# Gain-stage nodes of the threshold solve and their names in the converter
+START_NODES = {"v(out)": "xafe.vref", "v(tap)": "xafe.tap"}
+START_PREFIXES = {"v(xdivider.": "xafe.xdiv."}
 
 
 def controller():
@@ -29,8 +34,8 @@ def stop_time(resistance):
 COLD_OPTIONS = "reltol=1e-3 vntol=1e-6 abstol=1e-13 itl1=1000"
 
 
-def threshold_control(temperature, relaxed=False):
-    """Control lines that print the gain stage's VREF as threshold."""
+def threshold_control(temperature, relaxed=False, raw=None):
+    """Control lines that print the gain stage's VREF as threshold, and write every node to raw."""
     if relaxed:
         # At slow_cold the divider carries about 0.2 pA and Newton never meets reltol 1e-4 there,
         # so the retry solves the corner temperature directly with looser tolerances.
@@ -42,32 +47,76 @@ def threshold_control(temperature, relaxed=False):
                    "let sweep = v(OUT)", "let threshold = sweep[length(sweep) - 1]",
                    "let ratios = v(OUT) / v(TAP)", "let tap_ratio = ratios[length(ratios) - 1]"]
     control += ['echo "threshold = $&threshold"', 'echo "tap_ratio = $&tap_ratio"']
+    if raw:
+        control += ["set filetype=ascii", f"write {raw}"]
     return "\n".join(control)
 
 
-def settled_threshold(folder, resistance, trim_code, vdd, temperature):
-    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
+def solve_threshold(folder, resistance, trim_code, vdd, temperature):
+    """The gain stage alone at this sensor, code and temperature: its figures and its node voltages."""
     folder.mkdir(parents=True, exist_ok=True)
     offset.spiceinit(folder)
 
     def solve(name, relaxed):
+        control = threshold_control(temperature, relaxed, raw=f"{name}.raw")
         text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
-                            trim_code, threshold_control(temperature, relaxed), sensor_ohms=resistance)
-        return offset.run_deck(folder, name, text, ["threshold", "tap_ratio"])
+                            trim_code, control, sensor_ohms=resistance)
+        return offset.run_deck(folder, name, text, ["threshold", "tap_ratio"]), folder / f"{name}.raw"
 
     # try the sweep, then the looser direct solve
     try:
-        figures = solve("threshold", False)
+        figures, raw = solve("threshold", False)
     except offset.OperatingPointError as error:
         print(f"{folder.name}: {error}; retrying with {COLD_OPTIONS}", flush=True)
-        figures = solve("threshold_relaxed", True)
+        figures, raw = solve("threshold_relaxed", True)
     print(f"{folder.name}: VREF/TAP {figures['tap_ratio']:.5f}", flush=True)
+    return figures, raw
+
+
+def settled_threshold(folder, resistance, trim_code, vdd, temperature):
+    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
+    figures, _ = solve_threshold(folder, resistance, trim_code, vdd, temperature)
     return figures["threshold"]
 
 
-def conversion_deck(resistance, trim_code, vdd, temperature, threshold):
+def start_voltages(threshold, nodes):
+    """Converter nodes held through its operating point: C_h, the ramp, C_s and the divider string."""
+    start = {"xafe.vth": threshold, "xafe.ramp": 0.0, "xafe.cs": 0.0}
+    for name, value in nodes.items():
+        if "#" in name:
+            continue
+        if name in START_NODES:
+            start[START_NODES[name]] = value
+        for prefix, target in START_PREFIXES.items():
+            if name.startswith(prefix) and name.endswith(")"):
+                start[target + name[len(prefix):-1]] = value
+    if "xafe.vref" not in start or "xafe.tap" not in start or len(start) < 8:
+        raise spice.SimulationError("the threshold solve gave no divider string voltages")
+    return start
+
+
+def settled_start(folder, resistance, trim_code, vdd, temperature):
+    """Settled gain stage at this sensor, code and temperature, as node voltages for the converter."""
+    figures, raw = solve_threshold(folder, resistance, trim_code, vdd, temperature)
+    start = start_voltages(figures["threshold"], spice.read_raw(raw))
+    print(f"{folder.name}: C_h starts at the settled VREF of {figures['threshold']:.5f} V, "
+          f"{len(start) - 3} gain-stage nodes held", flush=True)
+    return start
+
+
+def clock_edges(stop):
+    """d_source lines of the 4 MHz clock up to stop."""
+    lines = ["0 0s"]
+    for period in range(int((stop - CLOCK_FIRST_EDGE) / CLOCK_PERIOD) + 1):
+        edge = CLOCK_FIRST_EDGE + period * CLOCK_PERIOD
+        lines += [f"{edge:.12e} 1s", f"{edge + CLOCK_PERIOD / 2:.12e} 0s"]
+    return "\n".join(lines) + "\n"
+
+
+def conversion_deck(resistance, trim_code, vdd, temperature, start):
     body = (spice.ROOT / "benches/converter.sp").read_text()
-    body = body.replace("{threshold}", f"{threshold:.6f}")
+    initial = "\n".join(f".ic v({node})={value:.9g}" for node, value in start.items())
+    body = body.replace("{initial}", initial)
     body = body.replace("{controller}", str(controller()))
     body = body.replace("{half_vdd}", f"{vdd / 2:.4f}")
     body = body.replace("{tstop}", f"{stop_time(resistance):.4e}")
@@ -77,6 +126,13 @@ def conversion_deck(resistance, trim_code, vdd, temperature, threshold):
     stdcells = spice.kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return spice.deck(f"BEARD conversion at {resistance:.0f} ohm", body, params,
                       [spice.ROOT / "spice/beard_afe.sp", stdcells])
+
+
+def launch(folder, resistance, text):
+    """Write the clock for this conversion and start its ngspice."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "clock.txt").write_text(clock_edges(stop_time(resistance) + 10 * CLOCK_PERIOD))
+    return spice.start(folder, text)
 
 
 def evaluate(folder, vdd):
@@ -95,17 +151,28 @@ def evaluate(folder, vdd):
     if not track or not done:
         raise measure.MeasureError(f"{folder.name}: no TRACK start or no DONE in the record")
     power = -vdd * measure.average(times, wave["supply_current"], track[0], done[0])
-    code = measure.code_from_bits([wave[name][-1] for name in BITS], level)
-    flags = {name: int(wave[name][-1] > level) for name in ("err", "ovr", "undr")}
+
+    # read CODE and the flags from the controller's own record
+    dump = folder / "result.vcd"
+    if not dump.exists():
+        raise measure.MeasureError(f"{folder.name}: the controller's record result.vcd was not written")
+    states = measure.vcd_final(dump.read_text(), BITS + ["done_d"] + [f"{name}_d" for name in FLAGS])
+    if states["done_d"] != "1":
+        raise measure.MeasureError(f"{folder.name}: the controller never reached DONE")
+    code = measure.code_from_logic([states[name] for name in BITS])
+    flags = {}
+    for name in FLAGS:
+        if states[f"{name}_d"] not in ("0", "1"):
+            raise measure.MeasureError(f"{folder.name}: {name.upper()} is {states[name + '_d']!r}")
+        flags[name] = int(states[f"{name}_d"] == "1")
     return {"t1": first_end - releases[0], "t2": second_end - releases[1], "code": code,
             "power": power, **flags}
 
 
 def start_conversion(folder, resistance, trim_code, vdd, temperature):
-    """Settle the threshold, then start the whole conversion in its own ngspice."""
-    threshold = settled_threshold(folder, resistance, trim_code, vdd, temperature)
-    print(f"{folder.name}: C_h starts at the settled VREF of {threshold:.5f} V", flush=True)
-    return spice.start(folder, conversion_deck(resistance, trim_code, vdd, temperature, threshold))
+    """Settle the gain stage, then start the whole conversion in its own ngspice."""
+    start = settled_start(folder, resistance, trim_code, vdd, temperature)
+    return launch(folder, resistance, conversion_deck(resistance, trim_code, vdd, temperature, start))
 
 
 def main():

@@ -7,9 +7,9 @@ from beard import convert, measure, spice
 RESISTANCE = 1e6
 
 
-def recorded_deck(vdd, temperature, threshold):
+def recorded_deck(vdd, temperature, start):
     """The conversion deck with SHARE and the comparator written to their own record."""
-    text = convert.conversion_deck(RESISTANCE, 32, vdd, temperature, threshold)
+    text = convert.conversion_deck(RESISTANCE, 32, vdd, temperature, start)
     if text.count(".control") != 1 or text.count("rusage time") != 1:
         raise spice.SimulationError("the conversion deck has no single control block")
     text = text.replace(".control", ".control\nsave v(share)")
@@ -35,11 +35,10 @@ def main():
     temperature = float(spice.environment("SIGNOFF_TEMP"))
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
 
-    # Run the conversion from the settled threshold
-    threshold = convert.settled_threshold(folder / "threshold", RESISTANCE, 32, vdd, temperature)
-    print(f"C_h starts at the settled VREF of {threshold:.5f} V", flush=True)
+    # Run the conversion from the settled gain stage
+    start = convert.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
     run = folder / "1m"
-    log = spice.finish(run, spice.start(run, recorded_deck(vdd, temperature, threshold)))
+    log = spice.finish(run, convert.launch(run, RESISTANCE, recorded_deck(vdd, temperature, start)))
 
     # Report the result and the recovery
     result = convert.evaluate(run, vdd)

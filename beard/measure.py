@@ -96,3 +96,44 @@ def code_from_bits(levels, threshold):
             raise MeasureError(f"code bit at {level} V is neither low nor high")
         code = 2 * code + (level > threshold)
     return code
+
+
+def vcd_final(text, names):
+    """Last logic state of each named signal in a value change dump."""
+    codes, states = {}, {}
+    in_header = True
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if in_header:
+            if fields[0] == "$var":
+                if len(fields) < 6 or fields[-1] != "$end":
+                    raise MeasureError(f"line {number} is not a whole $var declaration")
+                codes[fields[3]] = fields[4]
+            elif fields[0] == "$enddefinitions":
+                in_header = False
+            continue
+        token = fields[0]
+        if token.startswith("#") or token.startswith("$"):
+            continue
+        if token[0] in "01xXzZ" and token[1:] in codes:
+            states[codes[token[1:]]] = token[0].lower()
+        else:
+            raise MeasureError(f"line {number} of the value change dump is not understood: {line.strip()}")
+    missing = [name for name in names if name not in states]
+    if in_header or missing:
+        raise MeasureError(f"the value change dump holds no value for {', '.join(missing) or 'any signal'}")
+    return {name: states[name] for name in names}
+
+
+def code_from_logic(states):
+    """Unsigned integer from logic states '0' and '1', most significant first."""
+    if not states:
+        raise MeasureError("a code bit is missing")
+    code = 0
+    for state in states:
+        if state not in ("0", "1"):
+            raise MeasureError(f"code bit is {state!r}, neither low nor high")
+        code = 2 * code + (state == "1")
+    return code

@@ -59,6 +59,8 @@ def finish(folder, process):
     log = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    # A transient operating point leaves the divider string and the latches wherever it stopped
+    bad += [line for line in log.splitlines() if "transient op started" in line.lower()]
     if code != 0 or bad:
         detail = bad[0] if bad else f"exit code {code}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
@@ -107,3 +109,29 @@ def stop_on_failure(processes):
             if process.poll() is None:
                 process.kill()
         raise
+
+
+def read_raw(path):
+    """Last point of every vector in an ngspice ASCII raw file, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} is not an ASCII raw file") from error
+    names = [line.split()[1].lower() for line in lines[names_at:names_at + count]]
+    numbers = [field for line in lines[values_at:] for field in line.split()]
+    if len(names) != count or points < 1 or len(numbers) != points * (count + 1):
+        raise SimulationError(f"{path} holds {len(numbers)} fields, expected {points * (count + 1)}")
+    last = numbers[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise SimulationError(f"{path} does not end with point {points - 1}")
+    try:
+        return {name: float(value) for name, value in zip(names, last[1:])}
+    except ValueError as error:
+        raise SimulationError(f"{path} holds a value that is not a number") from error

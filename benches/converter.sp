@@ -11,10 +11,17 @@ Cdecouple vddd 0 20p
 Rsense sense 0 {rsense}
 Csense sense 0 20p
 
-* clock and reset through kit buffers
-Vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 123n 250n)
-Rclock clock_source clock_in 200
-Xclockbuf clock clock_in vddd 0 sg13g2_buf_1
+* 4 MHz clock into the controller
+* The clock reaches no analog node, so it is a digital source. Through a kit buffer its edges cost the
+* solver about 50 time points a period and took most of the CPU time of a conversion. The bridge copy
+* gives the solver a time point on every edge, so the controller's outputs leave on time and d_cosim
+* never has to truncate a step that may then fail behind the controller's own time.
+aclock [clock_d] clock_source
+.model clock_source d_source input_file="clock.txt"
+aclock_copy [clock_d] [clock] bridge_out
+Rclock clock 0 1meg
+
+* reset through a kit buffer
 Vreset reset_source 0 pwl(0 0 1u 0 1.002u {vdd})
 Rreset reset_source reset_in 200
 Xresetbuf reset_n reset_in vddd 0 sg13g2_buf_1
@@ -22,7 +29,7 @@ Rstart start 0 1k
 
 * comparator into the controller
 Xcompbuf comp comp_raw vddd 0 sg13g2_buf_1
-acontrol_in [clock reset_n start comp] [clock_d reset_d start_d comp_d] bridge_in
+acontrol_in [reset_n start comp] [reset_d start_d comp_d] bridge_in
 .model bridge_in adc_bridge in_low={half_vdd} in_high={half_vdd}
 
 * controller in Icarus
@@ -44,11 +51,6 @@ Xhold_buf hold hold_x vddd 0 sg13g2_buf_2
 Xprecharge_buf precharge precharge_x vddd 0 sg13g2_buf_2
 Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
 
-* result bits for the record
-aresult [code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ ovr_d undr_d err_d]
-+ [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ovr undr err] bridge_out
-
 * DONE rises slowly so that the run stops only after CODE has settled
 adone [done_d] [done] bridge_done
 .model bridge_done dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=0.5n
@@ -68,21 +70,24 @@ Vtrim4 trim4 0 {vdd*trim_bit4}
 Vtrim5 trim5 0 {vdd*trim_bit5}
 
 * start from the state a previous conversion leaves
-* C_h holds the settled VREF, found by an operating point of the gain stage alone, because the
-* divider's tap lags VREF by milliseconds and the shortened WAKE cannot settle C_h from power-up.
-.ic v(xafe.vth)={threshold} v(xafe.ramp)=0 v(xafe.cs)=0
+* C_h and the divider string hold the settled solution of the gain stage alone, because the tap lags
+* VREF by milliseconds and the shortened WAKE cannot settle them from power-up. Holding the string
+* through the operating point also keeps Newton off its picoamp nodes, which it cannot solve at
+* reltol 1e-4 at slow_cold.
+{initial}
 
 * converter
 Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 
 .control
-save v(ramp_en) v(comp_raw) v(hold) v(done) v(err) v(ovr) v(undr) i(Vsupply) v(vdda) v(sense)
-+ v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xafe.ramp) v(xafe.vth) v(xafe.vref)
+save v(ramp_en) v(comp_raw) v(hold) v(done) i(Vsupply) v(vdda) v(sense) v(xafe.ramp) v(xafe.vth) v(xafe.vref)
 stop when v(done) > {half_vdd}
-tran 200n {tstop}
-wrdata record.txt v(ramp_en) v(comp_raw) v(hold) v(done) v(err) v(ovr) v(undr) i(Vsupply) v(vdda)
-+ v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 200n {tstop} 0 50n
+wrdata record.txt v(ramp_en) v(comp_raw) v(hold) v(done) i(Vsupply) v(vdda)
 + v(xafe.ramp) v(xafe.vth) v(xafe.vref) v(sense)
+
+* CODE and the flags straight from the controller
+eprvcd code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ done_d err_d ovr_d undr_d > result.vcd
 rusage time
 .endc

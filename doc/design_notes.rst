@@ -111,10 +111,25 @@ ngspice variable indexing in foreach
 
 The probe sources were first switched in a ``foreach`` loop with ``alter @vtian_$case[acmag]``. ngspice read ``$case[...]`` as an index into the variable, and the current-injection run came out wrong without an error. The alters are written out one per line.
 
-CPU time of the whole conversion
---------------------------------
+Clock edges took the CPU time of a conversion
+---------------------------------------------
 
-A conversion at 50k takes 283 CPU seconds and one at 200k takes 394 (``convert`` bench at tt), over the 3-minute budget. Most of it is device evaluation at every clock edge, because the kit buffers switch with sharp edges every 125 ns and each iteration evaluates about 300 PSP devices. A larger maximum time step changed little (4 min 12 s at 100 ns, 4 min 43 s at 10 ns, scratch runs at 50k).
+A conversion at 50k took 283 to 390 CPU seconds, over the 3-minute budget. The kit buffer on the 4 MHz clock made the solver resolve about 50 time points a period, and a larger maximum step changed little. The clock reaches only the controller, so it is now a digital source. The 15 bridges that carried CODE and the flags back to analog nodes, only to be recorded, are gone too, and the bench reads them from the controller's own record. A conversion now takes 23 to 36 CPU seconds, and on the same netlist the widths at 50k agree within 1.2 ns (``convert`` bench at tt, gain core extracted). The reset, the seven switch controls and the comparator still pass through kit buffers.
+
+d_cosim ran ahead of a failed step
+----------------------------------
+
+With a digital clock and no analog time point on its edges, d_cosim cut a step short at every change of a controller output. When the shortened step then failed, the log showed "Error: time reversal ... in Icarus Shim VPI". A bridge copy of the clock onto an analog node gives the solver a point on every edge, and no conversion has shown the message since (scratch decks and ``convert`` bench at tt).
+
+Whole-converter operating point at slow_cold
+--------------------------------------------
+
+Even at reltol 1e-3 the whole deck's operating point fell back to a transient one 13 times at slow_cold, the comparator's bridge output did not converge, and the transient stopped. The threshold solve now writes every node of the gain stage, and the conversion deck holds the divider string, TAP and VREF at those values through its operating point, which then converges at reltol 1e-4. Any fallback to a transient operating point voids the run (``tests/test_convert.py``). ratio_200k_50k reads 3.9924 at slow_cold (``convert`` bench).
+
+Threshold scatter of the cold retry (open)
+------------------------------------------
+
+At slow_cold the relaxed threshold solve gives VREF/TAP of 9.998 to 10.023 at the three resistances, about 0.25 %, and that enters ratio_200k_50k directly (``convert`` bench at slow_cold, gain core extracted). The row holds, but the figure carries that scatter.
 
 ``rusage totaltime`` prints nothing in batch mode
 -------------------------------------------------

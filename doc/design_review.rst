@@ -21,8 +21,9 @@ R5   Hold capacitor floats between conversions    serious   hold switch closed i
                                                                                                                 off is not run yet
 R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C                  ``offset`` bench prints the step; the trimmed-sample drift run is not made yet
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
-R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel    ``convert`` bench builds the controller with 64 WAKE clocks and runs three ngspice
-                                                                                                                processes; it prints CPU seconds, which are over the 3-minute budget (see the design notes)
+R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
+                                                            the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 23 to 36 s a conversion at
+                                                            source                                              tt, slow_cold and fast_hot
 R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
                                                                                                                 ERR; the model's comparator offset is not built
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
@@ -65,8 +66,8 @@ C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across ea
      kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                85.9, 88.0 and 79.2 degrees at tt, slow_cold and
      linearity error read 0.61 % at tt                                                                            fast_hot; power-up settling fails (see C3)
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
-     slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold still stops (listed)
-                                                                fallback; threshold solve retried the same way
+     slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold (ratio 3.9924)
+                                                                fallback; conversions hold the string's nodes
 C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    scratch decks with every divider node recorded
      slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``    at three corners
 C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three

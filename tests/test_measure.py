@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from beard.measure import (MeasureError, average, code_from_bits, crossing, edges, line_error_pct,
-                           settle_time, width, worst)
+from beard.measure import (MeasureError, average, code_from_bits, code_from_logic, crossing, edges,
+                           line_error_pct, settle_time, vcd_final, width, worst)
 
 
 def pulse(start, stop, step=0.1e-6, end=30e-6, edge=5e-9):
@@ -101,3 +101,53 @@ def test_code_from_bits():
         code_from_bits([1.2, 0.61], 0.6)
     with pytest.raises(MeasureError):
         code_from_bits([], 0.6)
+
+
+DUMP = """$date December 22, 2026 $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! code2_d $end
+$var wire 1 " code1_d $end
+$var wire 1 # code0_d $end
+$var wire 1 $ done_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+$end
+#52000
+1"
+#113303100
+1!
+0"
+1#
+1$
+"""
+
+
+def test_vcd_last_states():
+    states = vcd_final(DUMP, ["code2_d", "code1_d", "code0_d", "done_d"])
+    assert states == {"code2_d": "1", "code1_d": "0", "code0_d": "1", "done_d": "1"}
+    assert code_from_logic([states[name] for name in ("code2_d", "code1_d", "code0_d")]) == 5
+
+
+def test_vcd_missing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        vcd_final(DUMP, ["code3_d"])
+    with pytest.raises(MeasureError):
+        vcd_final(DUMP.replace("1#\n", "1?\n"), ["code0_d"])
+    with pytest.raises(MeasureError):
+        vcd_final(DUMP.split("$enddefinitions")[0], ["code0_d"])
+    with pytest.raises(MeasureError):
+        vcd_final("", ["code0_d"])
+
+
+def test_code_from_logic_order_and_unknowns():
+    assert code_from_logic(["1", "0", "1", "1", "0", "0"]) == 44
+    assert code_from_logic(["0", "0", "1", "1", "0", "1"]) == 13
+    with pytest.raises(MeasureError):
+        code_from_logic(["1", "x"])
+    with pytest.raises(MeasureError):
+        code_from_logic([])
