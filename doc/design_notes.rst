@@ -217,11 +217,21 @@ Gate current of the buffer's Miller switch
 ------------------------------------------
 
 The closed thin-oxide Miller switch puts tens of picoamps into d2 at 1M, which is 0.1 to 0.2 mV of offset. A copy of the switch on d1 cancels it through the mirror.
+Cascode bias off by DIBL at fast_hot
+------------------------------------
+
+At 1M and fast_hot the buffer's replica cascode, a diode at V_DS = 68 mV, sat 14 mV above the second stage's cascodes at 305 mV, so XM6's drain stood above d1. XM6 runs at only 2.7 U_T of V_DS there and carried about 3 % more current, which gave -0.99 mV of residue. Cascodes of 1u/2u bring the gap to 10 mV and the residue to -0.69 mV, and a 12u by 12u Miller capacitor keeps the idle margin (scratch transient deck, schematic).
 
 Buffer residue at the corners (open)
 ------------------------------------
 
-At fast_hot and 1M the buffer's mirror runs at I/4 (11 nA) near the leakage floor of the lv NMOS, and the residue is -0.90 mV. At slow_cold and 50k OUT sits within 0.1 V of d1, the new cascode leaves saturation, and the residue is +0.055 mV. A narrower mirror (0.3u/6u) mended fast_hot but cut the idle margin to 38 degrees (scratch decks, schematic).
+The buffer's mirror sits at a V_GS of 79 mV at fast_hot and 1M and of 340 mV at slow_cold and 50k. The first case needs the mirror saturated or XM6's drain within about 0.7 mV of d1, and the second needs d1 under about 0.23 V below a 0.334 V output. A wider mirror mended slow_cold but gave -1.2 to -4.0 mV at fast_hot. A follower that lifts the replica cascode's drain starved the replica at slow_cold. A weaker triode load raised the first stage's gain but cut the drive-mode margin to 27 to 46 degrees (scratch decks, schematic). The residue stays at -0.69 mV at fast_hot and 1M and +0.073 mV at slow_cold and 50k.
+
+Buffer supply current
+---------------------
+
+The buffer draws 1.330 uA at tt and 50k in both modes, 1.76 I, within its 1.5 uA share (scratch supply deck, transient, schematic). An earlier estimate of 2.25 I from the stage currents counted the replica branch at I instead of I/4.
+
 
 Comparator crowbar at the threshold
 -----------------------------------

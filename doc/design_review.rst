@@ -17,8 +17,9 @@ R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the
                                                                                                                 slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; the 1M conversion at
                                                                                                                 slow_cold is not run yet
-R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; the conversion entered with C_h 50 mV
-                                                                                                                off is not run yet
+R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; ``make start-states``: a 100k
+                                                                                                                conversion entered with C_h 50 mV high gives CODE 90, as the settled one does (tt,
+                                                                                                                ``doc/runs/start_states.txt``); at 1M the gain loop is too slow to restore C_h in TRACK
 R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C                  ``offset`` bench prints the step; the trimmed-sample drift run is not made yet
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
 R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
@@ -27,9 +28,9 @@ R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parame
 R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
                                                                                                                 ERR; the model's comparator offset is not built
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
-     boost                                                  first 4 clocks                                      ``make boost-discharged``: a 100k conversion whose boost capacitors are drained during
+     boost                                                  first 4 clocks                                      ``make start-states``: a 100k conversion whose boost capacitors are drained during
                                                                                                                 WAKE gives CODE 90, as the settled one does (tt, gain core extracted,
-                                                                                                                ``doc/runs/boost_discharged.txt``)
+                                                                                                                ``doc/runs/start_states.txt``)
 R11  A dead bias passes the start-up row          serious   settled only with V(SENSE) within 0.75 to 1.5 times ``startup`` bench; pytest of the rule on a dead-bias waveform, a current still moving
                                                             U_T·ln 4 and a flat last fifth                      and truncated or garbled records (``tests/test_startup.py``)
 ==== ============================================ ========= =================================================== ==========================================================================================

@@ -17,7 +17,7 @@ XM4 d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ matches XM3
 * first-stage load
 * XLD ties d2 to d1 with a triode conductance that follows the bias current. It sets the
 * low first-stage gain that the drive mode needs and carries no current at balance.
-XLDA d2 cbias load VSS sg13_lv_nmos w=0.15u l=8u $ a twelfth of the W/L of XCR, weak against gm of XM2
+XLDA d2 cbias load VSS sg13_lv_nmos w=0.15u l=8u $ weak against gm of XM2, sets the drive-mode gain
 XLDB load cbias d1 VSS sg13_lv_nmos w=0.15u l=8u $ second of the series pair
 
 * second stage, I
@@ -35,10 +35,12 @@ XM6C foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ parallel copy of XM4
 XM6D foot d2 VSS VSS sg13_lv_nmos w=0.5u l=3u $ parallel copy of XM4
 * The cascodes hold foot at the level of d1, so XM6 sees the V_DS of XM3 and XM4.
 * At 50k and slow_cold OUT sits within 0.1 V of d1 and they leave saturation.
-XC6A OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ wide, low V_DSsat under OUT
-XC6B OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
-XC6C OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
-XC6D OUT cbias foot VSS sg13_lv_nmos w=1u l=0.5u $ parallel cascode
+* The cascodes and XCR are 2 um long to cut DIBL, because XCR runs as a diode at a far
+* lower V_DS. At 1M and fast_hot foot still sits 10 mV above d1.
+XC6A OUT cbias foot VSS sg13_lv_nmos w=1u l=2u $ low V_DSsat under OUT, long against DIBL
+XC6B OUT cbias foot VSS sg13_lv_nmos w=1u l=2u $ parallel cascode
+XC6C OUT cbias foot VSS sg13_lv_nmos w=1u l=2u $ parallel cascode
+XC6D OUT cbias foot VSS sg13_lv_nmos w=1u l=2u $ parallel cascode
 
 * cascode bias, I/4
 XR0 rep_0 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ four units in series give I/4, the current of XM3
@@ -46,7 +48,7 @@ XR1 rep_1 VBP rep_0 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XR2 rep_2 VBP rep_1 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XR3 rep_3 VBP rep_2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XRC cbias VBPC rep_3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
-XCR cbias cbias replica VSS sg13_lv_nmos w=1u l=0.5u $ copy of a cascode at its current
+XCR cbias cbias replica VSS sg13_lv_nmos w=1u l=2u $ copy of a cascode at its current
 XMR replica replica VSS VSS sg13_lv_nmos w=0.5u l=3u $ copy of XM3 at its current, sits at d1
 
 * Miller capacitor, idle mode only
@@ -56,7 +58,7 @@ XSM d2 DRIVE_B miller VSS sg13_lv_nmos w=0.3u l=0.5u $ tens of kilohms on, far b
 * The closed XSM leaks tens of picoamps of gate current into d2, which is an offset at 1M.
 * XSMD puts the same current into d1, where the mirror cancels it.
 XSMD d1 DRIVE_B d1 VSS sg13_lv_nmos w=0.3u l=0.5u $ copy of XSM
-XCC miller OUT cap_cmim w=11u l=11u $ about 190 fF, idle margin over 55 degrees at fast_hot
+XCC miller OUT cap_cmim w=12u l=12u $ about 225 fF, idle margin over 55 degrees at fast_hot
 
 * wire load
 Cd1 d1 VSS 2f

@@ -1,4 +1,4 @@
-"""A 100k conversion whose boost capacitors are drained during WAKE, against a settled one."""
+"""100k conversions entered with the boost capacitors drained or with C_h off, against a settled one."""
 import pathlib
 import sys
 
@@ -7,6 +7,7 @@ from beard.offset import parse_figures as offset_figures
 
 RESISTANCE = 100e3
 SWITCHES = ["xhold", "xreset", "xshare", "xcsreset", "xpre"]
+HOLD_ERROR = 0.05
 
 # Drain each boost capacitor with a bench transistor while the controller holds the switches closed,
 # as a long DONE would leave them. WAKE runs from the reset at 1 us to about 17 us.
@@ -34,16 +35,20 @@ def main():
     temperature = float(spice.environment("SIGNOFF_TEMP"))
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
 
-    # Start both conversions from the same settled gain stage
+    # Start the three conversions from the same settled gain stage
     start = convert.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
+    off = dict(start)
+    off["xafe.vth"] = start["xafe.vth"] + HOLD_ERROR
     runs = {"settled": convert.launch(folder / "settled", RESISTANCE,
                                       convert.conversion_deck(RESISTANCE, 32, vdd, temperature, start)),
             "drained": convert.launch(folder / "drained", RESISTANCE,
-                                      drained_deck(RESISTANCE, vdd, temperature, start))}
+                                      drained_deck(RESISTANCE, vdd, temperature, start)),
+            "hold_off": convert.launch(folder / "hold_off", RESISTANCE,
+                                       convert.conversion_deck(RESISTANCE, 32, vdd, temperature, off))}
     with spice.stop_on_failure(runs):
         logs = {name: spice.finish(folder / name, process) for name, process in runs.items()}
 
-    # Compare the two
+    # Compare each with the settled one
     results = {}
     for name, log in logs.items():
         result = convert.evaluate(folder / name, vdd)
@@ -55,10 +60,11 @@ def main():
     gates = offset_figures(logs["drained"], ["hold_gate_drained", "hold_gate_recharged"])
     print(f"drained: hold switch gate {gates['hold_gate_drained']:.4f} V at 15 us (drained), "
           f"{gates['hold_gate_recharged']:.4f} V at 25 us (after the recharge clocks)", flush=True)
-    difference = results["drained"]["code"] - results["settled"]["code"]
-    print(f"boost_code_difference = {abs(difference)}")
-    if abs(difference) > 1 or results["drained"]["err"]:
-        print(f"FAIL the drained conversion differs by {difference} counts or raised ERR", flush=True)
+    for name, figure in (("drained", "boost"), ("hold_off", "hold_off")):
+        difference = results[name]["code"] - results["settled"]["code"]
+        print(f"{figure}_code_difference = {abs(difference)}")
+        if abs(difference) > 1 or results[name]["err"]:
+            print(f"FAIL the {name} conversion differs by {difference} counts or raised ERR", flush=True)
     return 0
 
 
