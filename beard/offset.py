@@ -14,7 +14,7 @@ MID_CODE = 32
 WINDOW = 2
 STEP_TEMPERATURES = (0, 27, 70)
 SENSOR_OHMS = 50e3
-HOLD_CAPACITOR_UM = 36
+HOLD_CAPACITOR_UM = 54.6  # one plate of the area of the eight C_h units
 
 
 class TrimError(RuntimeError):

@@ -26,6 +26,10 @@ XCH1_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
 XCH3_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
 XCH4_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
+XCH5_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
+XCH6_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
+XCH7_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
+XCH8_50k vth_50k 0 cap_cmim w=19.3u l=19.3u
 CWIRE_50k vref_50k 0 10f
 VTIAN_gain_50k probe_gain_50k tap_50k DC 0 AC 1
 ITIAN_gain_50k 0 probe_gain_50k DC 0 AC 0
@@ -45,6 +49,10 @@ XCH1_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
 XCH3_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
 XCH4_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
+XCH5_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
+XCH6_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
+XCH7_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
+XCH8_1m vth_1m 0 cap_cmim w=19.3u l=19.3u
 CWIRE_1m vref_1m 0 10f
 VTIAN_gain_1m probe_gain_1m tap_1m DC 0 AC 1
 ITIAN_gain_1m 0 probe_gain_1m DC 0 AC 0

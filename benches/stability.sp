@@ -18,6 +18,10 @@ XCH1_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
 XCH3_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
 XCH4_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH5_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH6_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH7_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
+XCH8_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
 CWIRE_gain_50k vref_gain_50k 0 10f
 VTIAN_gain_50k probe_gain_50k tap_gain_50k DC 0 AC 1
 ITIAN_gain_50k 0 probe_gain_50k DC 0 AC 0
@@ -36,6 +40,10 @@ XCH1_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
 XCH3_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
 XCH4_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH5_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH6_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH7_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
+XCH8_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u
 CWIRE_gain_1m vref_gain_1m 0 10f
 VTIAN_gain_1m probe_gain_1m tap_gain_1m DC 0 AC 1
 ITIAN_gain_1m 0 probe_gain_1m DC 0 AC 0
@@ -53,6 +61,10 @@ XCH1_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH3_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH4_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH5_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH6_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH7_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
+XCH8_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_idle_50k vdda_buffer_idle_50k 0 vth_buffer_idle_50k probe_buffer_idle_50k out_buffer_idle_50k low vbp_buffer_idle_50k vbpc_buffer_idle_50k buffer
 XPRE_buffer_idle_50k vdda_buffer_idle_50k 0 low out_buffer_idle_50k ramp_buffer_idle_50k bootswitch
 XCR1_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
@@ -80,6 +92,10 @@ XCH1_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH3_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH4_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH5_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH6_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH7_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
+XCH8_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_idle_1m vdda_buffer_idle_1m 0 vth_buffer_idle_1m probe_buffer_idle_1m out_buffer_idle_1m low vbp_buffer_idle_1m vbpc_buffer_idle_1m buffer
 XPRE_buffer_idle_1m vdda_buffer_idle_1m 0 low out_buffer_idle_1m ramp_buffer_idle_1m bootswitch
 XCR1_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
@@ -107,6 +123,10 @@ XCH1_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH3_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH4_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH5_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH6_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH7_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
+XCH8_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_50k vdda_buffer_precharge_50k 0 vth_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k vdda_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k buffer
 XPRE_buffer_precharge_50k vdda_buffer_precharge_50k 0 vdda_buffer_precharge_50k out_buffer_precharge_50k ramp_buffer_precharge_50k bootswitch
 XCR1_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
@@ -134,6 +154,10 @@ XCH1_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH3_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH4_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH5_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH6_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH7_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
+XCH8_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_1m vdda_buffer_precharge_1m 0 vth_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m vdda_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m buffer
 XPRE_buffer_precharge_1m vdda_buffer_precharge_1m 0 vdda_buffer_precharge_1m out_buffer_precharge_1m ramp_buffer_precharge_1m bootswitch
 XCR1_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u

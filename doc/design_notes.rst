@@ -154,7 +154,7 @@ Tap            gain_ota input gate (hv)         0.0002        string current 220
 Tap string     n-well junction of one device    0.30          estimate, see below
 C_h            hold switch, open                0.001
 C_h            buffer input gate (lv)           0.80
-C_h            comparator INN gate (lv)         1.74          2.47 pA in all, 1.1 mV/ms on 2.25 pF
+C_h            comparator INN gate (lv)         1.74          2.47 pA in all, 0.55 mV/ms on 4.5 pF
 RAMP           reset switch, open               4.99
 RAMP           share switch, open               4.99
 RAMP           precharge switch, open           0.002
@@ -165,7 +165,7 @@ Boost top      closed switch, A at VSS          -20 V/s       the gate rises
 DAC unit       unit current against its own off 140 / 0.42    330 times its off current
 ============== ================================ ============= ===================================================
 
-Two nodes miss their budget or have no model. The hold capacitor loses 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), which is 0.08 % of V_th against 0.05 %. Nearly all of it is the gate current of the thin-oxide inputs of the buffer and the comparator. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.
+With four units (2.25 pF) the hold capacitor lost 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), 0.08 % of V_th against 0.05 %, nearly all of it the gate current of the thin-oxide inputs of the buffer and the comparator. C_h is now eight units (4.5 pF), which brings the droop to 0.17 mV or 0.04 %. The gain-loop margins went up (82.8 degrees at fast_hot, ``stability`` bench) and the linearity error at tt reads 0.32 % (``convert`` bench). The node whose leakage has no model is the divider string. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.
 
 The bench's starting point is solved at ``reltol=1e-3`` with ``gmin=1e-14`` and ``abstol=1e-13``. A first run at the default gmin of 1e-12 S gave 1.4 to 1.9 pA for the same well, which was the gmin conductance across the diode's junctions and not leakage.
 

@@ -73,8 +73,8 @@ C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four
      slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``    at three corners
 C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three
      slow_cold and 50k (slope of pulse 2 15 % low)                                                                corners; ``leakage`` bench (1.81 pA at fast_hot)
-C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     none yet; listed in ``signoff/pending``           ``leakage`` bench (``make leakage``)
-     conversion at fast_hot (budget 0.05 %)
+C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     C_h of eight units (4.5 pF), 0.04 %               ``leakage`` bench (``make leakage``);
+     conversion at fast_hot (budget 0.05 %)                                                                       ``stability`` and ``convert`` benches
 C6   Comparator draws 1.38 uA at INP = INN, tt, 50k   minor     thick-oxide output inverter, 1.135 uA             DC sweep (scratch deck, schematic)
 C7   IRAMP/I moves 0.324 % from 50k to 1M at ff,      minor     cascode bias of 3I/20 through a 0.3u/33u diode;   ``betamult_op`` bench at the three corners and
      1.08 V and 70 C (budget 0.3 %)                             at most 0.185 %                                   the crossing corners; ``startup`` bench

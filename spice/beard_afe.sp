@@ -13,10 +13,14 @@ XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 
 * threshold hold
 XHOLD VDDA VSS HOLD VREF VTH bootswitch
-XCH1 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h, four C_s units, so the droop over a 1M ramp stays under 0.2 mV
+XCH1 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h, eight C_s units, so the gate current of the buffer and comparator inputs droops it by under 0.05 % over a 1M conversion at fast_hot
 XCH2 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
 XCH3 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
 XCH4 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH5 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH6 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH7 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
+XCH8 VTH VSS cap_cmim w=19.3u l=19.3u $ C_h unit
 
 * ramp capacitor, nine units
 * C_r is nine copies of the C_s unit, so k = C_r/(C_r + C_s) = 0.9 is set by matched units.

@@ -44,7 +44,7 @@ The untrimmed offset of the gain stage spans -7.8 to +3.4 mV over the 30 samples
 
 ## Design
 
-The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each device size beside it. `spice/beard_afe.sp` joins them with the kit's cap_cmim capacitors: C_r is nine 0.56 pF units, C_s one unit and C_h four units.
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each device size beside it. `spice/beard_afe.sp` joins them with the kit's cap_cmim capacitors: C_r is nine 0.56 pF units, C_s one unit and C_h eight units.
 
 | block | circuit | view in the benches |
 |---|---|---|
