@@ -93,7 +93,7 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 |---|---|---|
 | `make betamult-op` | beta multiplier operating point at 0, 27 and 70 C | `doc/runs/betamult_op.txt` |
 | `make leakage` | current on each high-impedance node at 1M and 50k, three corners | `doc/runs/leakage.txt` |
-| `make crossings` | start-up, beta multiplier, loop margins and leakage at ss with 1.08 V and 0 C, ff with 1.08 V and 70 C, and passives against transistors | `doc/runs/crossings.txt` |
+| `make crossings` | start-up, beta multiplier, loop margins, leakage and the 50k to 200k conversions at ss with 1.08 V and 0 C, ff with 1.08 V and 70 C, and passives against transistors | `doc/runs/crossings.txt` |
 | `make convert-1m` | the whole conversion at 1M at each corner, with the comparator's recovery after sharing | `doc/runs/convert_1m.txt` |
 | `make trimmed-drift` | five mismatch samples trimmed at 27 C, then 100k at 0 and 70 C | `doc/runs/trimmed_drift.txt` |
 | `make start-states` | 100k conversions entered with every boost capacitor drained during WAKE or with C_h 50 mV high, against a settled one | `doc/runs/start_states.txt` |
