@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from beard.measure import MeasureError, worst
+from beard.measure import MeasureError, finite_numbers, worst
 
 LOOPS = ("gain", "buffer_idle", "buffer_precharge")
 SENSORS = ("50k", "1m")
@@ -67,12 +67,7 @@ def read_wrdata(path):
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
             raise MeasureError(f"{path} line {number} has {len(row)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} holds a field that is not a number") from None
-        if any(math.isnan(value) or math.isinf(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+        values = finite_numbers(row, f"{path} line {number}")
         frequency.append(values[0])
         for index, name in enumerate(names):
             columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
@@ -141,7 +136,20 @@ def peak_db(gains):
     return 20.0 * math.log10(peak)
 
 
-def main():
+def worst_margin(voltage_run, current_run, loop, sensors=SENSORS):
+    """Smallest phase margin of one loop over the sensors, each printed."""
+    margins = []
+    for sensor in sensors:
+        frequency, gains = loop_gain(voltage_run, current_run, f"{loop}_{sensor}")
+        margin, crossing = phase_margin(frequency, gains)
+        print(f"{loop} at {sensor}: dc gain {20.0 * math.log10(abs(gains[0])):.1f} dB, "
+              f"crossing {crossing:.4g} Hz, margin {margin:.1f} deg", flush=True)
+        margins.append(margin)
+    return worst(margins)
+
+
+def probe_runs():
+    """Both probe runs of the deck in SIGNOFF_DIR, once its operating points are checked."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -153,19 +161,15 @@ def main():
 
     # Read both probe runs
     print(f"reading probe runs in {folder}", flush=True)
-    voltage_run = read_wrdata(folder / VOLTAGE_RUN)
-    current_run = read_wrdata(folder / CURRENT_RUN)
+    return read_wrdata(folder / VOLTAGE_RUN), read_wrdata(folder / CURRENT_RUN)
+
+
+def main():
+    voltage_run, current_run = probe_runs()
 
     # Find each loop's margin
     for loop in LOOPS:
-        margins = []
-        for sensor in SENSORS:
-            frequency, gains = loop_gain(voltage_run, current_run, f"{loop}_{sensor}")
-            margin, crossing = phase_margin(frequency, gains)
-            print(f"{loop} at {sensor}: dc gain {20.0 * math.log10(abs(gains[0])):.1f} dB, "
-                  f"crossing {crossing:.4g} Hz, margin {margin:.1f} deg", flush=True)
-            margins.append(margin)
-        print(f"pm_{loop}_deg = {worst(margins):.2f}", flush=True)
+        print(f"pm_{loop}_deg = {worst_margin(voltage_run, current_run, loop):.2f}", flush=True)
 
     # Find the beta multiplier's peak
     peaks = []

@@ -6,6 +6,17 @@ class MeasureError(ValueError):
     pass
 
 
+def finite_numbers(fields, where):
+    """The fields of one record line as finite floats, or an error that names the line."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{where} holds a field that is not a number") from None
+    if any(math.isnan(value) or math.isinf(value) for value in values):
+        raise MeasureError(f"{where} holds a value that is not finite")
+    return values
+
+
 def crossing(times, values, level, rising, start=0.0):
     """Time of the first crossing of level after start, linearly interpolated."""
     for time in edges(times, values, level, rising):

@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from beard.measure import MeasureError, settle_time
+from beard.measure import MeasureError, finite_numbers, settle_time
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -28,12 +28,7 @@ def read_record(path):
             continue
         if len(fields) != 4:
             raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected 4")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric") from None
-        if any(math.isnan(value) or math.isinf(value) for value in values):
-            raise MeasureError(f"{path}: line {number} holds a value that is not a number")
+        values = finite_numbers(fields, f"{path}: line {number}")
         times.append(values[0])
         currents.append(values[1])
         voltages.append(values[3])
