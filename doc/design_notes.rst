@@ -30,7 +30,7 @@ Gain loop not settled at the end of TRACK
 
 In the first whole conversions, V_th was 0.319 V at 50k against 10·V(SENSE) = 0.377 V, and the linearity error read 9.7 % (``convert`` bench at tt). Two causes were found. The hold capacitor started from the level that the operating point gave a floating node (0.73 V), and the gain loop could not pull it down within the bench's shortened WAKE. The loop itself was slow because each divider diode is about 6 Gohm at 5.7 pA, so the tap lagged VREF by milliseconds and the input gate capacitance on the tap cut the fast feedback factor to about 1/80. Every kick on C_h then left a slow tail. After the hold switch closed again at the end of the recharge clocks, V_th was 0.66 mV high at 50k and 0.38 mV low at 200k when the ramp started, and the linearity error was still 0.61 %.
 
-The divider now has a 0.3 pF capacitor across each diode, so its fast ratio is also close to 1/10 and the loop recovers at the OTA's own speed. The gain-loop margin at tt went from 42.5 to 94 degrees (``stability`` bench). The convert bench starts C_h at the settled VREF, which a gain-stage operating point gives at the same sensor, code and temperature, because the bench's shortened WAKE is far shorter than the power-up settling of the hold node. With both changes, V_th at the ramp start is within 0.2 mV of the settled VREF at every resistance, and the linearity error is 0.41 % (``convert`` bench at tt). The power-up settling of C_h within the product's WAKE of 2048 clocks is not simulated yet.
+The divider now has a 0.3 pF capacitor across each diode, so its fast ratio is also close to 1/10 and the loop recovers at the OTA's own speed. The gain-loop margin at tt went from 42.5 to 94 degrees (``stability`` bench; the 94 degrees were later found to be read at a wrong operating point, see "Stability deck operating point"). The convert bench starts C_h at the settled VREF, which a gain-stage operating point gives at the same sensor, code and temperature, because the bench's shortened WAKE is far shorter than the power-up settling of the hold node. With both changes, V_th at the ramp start is within 0.2 mV of the settled VREF at every resistance, and the linearity error was 0.41 % (``convert`` bench at tt). The power-up settling is in "Gain stage settles for milliseconds after power-up".
 
 Ideal preload switch stopped the transient
 ------------------------------------------
@@ -70,7 +70,7 @@ The string carries 0.19 pA at slow_cold and 221 to 226 pA at fast_hot. At fast_h
 Operating point failed at 0 C
 -----------------------------
 
-The divider carries about 1 pA cold, and with the default gmin and abstol the gain stage's operating point did not converge at 0 C. ngspice then used a transient operating point, which left the divider unsettled (31.8 mV of offset in one run). The offset bench sets nodesets and ``gmin=1e-14 abstol=1e-14 itl1=500``, reaches 0 and 70 C by a temperature sweep from 27 C, and fails on any fallback to a transient operating point. The stability bench uses ``rshunt=1e12`` instead, which loads the divider nodes with about 0.4 pA each, so its printed VREF is not the gain stage's true output.
+The divider carries about 1 pA cold, and with the default gmin and abstol the gain stage's operating point did not converge at 0 C. ngspice then used a transient operating point, which left the divider unsettled (31.8 mV of offset in one run). The offset bench sets nodesets and ``gmin=1e-14 abstol=1e-14 itl1=500``, reaches 0 and 70 C by a temperature sweep from 27 C, and fails on any fallback to a transient operating point. The stability bench first used ``rshunt=1e12`` instead, which loaded the divider nodes with about 0.4 pA each (see "Stability deck operating point").
 
 Trim step 0.9 mV at 50k
 -----------------------
