@@ -257,3 +257,23 @@ Start-up slowed by a long cascode-bias diode
 --------------------------------------------
 
 A 0.3u/48u cascode-bias diode at I/10 met the ratio, but start-up at slow_cold took 186 us at 1M against the 200 us limit (``startup`` bench). At 3I/20 through 0.3u/33u the same ratio starts in 94 us.
+
+Ramp mirror ratio drift
+-----------------------
+
+A single-unit reference diode against the five-unit series output stack gave IRAMP/I = 0.2016 with +46 ppm/C from 0 to 70 C, and mismatch spread that drift by 31 ppm/C (1 sigma, 40 draws, 100k, tt, scratch deck, schematic). The reference diode is now five parallel copies of the output string, which makes the ratio 1/5 by construction: 0.1999, +1.4 ppm/C nominal and 18.7 ppm/C of spread. The drift bench's nominal figure went from 36.9 to 6.5 ppm/C and the linearity error at tt from 0.32 to 0.15 % (``make trimmed-drift``, ``convert`` bench). Every bias copy now carries 0.992 I instead of I, and the mirror holds 30 unit gates instead of 6. Scaling every unit to 6u/12u gave 10.5 ppm/C of spread but raised every bias copy by 6.2 %, so it was not kept.
+
+Trimmed samples converted on another draw (open)
+------------------------------------------------
+
+ngspice draws the kit's mismatch in netlist order, so the drift bench's trim deck (the gain stage alone) and its conversion deck give one mismatch sample two different circuits. One device added ahead of the gain stage moved a sample's threshold from 0.379 to 0.350 V (scratch deck). In the conversions V_th moved by -1.0 to +10.8 mV, input-referred, away from the trimmed solve, against 0.01 mV without mismatch, so the samples' drift of -719 to +106 ppm/C (``make trimmed-drift``) does not describe a trimmed converter. The trim search and the threshold solve must run on the conversion's own netlist.
+
+Trim step against a flat offset (open)
+--------------------------------------
+
+Trimmed on its own draw, the gain stage still drifts by -224 to +552 ppm/C (threshold solves at 0, 27 and 70 C on ten draws, scratch decks), worst where the untrimmed offset is largest. The DAC's step grows with temperature while the input pair's offset does not, as the architecture's Budgets foresee at about 70 ppm/C a millivolt.
+
+Buffer offset in the trimmed drift (open)
+-----------------------------------------
+
+Under mismatch the precharge residue is -7.2 to +6.1 mV. Against a V_th that rises with temperature, that is up to 76 ppm/C of width drift (``make trimmed-drift`` records).

@@ -3,8 +3,8 @@
 XCORE VDDA VSS SENSE IRAMP VBP VBPC NG NG betamult_core
 .ends betamult
 
-* The 1x diode's drain (NGD) and gate (NG) are separate ports of the core, so that the
-* stability bench can break the positive loop there with a probe.
+* BEARD betamult_core
+* The 1x diode's drain (NGD) and gate (NG) are separate ports, so that the stability bench can break the loop there.
 .subckt betamult_core VDDA VSS SENSE IRAMP VBP VBPC NGD NG
 
 * NMOS pair 1:4
@@ -17,11 +17,11 @@ XN2B VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 XN2C VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 XN2D VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 
-* PMOS mirror, one unit a branch
+* PMOS mirror
+* The 4x branch's diode is the five reference strings after the output stack.
 XP1 mirror1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 XC1 NGD VBPC mirror1 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
-XP2 mirror2 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit, diode through XC2
-XC2 VBP VBPC mirror2 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
+XC2 VBP VBPC mirror2 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode of the reference strings
 
 * cascode bias, 3I/20
 XNB VBPC NG VSS VSS sg13_hv_nmos w=6u l=1u $ 3/20 of XN1, enough current for XPB at 0.3 um width
@@ -37,7 +37,7 @@ XSI NGD startup VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ minimum thick-oxide inje
 
 * output I/5, five unit pairs in series
 * The output cascodes are in series too, so that they run at the density of XC2 and
-* the output stack sees the same V_DS as XP2 (ratio within 0.3 % from 50k to 1M).
+* the output stack sees the same V_DS as the reference strings (ratio within 0.3 % from 50k to 1M).
 XO1 out1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 XO2 out2 VBP out1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 XO3 out3 VBP out2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
@@ -48,6 +48,36 @@ XOC2 casc2 VBPC casc1 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 XOC3 casc3 VBPC casc2 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 XOC4 casc4 VBPC casc3 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
 XOC5 IRAMP VBPC casc4 VDDA sg13_lv_pmos w=2u l=1u $ unit cascode
+
+* reference diode, five strings of five series units
+* Each string is a copy of the output string, so IRAMP/I is 1/5 by construction and
+* has no temperature term of its own. A single-unit diode gave 0.2016 at tt and moved
+* by +46 ppm/C from 0 to 70 C.
+XR11 ref1_1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR12 ref1_2 VBP ref1_1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR13 ref1_3 VBP ref1_2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR14 ref1_4 VBP ref1_3 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR15 mirror2 VBP ref1_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR21 ref2_1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR22 ref2_2 VBP ref2_1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR23 ref2_3 VBP ref2_2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR24 ref2_4 VBP ref2_3 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR25 mirror2 VBP ref2_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR31 ref3_1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR32 ref3_2 VBP ref3_1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR33 ref3_3 VBP ref3_2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR34 ref3_4 VBP ref3_3 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR35 mirror2 VBP ref3_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR41 ref4_1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR42 ref4_2 VBP ref4_1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR43 ref4_3 VBP ref4_2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR44 ref4_4 VBP ref4_3 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR45 mirror2 VBP ref4_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR51 ref5_1 VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR52 ref5_2 VBP ref5_1 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR53 ref5_3 VBP ref5_2 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR54 ref5_4 VBP ref5_3 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
+XR55 mirror2 VBP ref5_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 
 * wire load
 CNG NG VSS 5f
@@ -63,4 +93,24 @@ Ccasc1 casc1 VSS 1f
 Ccasc2 casc2 VSS 1f
 Ccasc3 casc3 VSS 1f
 Ccasc4 casc4 VSS 1f
+Cref1_1 ref1_1 VSS 1f
+Cref1_2 ref1_2 VSS 1f
+Cref1_3 ref1_3 VSS 1f
+Cref1_4 ref1_4 VSS 1f
+Cref2_1 ref2_1 VSS 1f
+Cref2_2 ref2_2 VSS 1f
+Cref2_3 ref2_3 VSS 1f
+Cref2_4 ref2_4 VSS 1f
+Cref3_1 ref3_1 VSS 1f
+Cref3_2 ref3_2 VSS 1f
+Cref3_3 ref3_3 VSS 1f
+Cref3_4 ref3_4 VSS 1f
+Cref4_1 ref4_1 VSS 1f
+Cref4_2 ref4_2 VSS 1f
+Cref4_3 ref4_3 VSS 1f
+Cref4_4 ref4_4 VSS 1f
+Cref5_1 ref5_1 VSS 1f
+Cref5_2 ref5_2 VSS 1f
+Cref5_3 ref5_3 VSS 1f
+Cref5_4 ref5_4 VSS 1f
 .ends betamult_core
