@@ -43,13 +43,17 @@ Review of the first drafts
 ==== ============ ======================================================== ========================================================= ================================================
 #    Block        Failing case                                             Fix                                                       Test or run
 ==== ============ ======================================================== ========================================================= ================================================
-F1   betamult     V(SENSE) 52 mV, 1x device unsaturated at 1M              sg13_hv_nmos pair, NG at 0.33 to 0.62 V; ratio held by    ``betamult_op`` bench (recorded at 0, 27, 70 C);
-                                                                           series output cascodes                                    ``startup`` bench
-F2   gain_ota     gate current of the thin-oxide input loads the tap       sg13_hv_pmos input pair, under 1e-16 A into the tap       ``convert`` bench (linearity 0.41 % at tt);
+F1   betamult     V(SENSE) 52 mV, 1x device unsaturated at 1M              sg13_hv_nmos pair, NG at 0.33 to 0.62 V; ratio held by    ``betamult_op`` bench (recorded at 0, 27, 70 C; ratio
+                                                                           series output cascodes and a reference of five copies     change 0.02 to 0.09 % at tt); ``make crossings``;
+                                                                           of the output string                                      ``startup`` bench
+F2   gain_ota     gate current of the thin-oxide input loads the tap       sg13_hv_pmos input pair, under 1e-16 A into the tap       ``convert`` bench; ``leakage`` bench (tap 0.001 pA);
                                                                                                                                      ``offset`` bench
-F3   gain_ota     folding sinks and cascodes unsaturated at 1M             hv NMOS sinks, cascodes on the sinks' gate; folding       ``offset`` bench at tt; still 0.112 V at fast_hot
-                                                                           nodes at 0.16 V (50k) and 0.23 V (1M) at tt               and 50k (scratch deck), corners not closed
-F4   trim_dac     units below their off current at 1M and 70 C             hv NMOS units of I/320 and hv switches                    ``offset`` bench prints the step at 0, 27, 70 C
+F3   gain_ota     folding sinks and cascodes unsaturated at 1M             hv NMOS sinks, cascodes on the sinks' gate; folding       ``leakage`` bench (``make leakage``) prints FOLDP:
+                                                                           nodes at 0.16 V (50k) and 0.23 V (1M) at tt               0.20 to 0.25 V at 1M and 0.11 to 0.18 V at 50k over
+                                                                                                                                     the corners, 0.11 V at fast_hot and 50k is the least
+F4   trim_dac     units below their off current at 1M and 70 C             hv NMOS units of I/320 and hv switches                    ``offset`` bench prints the step at 0, 27, 70 C;
+                                                                                                                                     ``leakage`` bench: unit 140 pA against 0.42 pA off
+                                                                                                                                     at fast_hot and 1M
                                                                                                                                      (0.49, 0.54, 0.60 mV at tt)
 F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage; thick-oxide output         ``convert`` bench (OUT rises at both crossings);
                                                                            inverter against the crowbar at the threshold             DC sweep at tt and 50k, 1.135 uA with OUT high
