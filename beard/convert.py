@@ -12,9 +12,9 @@ BITS = [f"code{bit}_d" for bit in range(11, -1, -1)]
 FLAGS = ["err", "ovr", "undr"]
 SIGNALS = ["ramp_en", "comp_raw", "hold", "done", "supply_current", "vdda", "ramp", "vth", "vref", "sense"]
 
-# Gain-stage nodes of the threshold solve and their names in the converter
-START_NODES = {"v(out)": "xafe.vref", "v(tap)": "xafe.tap"}
-START_PREFIXES = {"v(xdivider.": "xafe.xdiv."}
+# Gain-stage nodes of a threshold solve and their names in the converter
+START_NODES = {"v(out)": "xafe.vref", "v(tap)": "xafe.tap", "v(xafe.vref)": "xafe.vref", "v(xafe.tap)": "xafe.tap"}
+START_PREFIXES = {"v(xdivider.": "xafe.xdiv.", "v(xafe.xdiv.": "xafe.xdiv."}
 
 
 def controller():
@@ -34,36 +34,47 @@ def stop_time(resistance):
 COLD_OPTIONS = "reltol=1e-3 vntol=1e-6 abstol=1e-13 itl1=1000"
 
 
-def threshold_control(temperature, relaxed=False, raw=None):
+def threshold_control(temperature, relaxed=False, raw=None, nodes=offset.GAIN_NODES, direct=False):
     """Control lines that print the gain stage's VREF as threshold, and write every node to raw."""
+    out, tap = f"v({nodes['out']})", f"v({nodes['tap']})"
     if relaxed:
         # At slow_cold the divider carries about 0.2 pA and Newton never meets reltol 1e-4 there,
         # so the retry solves the corner temperature directly with looser tolerances.
-        control = [f"option {COLD_OPTIONS}", "op", "let threshold = v(OUT)", "let tap_ratio = v(OUT) / v(TAP)"]
+        control = [f"option {COLD_OPTIONS}", f"option temp={temperature:g}", "op",
+                   f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
     elif round(temperature) == 27:
-        control = ["op", "let threshold = v(OUT)", "let tap_ratio = v(OUT) / v(TAP)"]
+        control = ["op", f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
+    elif direct:
+        # A temperature sweep of the whole front end takes minutes, so that deck solves directly.
+        control = [f"option temp={temperature:g}", "op", f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
     else:
         control = [f"dc temp 27 {temperature:g} {-1 if temperature < 27 else 1}",
-                   "let sweep = v(OUT)", "let threshold = sweep[length(sweep) - 1]",
-                   "let ratios = v(OUT) / v(TAP)", "let tap_ratio = ratios[length(ratios) - 1]"]
+                   f"let sweep = {out}", "let threshold = sweep[length(sweep) - 1]",
+                   f"let ratios = {out} / {tap}", "let tap_ratio = ratios[length(ratios) - 1]"]
     control += ['echo "threshold = $&threshold"', 'echo "tap_ratio = $&tap_ratio"']
     if raw:
         control += ["set filetype=ascii", f"write {raw}"]
     return "\n".join(control)
 
 
-def solve_threshold(folder, resistance, trim_code, vdd, temperature):
-    """The gain stage alone at this sensor, code and temperature: its figures and its node voltages."""
+def solve_threshold(folder, resistance, trim_code, vdd, temperature, front_end=False):
+    """The gain stage at this sensor, code and temperature: its figures and its node voltages.
+
+    With front_end the solve runs on the whole front end in TRACK, which draws the same mismatch as
+    the conversion deck.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     offset.spiceinit(folder)
 
     def solve(name, relaxed):
-        control = threshold_control(temperature, relaxed, raw=f"{name}.raw")
-        text = offset.bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
-                            trim_code, control, sensor_ohms=resistance)
+        nodes = offset.AFE_NODES if front_end else offset.GAIN_NODES
+        control = threshold_control(temperature, relaxed, raw=f"{name}.raw", nodes=nodes, direct=front_end)
+        bench = offset.afe_bench if front_end else offset.bench
+        text = bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
+                     trim_code, control, sensor_ohms=resistance)
         return offset.run_deck(folder, name, text, ["threshold", "tap_ratio"]), folder / f"{name}.raw"
 
-    # try the sweep, then the looser direct solve
+    # try the sweep or the direct solve, then the looser direct solve
     try:
         figures, raw = solve("threshold", False)
     except offset.OperatingPointError as error:
@@ -74,7 +85,7 @@ def solve_threshold(folder, resistance, trim_code, vdd, temperature):
 
 
 def settled_threshold(folder, resistance, trim_code, vdd, temperature):
-    """VREF of the gain stage alone at this sensor, code and temperature, from an operating point."""
+    """VREF of the gain stage at this sensor, code and temperature, from an operating point."""
     figures, _ = solve_threshold(folder, resistance, trim_code, vdd, temperature)
     return figures["threshold"]
 
@@ -95,13 +106,27 @@ def start_voltages(threshold, nodes):
     return start
 
 
-def settled_start(folder, resistance, trim_code, vdd, temperature):
+def settled_start(folder, resistance, trim_code, vdd, temperature, front_end=False):
     """Settled gain stage at this sensor, code and temperature, as node voltages for the converter."""
-    figures, raw = solve_threshold(folder, resistance, trim_code, vdd, temperature)
+    figures, raw = solve_threshold(folder, resistance, trim_code, vdd, temperature, front_end)
     start = start_voltages(figures["threshold"], spice.read_raw(raw))
     print(f"{folder.name}: C_h starts at the settled VREF of {figures['threshold']:.5f} V, "
           f"{len(start) - 3} gain-stage nodes held", flush=True)
     return start
+
+
+def value_at(times, values, time):
+    """Linear interpolation of a recorded wave at one time inside the record."""
+    if not times[0] <= time <= times[-1]:
+        raise measure.MeasureError(f"{time:.6e} s lies outside the record")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            if span <= 0.0:
+                return values[index]
+            fraction = (time - times[index - 1]) / span
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
 
 
 def clock_edges(stop):
@@ -166,7 +191,8 @@ def evaluate(folder, vdd):
             raise measure.MeasureError(f"{folder.name}: {name.upper()} is {states[name + '_d']!r}")
         flags[name] = int(states[f"{name}_d"] == "1")
     return {"t1": first_end - releases[0], "t2": second_end - releases[1], "code": code,
-            "power": power, **flags}
+            "power": power, "vth_start": value_at(times, wave["vth"], releases[0]),
+            "sense_start": value_at(times, wave["sense"], releases[0]), **flags}
 
 
 def start_conversion(folder, resistance, trim_code, vdd, temperature):

@@ -16,6 +16,10 @@ STEP_TEMPERATURES = (0, 27, 70)
 SENSOR_OHMS = 50e3
 HOLD_CAPACITOR_UM = 54.6  # one plate of the area of the eight C_h units
 
+# Output, tap and input of the gain stage in its own deck and inside the converter
+GAIN_NODES = {"out": "OUT", "tap": "TAP", "sense": "SENSE"}
+AFE_NODES = {"out": "xafe.vref", "tap": "xafe.tap", "sense": "sense"}
+
 
 class TrimError(RuntimeError):
     pass
@@ -129,18 +133,70 @@ set num_threads=1
 """
 
 
-def offset_control(temperature):
+def afe_bench(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
+    """The whole front end held in TRACK, drawing the same mismatch as the conversion deck."""
+    levels = {"hold": vdd, "resetsw": vdd, "sharereset": vdd, "ramp_en": 0.0, "share": 0.0, "precharge": 0.0,
+              "drive": 0.0}
+    controls = "\n".join(f"V{name} {name} 0 {level}" for name, level in levels.items())
+    pins = "\n".join(f"Vtrim{bit} trim{bit} 0 {level}\nRtrim{bit} trim{bit} t{bit} 1k"
+                      for bit, level in enumerate(code_bits(code, vdd)))
+    boosts = "\n".join(f"Vboost_{switch} boost_{switch} xafe.{node} {0.93 * vdd:.4f}\n"
+                        f"Rboost_{switch} boost_{switch} xafe.{switch}.gate 1e12"
+                        for switch, node in (("xhold", "vref"), ("xreset", "ramp"), ("xcsreset", "cs")))
+    return f"""* front end in TRACK
+.include {header}
+.include {netlist}
+.include {spice.ROOT / "spice/beard_afe.sp"}
+
+* front end
+* ngspice draws mismatch in netlist order, so Xafe must stay the first instance here and in the
+* conversion deck. Anything placed ahead of it gives the sample another circuit.
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+
+* supply and sensor as in the conversion deck
+Vsupply supply 0 {vdd}
+Rsupply supply vdda 10
+Rsense sense 0 {sensor_ohms}
+Csense sense 0 20p
+
+* switches in TRACK: hold, ramp reset and C_s reset closed
+{controls}
+
+* trim pins
+{pins}
+
+* boost nodes of the closed switches
+* A closed bootswitch leaves its gate and boost capacitor with no DC path. Each gate is tied through
+* 1 Tohm to 0.93 VDDA above its switched node, where the recharge leaves it.
+{boosts}
+
+* start near the 50k operating point
+.option gmin=1e-14 abstol=1e-14 itl1=500
+.nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(sense)=0.036 v(xafe.vref)=0.38 v(xafe.tap)=0.038 v(xafe.vth)=0.38
+.nodeset v(xafe.foldp)=0.16 v(xafe.foldn)=0.16 v(xafe.xota.mirror)=0.59 v(xafe.xota.tail)=0.63
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def offset_control(temperature, nodes=GAIN_NODES):
+    out, tap, sense = (f"v({nodes[name]})" for name in ("out", "tap", "sense"))
     # Reach a corner temperature by a sweep from 27 C, because a cold operating point alone failed to converge.
     if round(temperature) == 27:
-        lines = ["op", "let offset_mv = 1000 * (v(TAP) - v(SENSE))", "let gain = v(OUT) / v(SENSE)", "let sense_mv = 1000 * v(SENSE)"]
+        lines = ["op", f"let offset_mv = 1000 * ({tap} - {sense})", f"let gain = {out} / {sense}",
+                 f"let sense_mv = 1000 * {sense}"]
     else:
         lines = [f"dc temp 27 {temperature:g} {-1 if temperature < 27 else 1}",
-                 "let last = length(v(TAP)) - 1",
-                 "let sweep = 1000 * (v(TAP) - v(SENSE))",
+                 f"let last = length({tap}) - 1",
+                 f"let sweep = 1000 * ({tap} - {sense})",
                  "let offset_mv = sweep[last]",
-                 "let ratio = v(OUT) / v(SENSE)",
+                 f"let ratio = {out} / {sense}",
                  "let gain = ratio[last]",
-                 "let sense = 1000 * v(SENSE)",
+                 f"let sense = 1000 * {sense}",
                  "let sense_mv = sense[last]"]
     lines += ['echo "offset_mv = $&offset_mv"', 'echo "gain = $&gain"', 'echo "sense_mv = $&sense_mv"']
     return "\n".join(lines)

@@ -1,5 +1,10 @@
 * BEARD converter testbench body
 
+* converter
+* ngspice draws mismatch in netlist order. Xafe stays the first instance, as in the threshold and trim
+* solves, so that a mismatch sample is the same circuit in all of them. The kit buffers draw after it.
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+
 * supplies through their source resistance
 Vsupply supply 0 {vdd}
 Rsupply supply vdda 10
@@ -70,14 +75,11 @@ Vtrim4 trim4 0 {vdd*trim_bit4}
 Vtrim5 trim5 0 {vdd*trim_bit5}
 
 * start from the state a previous conversion leaves
-* C_h and the divider string hold the settled solution of the gain stage alone, because the tap lags
+* C_h and the divider string hold the threshold solve of the front end in TRACK, because the tap lags
 * VREF by milliseconds and the shortened WAKE cannot settle them from power-up. Holding the string
 * through the operating point also keeps Newton off its picoamp nodes, which it cannot solve at
 * reltol 1e-4 at slow_cold.
 {initial}
-
-* converter
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 
 .control
 save v(ramp_en) v(comp_raw) v(hold) v(done) i(Vsupply) v(vdda) v(sense) v(xafe.ramp) v(xafe.vth) v(xafe.vref)

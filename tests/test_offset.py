@@ -156,7 +156,9 @@ def test_threshold_control():
     assert convert.threshold_control(0.0).startswith("dc temp 27 0 -1")
     assert convert.threshold_control(70.0).startswith("dc temp 27 70 1")
     relaxed = convert.threshold_control(0.0, relaxed=True).splitlines()
-    assert relaxed[:2] == [f"option {convert.COLD_OPTIONS}", "op"]
+    assert relaxed[:3] == [f"option {convert.COLD_OPTIONS}", "option temp=0", "op"]
+    direct = convert.threshold_control(70.0, direct=True).splitlines()
+    assert direct[:2] == ["option temp=70", "op"]
     for temperature, relaxed in ((27.0, False), (0.0, False), (0.0, True)):
         text = convert.threshold_control(temperature, relaxed)
         assert 'echo "threshold = $&threshold"' in text and 'echo "tap_ratio = $&tap_ratio"' in text
