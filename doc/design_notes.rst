@@ -263,10 +263,15 @@ Ramp mirror ratio drift
 
 A single-unit reference diode against the five-unit series output stack gave IRAMP/I = 0.2016 with +46 ppm/C from 0 to 70 C, and mismatch spread that drift by 31 ppm/C (1 sigma, 40 draws, 100k, tt, scratch deck, schematic). The reference diode is now five parallel copies of the output string, which makes the ratio 1/5 by construction: 0.1999, +1.4 ppm/C nominal and 18.7 ppm/C of spread. The drift bench's nominal figure went from 36.9 to 6.5 ppm/C and the linearity error at tt from 0.32 to 0.15 % (``make trimmed-drift``, ``convert`` bench). Every bias copy now carries 0.992 I instead of I, and the mirror holds 30 unit gates instead of 6. Scaling every unit to 6u/12u gave 10.5 ppm/C of spread but raised every bias copy by 6.2 %, so it was not kept.
 
-Trimmed samples converted on another draw (open)
-------------------------------------------------
+Trimmed samples converted on another draw
+-----------------------------------------
 
-ngspice draws the kit's mismatch in netlist order, so the drift bench's trim deck (the gain stage alone) and its conversion deck give one mismatch sample two different circuits. One device added ahead of the gain stage moved a sample's threshold from 0.379 to 0.350 V (scratch deck). In the conversions V_th moved by -1.0 to +10.8 mV, input-referred, away from the trimmed solve, against 0.01 mV without mismatch, so the samples' drift of -719 to +106 ppm/C (``make trimmed-drift``) does not describe a trimmed converter. The trim search and the threshold solve must run on the conversion's own netlist.
+ngspice draws the kit's mismatch one instance at a time in netlist order. One lv NMOS placed ahead of the gain stage moved a sample's threshold from 0.392 to 0.284 V, while the same device placed after every block moved it by 25 uV (scratch decks). The drift bench's trim deck (the gain stage alone) and its conversion deck therefore gave one mismatch sample two different circuits, and in the conversions V_th moved by -1.0 to +10.8 mV, input-referred, away from the trimmed solve. The front end is now the first instance of the conversion deck, and the drift bench searches the trim and solves the threshold on a deck that holds the same front end in its TRACK state (hold, ramp reset and C_s reset closed, their boost gates tied through 1 Tohm), so every sample is one circuit. On nominal devices V_th at the ramp start lies within 0.05 mV of the solve at 0, 27 and 70 C (``drift`` bench at tt).
+
+Front-end operating point needs the relaxed solve
+-------------------------------------------------
+
+With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-4 on most trim codes even at tt, and the solve falls back to reltol 1e-3, which gave the same offsets as the tight solve to 0.1 uV where both converged. A temperature sweep from 27 C of the whole front end had not finished after 2.4 CPU minutes, so that deck solves each temperature directly, which takes seconds (``drift`` bench at tt). The relaxed retry now sets the solve's temperature as well; before, it ran at the corner's own temperature, which only mattered for a retry at 0 or 70 C on the tt corner.
 
 Trim step against a flat offset (open)
 --------------------------------------
