@@ -273,10 +273,10 @@ Front-end operating point needs the relaxed solve
 
 With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-4 on most trim codes even at tt, and the solve falls back to reltol 1e-3, which gave the same offsets as the tight solve to 0.1 uV where both converged. A temperature sweep from 27 C of the whole front end had not finished after 2.4 CPU minutes, so that deck solves each temperature directly, which takes seconds (``drift`` bench at tt). The relaxed retry now sets the solve's temperature as well; before, it ran at the corner's own temperature, which only mattered for a retry at 0 or 70 C on the tt corner.
 
-Trim step against a flat offset (open)
---------------------------------------
+Trimmed samples drift through the divider (open)
+------------------------------------------------
 
-Trimmed on its own draw, the gain stage still drifts by -224 to +552 ppm/C (threshold solves at 0, 27 and 70 C on ten draws, scratch decks), worst where the untrimmed offset is largest. The DAC's step grows with temperature while the input pair's offset does not, as the architecture's Budgets foresee at about 70 ppm/C a millivolt.
+With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. Larger divider devices would cut the mismatch by the square root of their area, and the drawn core would have to be redrawn. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee.
 
 Buffer offset in the trimmed drift (open)
 -----------------------------------------

@@ -21,8 +21,9 @@ R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a sy
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; ``make start-states``: a 100k
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 90, as the settled one does (tt,
                                                                                                                 ``doc/runs/start_states.txt``); at 1M the gain loop is too slow to restore C_h in TRACK
-R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 6.5 ppm/C, five samples
-                                                            mirror's reference made of output-string copies     -719 to +106 ppm/C, but the bench trims one mismatch draw and converts another (listed)
+R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 7.3 ppm/C, five samples
+                                                            mirror's reference made of output-string copies;    -141 to +82 ppm/C, three over 100 ppm/C, mostly the divider's flat threshold mismatch
+                                                            each sample trimmed on its own netlist              against its PTAT drop (listed)
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
 R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
                                                             the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 23 to 36 s a conversion at
