@@ -16,8 +16,8 @@ R2   Model INL as a mean over clock phases        serious   INL from code transi
 R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 63.5, 73.8 and 72.0 degrees at tt,
                                                                                                                 slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; ``make convert-1m``:
-                                                                                                                the comparator falls 216, 237 and 228 ns after SHARE starts at tt, slow_cold and fast_hot,
-                                                                                                                CODE 898, 990 and 801 without ERR (``doc/runs/convert_1m.txt``)
+                                                                                                                the comparator falls 219, 240 and 232 ns after SHARE starts at tt, slow_cold and fast_hot,
+                                                                                                                CODE 907, 999 and 808 without ERR (``doc/runs/convert_1m.txt``)
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; ``make start-states``: a 100k
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 90, as the settled one does (tt,
                                                                                                                 ``doc/runs/start_states.txt``); at 1M the gain loop is too slow to restore C_h in TRACK
