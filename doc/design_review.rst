@@ -19,7 +19,7 @@ R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a sy
                                                                                                                 the comparator falls 219, 240 and 232 ns after SHARE starts at tt, slow_cold and fast_hot,
                                                                                                                 CODE 907, 999 and 808 without ERR (``doc/runs/convert_1m.txt``)
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; ``make start-states``: a 100k
-                                                                                                                conversion entered with C_h 50 mV high gives CODE 90, as the settled one does (tt,
+                                                                                                                conversion entered with C_h 50 mV high gives CODE 91, as the settled one does (tt,
                                                                                                                 ``doc/runs/start_states.txt``); at 1M the gain loop is too slow to restore C_h in TRACK
 R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 7.3 ppm/C, five samples
                                                             mirror's reference made of output-string copies;    -141 to +82 ppm/C, three over 100 ppm/C, mostly the divider's flat threshold mismatch
@@ -32,7 +32,7 @@ R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts 
                                                                                                                 ERR; the model's comparator offset is not built
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
      boost                                                  first 4 clocks                                      ``make start-states``: a 100k conversion whose boost capacitors are drained during
-                                                                                                                WAKE gives CODE 90, as the settled one does (tt, gain core extracted,
+                                                                                                                WAKE gives CODE 91, as the settled one does (tt, gain core extracted,
                                                                                                                 ``doc/runs/start_states.txt``)
 R11  A dead bias passes the start-up row          serious   settled only with V(SENSE) within 0.75 to 1.5 times ``startup`` bench; pytest of the rule on a dead-bias waveform, a current still moving
                                                             U_T·ln 4 and a flat last fifth                      and truncated or garbled records (``tests/test_startup.py``)
