@@ -15,32 +15,37 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/beard.toml` on the schematic (kit devices, estimated wire loads, no extracted layout), at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). A dash means that the row is not measured there, and `signoff/pending` gives the reason.
+Every figure in the first table comes from one `signoff run signoff/beard.toml` in CI, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). The gain core (gain_ota, gain_divider, trim_dac) is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads. An empty cell is a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| linearity | 0.5 % | 0.41 % | | | convert |
-| ratio_200k_50k | 3.96 to 4.04 | 3.981 | - | 3.969 | convert |
-| power_50k | 10 uW | 5.91 uW | | | convert |
-| drift_100k | 100 ppm/C | 54.7 ppm/C | | | drift |
-| offset_trimmed, 30 samples | 0.4 mV | 0.248 mV worst | | | offset |
-| pm_gain | 55 deg | 85.9 deg | 88.0 deg | 79.2 deg | stability |
-| pm_buffer_idle | 55 deg | 58.0 deg | 60.1 deg | 56.1 deg | stability |
-| pm_buffer_precharge | 55 deg | 63.5 deg | 73.8 deg | 72.0 deg | stability |
-| startup_50k | 200 us | 17.4 us | 33.1 us | 13.4 us | startup |
-| startup_1m | 200 us | 95.0 us | 111.5 us | 91.6 us | startup |
+| linearity | 0.5 % | 0.150 % | | | convert |
+| ratio_200k_50k | 3.96 to 4.04 | 3.993 | 3.983 | 3.990 | convert |
+| power_50k | 10 uW | 6.07 uW | | | convert |
+| drift_100k | 100 ppm/C (stretch 40) | 7.3 ppm/C | | | drift |
+| offset_trimmed, 30 samples | 0.4 mV | 0.277 mV worst | | | offset |
+| pm_gain | 55 deg | 87.4 deg | 89.5 deg | 82.8 deg | stability |
+| pm_buffer_idle | 55 deg | 59.5 deg | 60.7 deg | 58.3 deg | stability |
+| pm_buffer_precharge | 55 deg | 61.1 deg | 60.9 deg | 72.2 deg | stability |
+| startup_50k | 200 us | 11.2 us | 13.0 us | 11.0 us | startup |
+| startup_1m | 200 us | 80.0 us | 71.6 us | 78.6 us | startup |
+| pm_gain_core (drawn core alone) | 55 deg | 87.4 deg | 89.5 deg | 82.6 deg | gain_loop, `signoff/gain_core.toml` |
 | model_inl, model_agreement | 0.25 % FS, 0.5 % | not built | | | model |
 | logic and flow rows | 0 | not built | | | logic, flow |
 
-At tt the three conversions give these edge-timed widths and codes (convert bench):
+The drawn core passes DRC and LVS, and `signoff run signoff/gain_core.toml` ends in SIGNOFF PASS. Its cells take 2678 um² (gain_ota), 5030 um² (gain_divider) and 18441 um² (trim_dac).
 
-| sensor | t1 | t2 | width | CODE |
-|---|---|---|---|---|
-| 50k | 12.749 us | 1.423 us | 11.325 us | 46 |
-| 100k | 25.419 us | 2.828 us | 22.591 us | 90 |
-| 200k | 50.726 us | 5.641 us | 45.086 us | 180 |
+The convert bench gives these edge-timed widths and codes (same run):
 
-The untrimmed offset of the gain stage spans -7.8 to +3.4 mV over the 30 samples, and the drift bench's trim search at 27 C picks code 32. The trim step is 0.49, 0.54 and 0.60 mV at 0, 27 and 70 C at 50k, so it rises with temperature (offset bench at tt, nominal devices). A conversion takes 283 to 480 CPU seconds when the convert bench runs alone (signoff sim at tt), and up to 715 during a whole sign-off run, over the 3-minute budget.
+| sensor | tt width, CODE | slow_cold width, CODE | fast_hot width, CODE |
+|---|---|---|---|
+| 50k | 11.399 us, 46 | 12.582 us, 50 | 10.265 us, 41 |
+| 100k | 22.773 us, 91 | 25.072 us, 100 | 20.497 us, 82 |
+| 200k | 45.518 us, 182 | 50.117 us, 200 | 40.955 us, 164 |
+
+A conversion takes 38 to 57 CPU seconds in that run. The untrimmed offset of the gain stage spans -5.9 to +5.3 mV over the 30 samples, and the trim step is 0.46 to 0.52, 0.51 to 0.57 and 0.56 to 0.63 mV at 0, 27 and 70 C (offset bench at tt).
+
+Longer runs are recorded in `doc/runs/` (see Use). At 1M the conversion gives CODE 907, 999 and 808 at tt, slow_cold and fast_hot without ERR, and the comparator falls 219 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.39 % and the smallest margin is 56.3 degrees. Five trimmed mismatch samples drift by -141 to +82 ppm/C at 100k, three of them over 100 ppm/C, mostly through the divider's threshold mismatch, and the gain stage does not settle within WAKE after power-up at tt and slow_cold. Both stand in `signoff/pending` with the other open items.
 
 ## Design
 
@@ -69,7 +74,7 @@ Design failures met on the way are in `doc/design_notes.rst`, and the findings o
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and gdstk (and the klayout module for `make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and gdstk (and the klayout module for `make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today `signoff/beard.toml` ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 ## Use
 
@@ -85,7 +90,7 @@ Run the tests (the measurement code's pytest cases and the controller's Icarus s
 make test
 ```
 
-`make gmid` builds the gm/ID tables in `build/gmid`, and `make layout` writes the gain core's GDS. The whole sign-off is `signoff run signoff/beard.toml` and `signoff run signoff/gain_core.toml`.
+`make gmid` builds the gm/ID tables in `build/gmid`, and `make layout` writes the gain core's GDS. The whole sign-off is `signoff run signoff/beard.toml` (about 6 minutes on 8 cores) and `signoff run signoff/gain_core.toml` (about 2 minutes).
 
 Longer runs stay out of CI. Each is a make target that records its output, failures included, in `doc/runs/`, using `benches/recorded.toml` (the converter's configuration with the crossing corners added):
 
