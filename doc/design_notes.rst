@@ -276,7 +276,7 @@ With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-
 Trimmed samples drift through the divider (open)
 ------------------------------------------------
 
-With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. Larger divider devices would cut the mismatch by the square root of their area, and the drawn core would have to be redrawn. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee.
+With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee. Divider devices of 6u/6u, four times the area, were drawn and tried: the samples drifted by -115 to +128 ppm/C with the gain share still at -223 to +97 ppm/C, so the divider is not the only cause, and the gain loop's operating point no longer converged at slow_cold. The 3u/3u devices were kept (``make trimmed-drift`` with the larger devices, gain core extracted).
 
 Buffer offset in the trimmed drift (open)
 -----------------------------------------
