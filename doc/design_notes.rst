@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the converter, with its cause and its fix or its state. Each entry names the run behind its figures and says whether the gain core was simulated from its schematic or its extracted layout. Runs marked "scratch deck" were made by hand decks that the project does not keep.
+Each entry is a failure met while building the converter, with its cause and its fix or its state, and names the run behind its figures. Runs marked "scratch deck" were made by hand decks that the project does not keep, and they simulate every block from its schematic. A bench run simulates the gain core from its schematic unless the entry says "gain core extracted", and the other blocks always from their schematics. The ``betamult_op`` and ``startup`` benches hold no part of the gain core.
 
 Sensor voltage 45 % high
 ------------------------
@@ -23,7 +23,7 @@ Steering step and the ramp switch
 
 When the ramp is released, the steer's IN node falls from the dump level to RAMP and the switches inject their gate charge. The part of the step that differs between the two pulses is proportional to 0.9·V_th, so it only scales the result. Fitting t1 - t2 at 50k and 1M splits the error into a fixed part of -0.12, +0.91 and -0.57 ns at tt, slow_cold and fast_hot, against the 5 ns budget, and a scale term of -0.35 to -0.41 %. The step of each pulse (about 60 ns at 50k) cancels in t1 - t2 (scratch deck with a kit buffer on EN, schematic).
 
-The same deck showed that at slow_cold and 50k the 0.5 um ramp switch lost its overdrive to body effect near V_th. IN rose to 1.0 V and the slope of pulse 2 fell by 15 %. The ramp switch XSO is now 4 um wide and drops 21 mV at RAMP = 0.353 V. Its leakage onto RAMP is unchanged (1.81 pA at fast_hot, ``leakage`` bench). A full-size dummy switch driven by the complement cut the step of pulse 1 to a third but moved the fixed part to -3.3 ns, so it was not kept.
+The same deck showed that at slow_cold and 50k the 0.5 um ramp switch lost its overdrive to body effect near V_th. IN rose to 1.0 V and the slope of pulse 2 fell by 15 %. The ramp switch XSO is now 4 um wide and drops 21 mV at RAMP = 0.353 V. Its leakage onto RAMP is unchanged (1.81 pA at fast_hot, ``leakage`` bench, gain core extracted). A full-size dummy switch driven by the complement cut the step of pulse 1 to a third but moved the fixed part to -3.3 ns, so it was not kept.
 
 Gain loop not settled at the end of TRACK
 -----------------------------------------
@@ -37,10 +37,10 @@ Ideal preload switch stopped the transient
 
 A first way to start C_h at V_th was an ideal ngspice switch from VREF to C_h, opened during reset. Its jump from 1 kOhm to 1e16 ohm made the transient stop with "Too many iterations without convergence" (``convert`` bench at tt). The bench now sets ``.ic`` on C_h, RAMP and C_s instead, with the C_h value from an operating point of the gain stage.
 
-Gain-stage operating point fails at slow_cold (open)
-----------------------------------------------------
+Gain-stage operating point fails at slow_cold
+---------------------------------------------
 
-The convert bench's gain-stage operating point (a temperature sweep from 27 C to 0 C) and the stability deck's operating point both fall back to a transient operating point at slow_cold, so the ratio and the three margins have no figure there (sign-off run). The nodesets and tolerances that the offset bench uses at tt are not enough at ss and 1.08 V.
+The convert bench's gain-stage operating point (a temperature sweep from 27 C to 0 C) and the stability deck's operating point both fell back to a transient operating point at slow_cold, so the ratio and the three margins had no figure there (sign-off run, gain core schematic). The nodesets and tolerances that the offset bench uses at tt were not enough at ss and 1.08 V. The repairs are in "Stability deck operating point", "Divider string stops Newton at slow_cold" and "Whole-converter operating point at slow_cold".
 
 Orphaned ngspice runs after a failed conversion
 -----------------------------------------------
@@ -89,17 +89,17 @@ A 10 um long load diode and a short second-stage NMOS gave the buffer 25 mV of o
 Buffer drive mode isolated from C_r by an unboosted switch
 ----------------------------------------------------------
 
-The stability deck once gave the buffer 14.9 degrees in drive mode at 50k, with the crossover at 36 MHz. The deck's operating point left the closed precharge switch unboosted, at about 457 kOhm, which isolated C_r (see "Unboosted switches in a combined loop deck"). The deck now holds each closed switch's gate 0.93·VDDA above its switched node, and the margin is 63.5 degrees at tt (``stability`` bench).
+The stability deck once gave the buffer 14.9 degrees in drive mode at 50k, with the crossover at 36 MHz. The deck's operating point left the closed precharge switch unboosted, at about 457 kOhm, which isolated C_r (see "Unboosted switches in a combined loop deck"). The deck now holds each closed switch's gate 0.93·VDDA above its switched node, and the margin is 63.5 degrees at tt (``stability`` bench, gain core extracted).
 
 Stability deck operating point
 ------------------------------
 
-A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one. The deck first set ``option rshunt=1e12``, which loads each divider node with about as much current as the string carries when cold. At slow_cold it railed VREF to 0.91 V in a gain-loop deck, and at tt the fallback had left the 1M beta multiplier at V(SENSE) = 46.1 mV, so the first recorded margins came from a wrong operating point. The deck now ties only the closed switches' gate nets, the idle RAMP and the drive-mode Miller plate through 1 Tohm, solves its operating point at ``reltol=1e-3``, and the post fails the run on any fallback to a transient operating point (``tests/test_loop.py``).
+A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one. The deck first set ``option rshunt=1e12``, which loads each divider node with about as much current as the string carries when cold. At slow_cold it railed VREF to 0.91 V in a gain-loop deck, and at tt the fallback had left the 1M beta multiplier at V(SENSE) = 46.1 mV, so the first recorded margins came from a wrong operating point. The deck now ties only the closed switches' gate nets, the idle RAMP and the drive-mode Miller plate through 1 Tohm, solves its operating point at ``reltol=1e-3``, and the post fails the run on any fallback to a transient operating point (``tests/test_loop.py``; ``stability`` bench, gain core extracted).
 
 Divider string stops Newton at slow_cold
 ----------------------------------------
 
-At ss and 0 C the string carries about 0.2 pA, and Newton at reltol 1e-4 does not converge on it, even for the string alone on a source (scratch deck). One diode's I(V) is smooth down to 1e-22 A, so the solver, not the model, is the limit. The threshold solve of the convert bench retries at ``reltol=1e-3`` and fails if that falls back too. The tap ratio then scatters by up to 0.24 % between option sets. The whole-converter deck's own operating point still falls back at slow_cold, and its transient stops with "Too many iterations without convergence" (``convert`` bench at slow_cold).
+At ss and 0 C the string carries about 0.2 pA, and Newton at reltol 1e-4 does not converge on it, even for the string alone on a source (scratch deck). One diode's I(V) is smooth down to 1e-22 A, so the solver, not the model, is the limit. The threshold solve of the convert bench retries at ``reltol=1e-3`` and fails if that falls back too. The tap ratio then scatters by up to 0.24 % between option sets. The whole-converter deck's own operating point still falls back at slow_cold, and its transient stopped with "Too many iterations without convergence" (``convert`` bench at slow_cold, gain core schematic), until the entry "Whole-converter operating point at slow_cold".
 
 Beta multiplier loop has no break at its ports
 ----------------------------------------------
@@ -119,12 +119,12 @@ A conversion at 50k took 283 to 390 CPU seconds, over the 3-minute budget. The k
 d_cosim ran ahead of a failed step
 ----------------------------------
 
-With a digital clock and no analog time point on its edges, d_cosim cut a step short at every change of a controller output. When the shortened step then failed, the log showed "Error: time reversal ... in Icarus Shim VPI". A bridge copy of the clock onto an analog node gives the solver a point on every edge, and no conversion has shown the message since (scratch decks and ``convert`` bench at tt).
+With a digital clock and no analog time point on its edges, d_cosim cut a step short at every change of a controller output. When the shortened step then failed, the log showed "Error: time reversal ... in Icarus Shim VPI". A bridge copy of the clock onto an analog node gives the solver a point on every edge, and no conversion has shown the message since (scratch decks, and ``convert`` bench at tt with the gain core extracted).
 
 Whole-converter operating point at slow_cold
 --------------------------------------------
 
-Even at reltol 1e-3 the whole deck's operating point fell back to a transient one 13 times at slow_cold, the comparator's bridge output did not converge, and the transient stopped. The threshold solve now writes every node of the gain stage, and the conversion deck holds the divider string, TAP and VREF at those values through its operating point, which then converges at reltol 1e-4. Any fallback to a transient operating point voids the run (``tests/test_convert.py``). ratio_200k_50k reads 3.9924 at slow_cold (``convert`` bench).
+Even at reltol 1e-3 the whole deck's operating point fell back to a transient one 13 times at slow_cold, the comparator's bridge output did not converge, and the transient stopped. The threshold solve now writes every node of the gain stage, and the conversion deck holds the divider string, TAP and VREF at those values through its operating point, which then converges at reltol 1e-4. Any fallback to a transient operating point voids the run (``tests/test_convert.py``). ratio_200k_50k reads 3.9924 at slow_cold (``convert`` bench, gain core extracted).
 
 Threshold scatter of the cold retry (open)
 ------------------------------------------
@@ -165,7 +165,7 @@ Boost top      closed switch, A at VSS          -20 V/s       the gate rises
 DAC unit       unit current against its own off 140 / 0.42    330 times its off current
 ============== ================================ ============= ===================================================
 
-With four units (2.25 pF) the hold capacitor lost 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), 0.08 % of V_th against 0.05 %, nearly all of it the gate current of the thin-oxide inputs of the buffer and the comparator. C_h is now eight units (4.5 pF), which brings the droop to 0.17 mV or 0.04 %. The gain-loop margins went up (82.8 degrees at fast_hot, ``stability`` bench) and the linearity error at tt reads 0.32 % (``convert`` bench). The node whose leakage has no model is the divider string. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.
+With four units (2.25 pF) the hold capacitor lost 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), 0.08 % of V_th against 0.05 %, nearly all of it the gate current of the thin-oxide inputs of the buffer and the comparator. C_h is now eight units (4.5 pF), which brings the droop to 0.17 mV or 0.04 %. The gain-loop margins went up (82.8 degrees at fast_hot, ``stability`` bench) and the linearity error at tt reads 0.32 % (``convert`` bench), both with the gain core extracted. The node whose leakage has no model is the divider string. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.
 
 The bench's starting point is solved at ``reltol=1e-3`` with ``gmin=1e-14`` and ``abstol=1e-13``. A first run at the default gmin of 1e-12 S gave 1.4 to 1.9 pA for the same well, which was the gmin conductance across the diode's junctions and not leakage.
 
@@ -261,24 +261,24 @@ A 0.3u/48u cascode-bias diode at I/10 met the ratio, but start-up at slow_cold t
 Ramp mirror ratio drift
 -----------------------
 
-A single-unit reference diode against the five-unit series output stack gave IRAMP/I = 0.2016 with +46 ppm/C from 0 to 70 C, and mismatch spread that drift by 31 ppm/C (1 sigma, 40 draws, 100k, tt, scratch deck, schematic). The reference diode is now five parallel copies of the output string, which makes the ratio 1/5 by construction: 0.1999, +1.4 ppm/C nominal and 18.7 ppm/C of spread. The drift bench's nominal figure went from 36.9 to 6.5 ppm/C and the linearity error at tt from 0.32 to 0.15 % (``make trimmed-drift``, ``convert`` bench). Every bias copy now carries 0.992 I instead of I, and the mirror holds 30 unit gates instead of 6. Scaling every unit to 6u/12u gave 10.5 ppm/C of spread but raised every bias copy by 6.2 %, so it was not kept.
+A single-unit reference diode against the five-unit series output stack gave IRAMP/I = 0.2016 with +46 ppm/C from 0 to 70 C, and mismatch spread that drift by 31 ppm/C (1 sigma, 40 draws, 100k, tt, scratch deck, schematic). The reference diode is now five parallel copies of the output string, which makes the ratio 1/5 by construction: 0.1999, +1.4 ppm/C nominal and 18.7 ppm/C of spread. The drift bench's nominal figure went from 36.9 to 6.5 ppm/C and the linearity error at tt from 0.32 to 0.15 % (``make trimmed-drift``, ``convert`` bench, gain core extracted). Every bias copy now carries 0.992 I instead of I, and the mirror holds 30 unit gates instead of 6. Scaling every unit to 6u/12u gave 10.5 ppm/C of spread but raised every bias copy by 6.2 %, so it was not kept.
 
 Trimmed samples converted on another draw
 -----------------------------------------
 
-ngspice draws the kit's mismatch one instance at a time in netlist order. One lv NMOS placed ahead of the gain stage moved a sample's threshold from 0.392 to 0.284 V, while the same device placed after every block moved it by 25 uV (scratch decks). The drift bench's trim deck (the gain stage alone) and its conversion deck therefore gave one mismatch sample two different circuits, and in the conversions V_th moved by -1.0 to +10.8 mV, input-referred, away from the trimmed solve. The front end is now the first instance of the conversion deck, and the drift bench searches the trim and solves the threshold on a deck that holds the same front end in its TRACK state (hold, ramp reset and C_s reset closed, their boost gates tied through 1 Tohm), so every sample is one circuit. On nominal devices V_th at the ramp start lies within 0.05 mV of the solve at 0, 27 and 70 C (``drift`` bench at tt).
+ngspice draws the kit's mismatch one instance at a time in netlist order. One lv NMOS placed ahead of the gain stage moved a sample's threshold from 0.392 to 0.284 V, while the same device placed after every block moved it by 25 uV (scratch decks). The drift bench's trim deck (the gain stage alone) and its conversion deck therefore gave one mismatch sample two different circuits, and in the conversions V_th moved by -1.0 to +10.8 mV, input-referred, away from the trimmed solve. The front end is now the first instance of the conversion deck, and the drift bench searches the trim and solves the threshold on a deck that holds the same front end in its TRACK state (hold, ramp reset and C_s reset closed, their boost gates tied through 1 Tohm), so every sample is one circuit. On nominal devices V_th at the ramp start lies within 0.05 mV of the solve at 0, 27 and 70 C (``drift`` bench at tt, gain core extracted).
 
 Front-end operating point needs the relaxed solve
 -------------------------------------------------
 
-With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-4 on most trim codes even at tt, and the solve falls back to reltol 1e-3, which gave the same offsets as the tight solve to 0.1 uV where both converged. A temperature sweep from 27 C of the whole front end had not finished after 2.4 CPU minutes, so that deck solves each temperature directly, which takes seconds (``drift`` bench at tt). The relaxed retry now sets the solve's temperature as well; before, it ran at the corner's own temperature, which only mattered for a retry at 0 or 70 C on the tt corner.
+With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-4 on most trim codes even at tt, and the solve falls back to reltol 1e-3, which gave the same offsets as the tight solve to 0.1 uV where both converged. A temperature sweep from 27 C of the whole front end had not finished after 2.4 CPU minutes, so that deck solves each temperature directly, which takes seconds (``drift`` bench at tt, gain core extracted). The relaxed retry now sets the solve's temperature as well; before, it ran at the corner's own temperature, which only mattered for a retry at 0 or 70 C on the tt corner.
 
 Trimmed samples drift through the divider (open)
 ------------------------------------------------
 
-With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee. Divider devices of 6u/6u, four times the area, were drawn and tried: the samples drifted by -115 to +128 ppm/C with the gain share still at -223 to +97 ppm/C, so the divider is not the only cause, and the gain loop's operating point no longer converged at slow_cold. The 3u/3u devices were kept (``make trimmed-drift`` with the larger devices, gain core extracted).
+With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``, gain core extracted). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee. Divider devices of 6u/6u, four times the area, were drawn and tried: the samples drifted by -115 to +128 ppm/C with the gain share still at -223 to +97 ppm/C, so the divider is not the only cause, and the gain loop's operating point no longer converged at slow_cold. The 3u/3u devices were kept (``make trimmed-drift`` with the larger devices, gain core extracted).
 
 Buffer offset in the trimmed drift (open)
 -----------------------------------------
 
-Under mismatch the precharge residue is -7.2 to +6.1 mV. Against a V_th that rises with temperature, that is up to 76 ppm/C of width drift (``make trimmed-drift`` records).
+Under mismatch the precharge residue is -7.2 to +6.1 mV. Against a V_th that rises with temperature, that is up to 76 ppm/C of width drift (``make trimmed-drift`` records, gain core extracted).

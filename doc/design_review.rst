@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the first block drafts were reviewed by simulation. This table keeps each finding with the test or run that covers it. A run named as a bench is one of the ``signoff/beard.toml`` benches, run on the schematic. Where the covering run does not exist yet, the table says so.
+The plan was reviewed before design work, and the first block drafts were reviewed by simulation. This table keeps each finding with the test or run that covers it. A run named as a bench is one of the ``signoff/beard.toml`` benches, and a make target records a run of ``benches/recorded.toml``. Both simulate the gain core from its extracted layout and the other blocks from their schematics; scratch decks are schematic throughout. Where the covering run does not exist yet, the table says so.
 
 Plan review
 -----------
