@@ -144,25 +144,25 @@ A ``*`` comment after a device line broke ngspice's parser. Inline comments use 
 Leakage on the high-impedance nodes
 -----------------------------------
 
-The ``leakage`` bench holds each high-impedance node at its conversion level with the 1M sensor and meters every block terminal on it (``make leakage``, recorded in ``doc/runs/leakage.txt``; gain core extracted, other blocks schematic). The table gives fast_hot, where leakage is largest. C_h and the tap sit at VREF (0.435 V) and 0.1·VREF, RAMP at half of VREF, C_s at 0 V. Currents flow out of the node.
+The ``leakage`` bench holds each high-impedance node at its conversion level with the 1M sensor and meters every block terminal on it (``make leakage``, recorded in ``doc/runs/leakage.txt``; gain core extracted, other blocks schematic). The table gives fast_hot, where leakage is largest. C_h and the tap sit at VREF (0.433 V) and 0.1·VREF, RAMP at half of VREF, C_s at 0 V. Currents flow out of the node.
 
 ============== ================================ ============= ===================================================
 Node           Terminal                         fast_hot, pA  Against its budget
 ============== ================================ ============= ===================================================
 SENSE          gain_ota input gate (hv)         0.0001        I is 44 nA
-Tap            gain_ota input gate (hv)         0.0002        string current 220 pA
+Tap            gain_ota input gate (hv)         0.0002        string current 218 pA
 Tap string     n-well junction of one device    0.30          estimate, see below
-C_h            hold switch, open                0.001
-C_h            buffer input gate (lv)           0.80
-C_h            comparator INN gate (lv)         1.74          2.47 pA in all, 0.55 mV/ms on 4.5 pF
+C_h            hold switch, open                0.0013
+C_h            buffer input gate (lv)           0.72
+C_h            comparator INN gate (lv)         1.73          2.45 pA in all, 0.55 mV/ms on 4.5 pF
 RAMP           reset switch, open               4.99
 RAMP           share switch, open               4.99
 RAMP           precharge switch, open           0.002
 RAMP           comparator INP gate (lv)         -0.25
-RAMP           steer, loss to the dump          1.81          11.5 pA in all against 20 pA (I/5 is 8.83 nA)
+RAMP           steer, loss to the dump          1.81          11.5 pA in all against 20 pA (I/5 is 8.71 nA)
 Boost top      closed switch, A at VREF         74 V/s        gate droop; the boost lasts about 20 ms
-Boost top      closed switch, A at VSS          -20 V/s       the gate rises
-DAC unit       unit current against its own off 140 / 0.42    330 times its off current
+Boost top      closed switch, A at VSS          -27 V/s       the gate rises
+DAC unit       unit current against its own off 137 / 0.42    330 times its off current
 ============== ================================ ============= ===================================================
 
 With four units (2.25 pF) the hold capacitor lost 0.33 mV over a 1M conversion (about 0.3 ms from the end of TRACK to the second crossing), 0.08 % of V_th against 0.05 %, nearly all of it the gate current of the thin-oxide inputs of the buffer and the comparator. C_h is now eight units (4.5 pF), which brings the droop to 0.17 mV or 0.04 %. The gain-loop margins went up (82.8 degrees at fast_hot, ``stability`` bench) and the linearity error at tt reads 0.32 % (``convert`` bench), both with the gain core extracted. The node whose leakage has no model is the divider string. The MOS models carry no n-well junction, so the divider's wells, each tied to its own source, leak nothing in the schematic or the extraction. The kit's deep-n-well diode model gives 0.30 pA at fast_hot, 0.015 pA at tt and 0.012 pA at slow_cold for one 5 um by 6 um well at 0.4 V. That is 0.14 %, 0.26 % and 6 % of the string's current at those corners. The cold figure barely falls with temperature, so it reads like a fitted floor rather than a junction, but taken at face value the wells would bend the tap ratio when cold.

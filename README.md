@@ -66,7 +66,7 @@ The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/ga
 
 ![gain core layout](doc/gain_core.png)
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 35 us at 50k and 114 us at 1M (startup bench and `make crossings`).
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 13.2 us at 50k and 80.3 us at 1M over the corners and crossings (startup bench in CI and `make crossings`, schematic; the bench holds no part of the gain core).
 
 The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (see `signoff/pending` and the design notes).
 
