@@ -1,0 +1,198 @@
+"""Controller bench and reset test in Icarus."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from beard.measure import MeasureError, worst
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONTROLLER = ROOT / "rtl" / "beard_ctrl.sv"
+MODEL = ROOT / "model" / "beard_afe.sv"
+BENCH = ROOT / "tests" / "rtl" / "tb_logic.sv"
+RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
+CELLS = pathlib.Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
+LIBERTY = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = (CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v")
+
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+CHECK = re.compile(r"^(ok|FAIL) +(\S.*)$")
+FIGURE = re.compile(r"^(checks|failures|reset_unknown_outputs) = (\d+)$")
+RESET_PROGRESS = re.compile(r"^(outputs unknown before reset|outputs unknown 1 ns after RST_N falls"
+                            r"|conversions finished in \d+ clocks after reset|unknown after reset): \S.*$")
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def parse_bench(lines):
+    """Failures and checks of the self-checking bench, counted again from its lines."""
+    passed, failed, figures = 0, 0, {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or FINISH.match(line):
+            continue
+        check = CHECK.match(line)
+        figure = FIGURE.match(line)
+        if check:
+            if figures:
+                raise MeasureError(f"bench line {number} follows the final figures: {line}")
+            if check.group(1) == "ok":
+                passed += 1
+            else:
+                failed += 1
+        elif figure and figure.group(1) in ("checks", "failures"):
+            if figure.group(1) in figures:
+                raise MeasureError(f"bench line {number} repeats {figure.group(1)}")
+            figures[figure.group(1)] = int(figure.group(2))
+        else:
+            raise MeasureError(f"bench line {number} cannot be read: {line}")
+
+    # Hold the final lines against the counted ones
+    if "failures" not in figures or "checks" not in figures:
+        raise MeasureError("the bench ended without its checks and failures lines")
+    if figures["failures"] != failed:
+        raise MeasureError(f"the bench reports {figures['failures']} failures but printed {failed} FAIL lines")
+    if figures["checks"] != passed + failed:
+        raise MeasureError(f"the bench reports {figures['checks']} checks but printed {passed + failed}")
+    if figures["checks"] == 0:
+        raise MeasureError("the bench ran no check")
+    return figures["failures"], figures["checks"]
+
+
+def parse_reset(lines):
+    """Output bits left unknown after reset, counted again from the lines that name them."""
+    named, unknowns = 0, None
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or FINISH.match(line):
+            continue
+        figure = FIGURE.match(line)
+        if figure and figure.group(1) == "reset_unknown_outputs":
+            if unknowns is not None:
+                raise MeasureError(f"reset line {number} repeats reset_unknown_outputs")
+            unknowns = int(figure.group(2))
+        elif RESET_PROGRESS.match(line) and unknowns is None:
+            if line.startswith("unknown after reset:"):
+                named += 1
+        else:
+            raise MeasureError(f"reset line {number} cannot be read: {line}")
+    if unknowns is None:
+        raise MeasureError("the reset test ended without its reset_unknown_outputs line")
+    if unknowns != named:
+        raise MeasureError(f"the reset test reports {unknowns} unknown outputs but names {named}")
+    return unknowns
+
+
+def reset_figure(unknowns):
+    """Unknown outputs of the worse view; both views must have run."""
+    missing = [view for view in ("rtl", "gates") if view not in unknowns]
+    if missing:
+        raise MeasureError(f"the reset test has no result for {', '.join(missing)}")
+    return worst(unknowns.values(), lower_is_worse=False)
+
+
+def run(command, folder, log_name, echo_prefix=None):
+    """Run a tool, keep its output in a log, and echo it when asked; return its lines."""
+    print(f"logic: {' '.join(str(part) for part in command)}", flush=True)
+    lines = []
+    with subprocess.Popen([str(part) for part in command], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            line = line.rstrip("\n")
+            lines.append(line)
+            if echo_prefix is not None and not FIGURE.match(line) and not FINISH.match(line):
+                print(f"{echo_prefix}{line}", flush=True)
+    (folder / log_name).write_text("\n".join(lines) + "\n")
+    if process.returncode != 0:
+        tail = "\n".join(lines[-20:])
+        raise ToolError(f"{command[0]} exited with {process.returncode}, log in {folder / log_name}\n{tail}")
+    return lines
+
+
+def synthesise(folder, pdk_root):
+    """Gate-level netlist of the controller on sg13g2_stdcell, written by Yosys."""
+    liberty = pdk_root / LIBERTY
+    if not liberty.is_file():
+        raise ToolError(f"no Liberty file at {liberty}")
+    netlist = folder / "beard_ctrl_gates.v"
+    script = folder / "synth.ys"
+    script.write_text(
+        "# Generated by beard/logic.py: gate-level controller for the reset test\n"
+        f"read_slang {CONTROLLER}\n"
+        "synth -top beard_ctrl -flatten\n"
+        f"dfflibmap -liberty {liberty}\n"
+        f"abc -liberty {liberty}\n"
+        "opt_clean\n"
+        "stat\n"
+        f"write_verilog -noattr {netlist}\n")
+    run(["yosys", "-q", "-l", "synth.log", script], folder, "yosys.log")
+    if not netlist.is_file() or "sg13g2_" not in netlist.read_text():
+        raise ToolError(f"Yosys wrote no mapped netlist at {netlist}")
+    return netlist
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        folder = pathlib.Path(argv[0])
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print("logic: give a folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    status = 0
+    failures = None
+    unknowns = {}
+
+    # Run the self-checking bench around the model
+    try:
+        run(["iverilog", "-g2012", "-o", "tb_logic.vvp", CONTROLLER, MODEL, BENCH], folder, "iverilog_logic.log")
+        lines = run(["vvp", "-n", "tb_logic.vvp"], folder, "tb_logic.log", echo_prefix="")
+        failures, checks = parse_bench(lines)
+        print(f"logic: bench {failures} failures in {checks} checks", flush=True)
+    except (ToolError, MeasureError, OSError) as error:
+        print(f"logic: the bench did not run to its end: {error}", flush=True)
+        status = 1
+
+    # Run the reset test on the RTL
+    try:
+        run(["iverilog", "-g2012", "-o", "tb_reset_rtl.vvp", CONTROLLER, RESET_TEST], folder, "iverilog_reset_rtl.log")
+        lines = run(["vvp", "-n", "tb_reset_rtl.vvp"], folder, "tb_reset_rtl.log", echo_prefix="reset rtl: ")
+        unknowns["rtl"] = parse_reset(lines)
+        print(f"logic: reset test on the RTL leaves {unknowns['rtl']} outputs unknown", flush=True)
+    except (ToolError, MeasureError, OSError) as error:
+        print(f"logic: the reset test on the RTL did not run to its end: {error}", flush=True)
+        status = 1
+
+    # Run it again on the synthesised netlist, where a flop without reset stays X
+    try:
+        if "PDK_ROOT" not in os.environ:
+            raise ToolError("PDK_ROOT is not set, so the standard cells cannot be found")
+        pdk_root = pathlib.Path(os.environ["PDK_ROOT"])
+        netlist = synthesise(folder, pdk_root)
+        models = [pdk_root / path for path in CELL_MODELS]
+        for model in models:
+            if not model.is_file():
+                raise ToolError(f"no cell models at {model}")
+        run(["iverilog", "-g2012", "-o", "tb_reset_gates.vvp", *models, netlist, RESET_TEST],
+            folder, "iverilog_reset_gates.log")
+        lines = run(["vvp", "-n", "tb_reset_gates.vvp"], folder, "tb_reset_gates.log", echo_prefix="reset gates: ")
+        unknowns["gates"] = parse_reset(lines)
+        print(f"logic: reset test on the gate-level netlist leaves {unknowns['gates']} outputs unknown", flush=True)
+    except (ToolError, MeasureError, OSError) as error:
+        print(f"logic: the reset test on the gate-level netlist did not run to its end: {error}", flush=True)
+        status = 1
+
+    # Print the figures that ran
+    if failures is not None:
+        print(f"failures = {failures}")
+    if len(unknowns) == 2:
+        print(f"reset_unknown_outputs = {reset_figure(unknowns)}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
