@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all gmid rtl layout layout-png test convert betamult-op leakage crossings trimmed-drift convert-1m start-states clean
+.PHONY: all gmid rtl layout layout-png flow flow-png test convert betamult-op leakage crossings trimmed-drift convert-1m start-states clean
 
 all: gmid rtl
 
@@ -26,6 +26,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout doc/gain_core.png
+
+# Controller through the OpenROAD flow, with the flow rows' figures
+flow:
+	bash flow/run.sh
+
+# Routed controller picture from the last flow run
+flow-png:
+	$(PYTHON_EXE) flow/render.py
 
 gmid:
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid

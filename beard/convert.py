@@ -6,7 +6,8 @@ from beard import measure, offset, spice
 
 CLOCK_PERIOD = 250e-9
 RAMP_CAPACITANCE = 9 * 0.5615e-12
-BENCH_CLOCKS = 64 + 256 + 64 + 64 + 16
+TRACK_CLOCKS = 2048
+BENCH_CLOCKS = 64 + TRACK_CLOCKS + 64 + 64 + 16
 CLOCK_FIRST_EDGE = 52e-9
 BITS = [f"code{bit}_d" for bit in range(11, -1, -1)]
 FLAGS = ["err", "ovr", "undr"]

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module beard_ctrl #(
   parameter int WAKE_CLOCKS = 2048,
-  parameter int TRACK_CLOCKS = 256,
+  parameter int TRACK_CLOCKS = 2048,
   parameter int PRECHARGE_CLOCKS = 64,
   parameter int SHARE_MIN_CLOCKS = 4,
   parameter int SHARE_TIMEOUT = 64,
