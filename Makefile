@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all gmid rtl layout layout-png flow flow-png test convert betamult-op leakage crossings trimmed-drift convert-1m start-states clean
+.PHONY: all gmid rtl layout layout-png flow flow-png test convert model logic betamult-op leakage crossings trimmed-drift convert-1m start-states clean
 
 all: gmid rtl
 
@@ -46,6 +46,14 @@ test: rtl
 # Main job: one conversion set at typical
 convert: rtl
 	signoff sim signoff/beard.toml convert --corner tt
+
+# Model: block runs, the controller around the model, INL and the 50k width against the transistors
+model: rtl
+	signoff sim signoff/beard.toml model --corner tt
+
+# Controller bench around the model and the reset test
+logic:
+	$(PYTHON) -m beard.logic build/logic
 
 # Recorded run: beta multiplier operating point at 0, 27 and 70 C
 betamult-op:

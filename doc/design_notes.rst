@@ -282,3 +282,23 @@ Buffer offset in the trimmed drift (open)
 -----------------------------------------
 
 Under mismatch the precharge residue is -7.2 to +6.1 mV. Against a V_th that rises with temperature, that is up to 76 ppm/C of width drift (``make trimmed-drift`` records, gain core extracted).
+
+Threshold still recovering when pulse 1 starts at 1M
+----------------------------------------------------
+
+Opening the hold switch for the 4 recharge clocks at the start of TRACK kicks VREF down by about 50 mV, and closing it again pulls C_h down by 2.6 mV at 1M and fast_hot. The gain loop, loaded by C_h with a feedback factor of 1/10, recovers from that with a time constant of about 110 us at 1M, so after 256 TRACK clocks V_th was still 2.4 mV (0.56 %) low when pulse 1 started. That is a gain error that grows with R. At fast_hot the transistors' width per ohm was 1.54 % smaller at 1M than at 50k (``make convert-1m`` record, 202.145 us, against the ``convert`` bench's 10.265 us at 50k). TRACK_CLOCKS is now 2048 (512 us). The 1M width at fast_hot went to 203.023 us, 1.11 % short of the 50k width per ohm, and V_th at the ramp start sits 0.58 mV below the gain stage's own solve, where it had flattened by 400 us (``convert_1m`` bench in a scratch run folder, gain core extracted). A conversion now takes about 2200 clocks at 50k and 3300 at 1M.
+
+Model comparator lost its pending events
+----------------------------------------
+
+The first model scheduled each comparator crossing and each output edge from a forked process that checked an event number held in an automatic variable of the task that forked it. Icarus does not keep such a variable alive once the task returns, so a stale event could fire. One conversion in a sweep of 24 ended pulse 1 at 0.10 V instead of V_th, and read CODE 42 with ERR at 238.65k (model bench at tt). Each pending event now lives in module variables, and its timer block is disabled and restarted whenever a new time is set. The same sweep has no flag, and the controller's self-checking bench still passes every check.
+
+Zero-error INL of the transition levels
+---------------------------------------
+
+With every analog error set to zero the model's INL from 64 transition levels is 0.074 % FS at tt, not under 0.01 %. At each step of N1 the transition level carries the fractional part of pulse 2's own count, because pulse 2 is counted on its own clock grid and starts on a clock edge. That rounding is up to one count over the span of about 850 counts, and it does not average out, because the conversion is deterministic. Transition levels still halve what a mean over clock phases gave. The pytest case that asks for under 0.01 % at each corner stays in ``tests/test_model.py`` as a listed miss.
+
+Front-end operating points of the model bench at slow_cold
+----------------------------------------------------------
+
+The model bench first solved the whole front end with its gain loop closed, RAMP and C_h held by sources. At slow_cold that operating point failed at 200k even with the relaxed tolerances, and with the buffer in its drive mode it failed at 50k and left the later AC runs on a fallback point (C_r with C_s read 7.7 pF). VREF is now held at the gain stage's own solve, the gain stage's figures come from that solve, and the buffer's offset is read in the comparator's deck on the betamult's own bias. At slow_cold the gain stage's solve needs reltol 1e-3, and its VREF/TAP then scatters between 9.991 and 10.021 over the five sensors where tt and fast_hot give 10.0000. Tighter tolerances, smaller gmin and abstol, and nodesets from the relaxed solution all fell back to a transient operating point (scratch decks, gain core extracted). The transistors' conversions start from the same solve, so the model and the transistors share that scatter.

@@ -41,7 +41,9 @@ module beard_afe (
   real share_volts = 0.0;
   logic ramp_above = 1'b0;
   logic share_was_closed = 1'b0;
-  int crossing_id = 0, output_id = 0;
+  realtime crossing_at_ns = 0.0, output_at_ns = 0.0;
+  logic output_value = 1'b0;
+  int crossing_serial = 0, output_serial = 0;
 
   initial comp = 1'b0;
 
@@ -173,45 +175,40 @@ module beard_afe (
 
   // Comparator: decide the side now, and time the next crossing from the ramp equation
   task automatic compare();
-    real difference, closing, crossing;
+    real difference, closing;
     difference = ramp_volts - hold_volts - at_sensor(COMPARATOR_OFFSET_VOLTS, sense_ohms);
     if ((difference > 0.0) != ramp_above) flip(difference > 0.0);
-    crossing_id++;
     closing = ramp_above ? hold_slope - ramp_slope : ramp_slope - hold_slope;
+    disable crossing_timer;
     if (closing > 0.0) begin
-      crossing = (ramp_above ? difference : -difference) / closing;
-      schedule_crossing(crossing, !ramp_above, crossing_id);
+      crossing_at_ns = $realtime + (ramp_above ? difference : -difference) / closing * 1e9;
+      crossing_serial++;
     end
-  endtask
-
-  task automatic schedule_crossing(input real after_s, input logic above, input int id);
-    fork
-      begin
-        #(after_s * 1e9);
-        if (id == crossing_id) begin
-          advance();
-          flip(above);
-          crossing_id++;
-        end
-      end
-    join_none
   endtask
 
   // The output follows the side after the delay of a rising or a recovering comparator
   task automatic flip(input logic above);
-    int id;
-    real delay;
     ramp_above = above;
-    output_id++;
-    id = output_id;
-    delay = above ? at_sensor(COMPARATOR_DELAY_S, sense_ohms) : at_sensor(COMPARATOR_RECOVERY_S, sense_ohms);
-    fork
-      begin
-        #(delay * 1e9);
-        if (id == output_id) comp = above;
-      end
-    join_none
+    output_value = above;
+    output_at_ns = $realtime +
+                   1e9 * (above ? at_sensor(COMPARATOR_DELAY_S, sense_ohms) : at_sensor(COMPARATOR_RECOVERY_S, sense_ohms));
+    disable output_timer;
+    output_serial++;
   endtask
+
+  // Timers restart whenever a new time is set
+  // Icarus does not keep a task's automatic variables alive for a fork it leaves running, so each
+  // pending event lives in module variables and its timer block is disabled and restarted instead.
+  always @(crossing_serial) begin : crossing_timer
+    #(crossing_at_ns - $realtime);
+    advance();
+    flip(!ramp_above);
+  end
+
+  always @(output_serial) begin : output_timer
+    #(output_at_ns - $realtime);
+    comp = output_value;
+  end
 
   always @(ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, sense_ohms)
     settle();
