@@ -368,6 +368,10 @@ def gain_ota():
             sources.append((2.0, 4.0, (f"src_{branch}{index}", "VBP", previous)))
             previous = f"src_{branch}{index}"
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
+
+    # divider current return at V_SG = 0
+    sources += [(3.0, 3.0, ("OUT", "VDDA", "VDDA")), (3.0, 3.0, ("OUT", "VDDA", "VDDA")),
+                (3.0, 3.0, ("OUT", "VDDA", "VDDA"))]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

@@ -24,6 +24,16 @@ XSb2 src_b2 VBP src_b1 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XSb3 src_b3 VBP src_b2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
+* divider current return
+* The divider draws its own subthreshold current from OUT, 0.2 pA cold and 220 pA at fast_hot, and the
+* pair would supply it as an offset that grows with R. These devices put it back into OUT. At V_SG = 0 a
+* divider-sized device carries 0.39 of a divider device's channel current at every corner.
+* Three units return 1.3 times the string's current at fast_hot. A half unit, as a series pair or a narrow
+* device, matched it better but stopped the stability deck's operating point at slow_cold.
+XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=3u $ same size as a divider device, so it tracks process and temperature
+XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=3u $ same as XR1
+XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=3u $ same as XR1
+
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
 XN3a mirror mirror casc_p VSS sg13_lv_nmos w=0.5u l=10u $ low W/L puts FOLD at 0.16 V (50k) and 0.23 V (1M) at tt
