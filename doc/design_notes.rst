@@ -62,10 +62,12 @@ Divider ratio scattered with long devices
 
 With 2u/8u divider devices (1.5 pA) the tap ratio moved by up to 0.14 % between operating points, and the operating point did not converge at reltol 1e-5. With 3u/3u devices (5.7 pA at tt) the scatter is under 1e-4 (scratch decks).
 
-Divider current spans three decades (open)
-------------------------------------------
+Divider current spans three decades
+-----------------------------------
 
-The string carries 0.19 pA at slow_cold and 221 to 226 pA at fast_hot. At fast_hot and 1M the OTA must supply that current, which is -0.47 mV of input offset and a gain of 9.894. At slow_cold the tap ratio is 9.977 to 9.986 (scratch decks of the gain stage). Feeding the divider's current into OUT from a matched replica would let the string be sized for the cold corner alone, and is not tried yet.
+The string carries 0.19 pA at slow_cold and 218 to 223 pA at fast_hot, and it draws that current from OUT. The input pair supplied it as an offset that grew with R, from +0.05 mV at 50k to -0.47 mV at 1M at fast_hot, which bent the transfer into a model INL of 0.354 % FS there (``model`` bench, gain core extracted). Three lv PMOS devices of the divider's size, with gate, source and well on VDDA, now return that current into OUT. At V_SG = 0 each carries 0.39 of a divider device's channel current at every corner. The offset change from 50k to 1M is -0.043 mV at tt, +0.052 mV at fast_hot and -0.089 mV at slow_cold (scratch decks, schematic), and the model INL is 0.097, 0.080 and 0.104 % FS at tt, slow_cold and fast_hot (``model`` bench, gain core extracted). About 2.5 units would match the string better. A series pair or a narrow device as the half unit stopped the stability deck's operating point at slow_cold, so three full units are used, which return 1.3 times the string's current at fast_hot. Because ngspice draws mismatch in netlist order, the added devices shift the draws of every device after them, so a mismatch sample is no longer the circuit of the same sample in earlier records.
+
+At 50k the folding nodes sit 3 to 8 mV apart, because the mirror node runs 0.2 to 0.3 V above OUT. That leaves +0.06 to +0.11 mV of offset at 50k, which falls to about +0.02 mV at 1M, and it sets the remaining change at slow_cold.
 
 Operating point failed at 0 C
 -----------------------------

@@ -12,15 +12,21 @@ Plan review
 R1   Width rows read from CODE fail by one count  serious   t1 and t2 timed from edges, CODE within one count   ``convert`` bench times both pulses from the ramp release to the comparator edge and fails
                                                                                                                 when CODE differs from the width by more than one count; pytest of the edge timing on
                                                                                                                 off-grid pulses (``tests/test_measure.py``)
-R2   Model INL as a mean over clock phases        serious   INL from code transition levels by bisection        missing: the model is not built
+R2   Model INL as a mean over clock phases        serious   INL from code transition levels by bisection        ``model`` bench: 64 transition levels by bisection in the model at each corner; pytest of
+                                                                                                                the INL code on a known bow, in both orders, with bad levels (``tests/test_model.py``);
+                                                                                                                with every analog error at zero the INL is 0.074 % FS at tt, not under 0.01 %, because
+                                                                                                                pulse 2's own count rounding stays in the levels (listed miss, see M3)
 R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 63.5, 73.8 and 72.0 degrees at tt,
                                                                                                                 slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
-R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        Icarus sequence test, comparator held high 0 to 8 clocks into RAMP2; ``make convert-1m``:
+R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        ``logic`` bench: comparator held high 0 to 8 clocks past the start of RAMP2 at 50k and 1M
+                                                                                                                gives the right code without ERR, past the SHARE timeout ERR; planted fault
+                                                                                                                ``share_ignores_comparator`` is caught there; ``make convert-1m``:
                                                                                                                 the comparator falls 219, 240 and 232 ns after SHARE starts at tt, slow_cold and fast_hot,
                                                                                                                 CODE 907, 999 and 808 without ERR (``doc/runs/convert_1m.txt``)
-R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK                Icarus sequence test checks the hold switch in DONE; ``make start-states``: a 100k
+R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK; TRACK of      ``logic`` bench checks the hold switch through DONE; ``make start-states``: a 100k
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 91, as the settled one does (tt,
-                                                                                                                ``doc/runs/start_states.txt``); at 1M the gain loop is too slow to restore C_h in TRACK
+                                                            2048 clocks from the gain loop's time constant at   ``doc/runs/start_states.txt``); TRACK length: see M1
+                                                            1M (see M1)
 R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 7.3 ppm/C, five samples
                                                             mirror's reference made of output-string copies;    -141 to +82 ppm/C, three over 100 ppm/C, mostly the divider's flat threshold mismatch
                                                             each sample trimmed on its own netlist              against its PTAT drop (listed)
@@ -28,9 +34,10 @@ R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, 
 R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
                                                             the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 23 to 36 s a conversion at
                                                             source                                              tt, slow_cold and fast_hot
-R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       Icarus sequence test: N1 = 1014 and N2 = 115 give CODE 899 without ERR, and N2 = 40 sets
-                                                                                                                ERR; the model's comparator offset is not built
-R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       Icarus sequence test counts the 4 open clocks and checks the hold switch closed again;
+R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       ``logic`` bench: a model comparator offset of +15 and -15 mV at 1M gives CODE 899 and 900
+                                                                                                                without ERR; a 1.68 pF C_s sets ERR; Icarus sequence test: N1 = 1014 and N2 = 40 sets ERR
+R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       ``logic`` bench counts exactly 4 open clocks of reset_sw, share_reset_sw and hold_sw in every
+                                                                                                                TRACK and checks them closed again and the hold switch closed through DONE;
      boost                                                  first 4 clocks                                      ``make start-states``: a 100k conversion whose boost capacitors are drained during
                                                                                                                 WAKE gives CODE 91, as the settled one does (tt, gain core extracted,
                                                                                                                 ``doc/runs/start_states.txt``)
@@ -85,4 +92,35 @@ C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     C_h of eight uni
 C6   Comparator draws 1.38 uA at INP = INN, tt, 50k   minor     thick-oxide output inverter, 1.135 uA             DC sweep (scratch deck, schematic)
 C7   IRAMP/I moves 0.324 % from 50k to 1M at ff,      minor     cascode bias of 3I/20 through a 0.3u/33u diode;   ``betamult_op`` bench at the three corners and
      1.08 V and 70 C (budget 0.3 %)                             at most 0.185 %                                   the crossing corners; ``startup`` bench
+==== ================================================ ========= ================================================= ============================================
+
+Findings of the model, the controller and the flow
+--------------------------------------------------
+
+==== ================================================ ========= ================================================= ============================================
+#    Failing case                                     Severity  Fix                                               Test or run
+==== ================================================ ========= ================================================= ============================================
+M1   After the 4 recharge clocks of a 256-clock       serious   TRACK_CLOCKS 2048, from the gain loop's time      ``convert_1m`` bench in a scratch run folder at
+     TRACK, V_th at 1M and fast_hot is still 2.4 mV             constant of about 110 us at 1M                    fast_hot (203.023 us against 202.145 us);
+     low when pulse 1 starts, a gain error that                                                                   ``make convert-1m`` at the three corners
+     grows with R
+M2   The divider's own current, 218 pA at fast_hot,   serious   three V_SG = 0 lv PMOS of the divider's size      ``model`` bench at the three corners, gain core
+     is supplied by the input pair, so the offset               return the string's current into OUT               extracted; ``signoff/gain_core.toml``
+     moves by -0.52 mV from 50k to 1M and the model
+     INL reads 0.354 % FS at fast_hot
+M3   With every analog error at zero the model's      minor     none: pulse 2 is counted on its own clock grid,   ``tests/test_model.py``, listed miss in
+     INL from transition levels is 0.074 % FS, not              so its rounding of up to one count stays in each  ``signoff/pending``
+     under 0.01 %                                               transition level
+M4   A comparator high for 1 to 8 clocks at the       minor     none: the ERR band must pass 15 mV of offset at   scratch bench around the model (CODE 50
+     start of RAMP2 at 50k gives CODE 50 against 45             1M, and at 50k an N2 of 1 lies inside it          against 44.96); at 500k the same glitch
+     without ERR                                                                                                  raises ERR in the ``logic`` bench
+M5   The model's comparator lost pending events in    serious   pending events in module variables, timers        ``model`` bench sweep at tt: no flag over
+     Icarus and read CODE 42 with ERR at 238.65k                disabled and restarted                            24 sensors; ``logic`` bench
+M6   At slow_cold the gain stage's solve needs        minor     none found; the model and the transistors start   ``model`` bench prints VREF/TAP at each
+     reltol 1e-3, and its VREF/TAP scatters from                from the same solve, so they share the scatter;   sensor; divider-alone deck (scratch,
+     9.976 to 10.021 over the five sensors                      the divider alone reads 9.99997                   transient operating point)
+L1   The clock root drove 16 leaf buffers against     minor     CTS_BUF_DISTANCE 50                               ``flow`` bench: no slew, capacitance or
+     the Liberty's fanout limit of 8                                                                              fanout violation
+L2   The comparator input was left untimed            minor     zero input delay, 25 ns maximum delay, no hold    ``flow`` bench, check_setup clean at both
+                                                                check on the asynchronous input                   Liberty corners
 ==== ================================================ ========= ================================================= ============================================
