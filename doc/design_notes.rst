@@ -304,3 +304,23 @@ Front-end operating points of the model bench at slow_cold
 ----------------------------------------------------------
 
 The model bench first solved the whole front end with its gain loop closed, RAMP and C_h held by sources. At slow_cold that operating point failed at 200k even with the relaxed tolerances, and with the buffer in its drive mode it failed at 50k and left the later AC runs on a fallback point (C_r with C_s read 7.7 pF). VREF is now held at the gain stage's own solve, the gain stage's figures come from that solve, and the buffer's offset is read in the comparator's deck on the betamult's own bias. At slow_cold the gain stage's solve needs reltol 1e-3, and its VREF/TAP then scatters between 9.991 and 10.021 over the five sensors where tt and fast_hot give 10.0000. Tighter tolerances, smaller gmin and abstol, and nodesets from the relaxed solution all fell back to a transient operating point (scratch decks, gain core extracted). The transistors' conversions start from the same solve, so the model and the transistors share that scatter.
+
+Planted circuit fault for the model
+-----------------------------------
+
+A ramp-mirror slip was wanted, one whose ratio moves with R. One unit cascode in place of the five in series starved the mirror at 1M (ratio 0.056), and the gain stage's operating point failed, so the model bench gave no figure and the fault was not counted as caught. A cascode-bias diode drawn 2 um long instead of 33 um moved the ratio by 3 % from 50k to 1M, but it also moved the gain stage's offset the same way, and the INL stayed at 0.24 % FS at tt and 0.18 % at fast_hot (scratch copies of the project, ``model`` bench). The fault kept is a thin-oxide dump switch in the steer, whose off current is lost from I/5 while the ramp runs. It reads 4.51 % FS at fast_hot, but only 0.18 and 0.08 % FS at tt and slow_cold, where thin-oxide leakage is small, so the INL row catches it at fast_hot alone.
+
+Controller reset test sees X only before the first clock
+--------------------------------------------------------
+
+In the RTL, the ``default`` branch of the state ``case`` moves an unknown state to WAKE at the first clock edge even with RST_N high. A first reset test that sampled after 4 clocks saw only 15 of 23 outputs unknown before reset. The test now samples before the first edge, where all 23 are unknown, and it also runs on the Yosys netlist with the kit's cell models, where an unknown state persists. After RST_N no output is unknown in either view (``logic`` bench).
+
+Comparator input left untimed in the flow
+-----------------------------------------
+
+A maximum delay alone on the ``comp`` port gave it no clock, so ``check_setup`` reported a missing input delay and the synchroniser's first flop as an unconstrained endpoint. With the 50 ns input budget of the other ports added, the 25 ns bound was missed by 25.4 ns, because OpenSTA counts the input delay inside the bound. ``comp`` now has a zero input delay, the 25 ns maximum delay and no hold check, and ``check_setup`` is clean at both Liberty corners (``flow`` bench). With ``CTS_BUF_DISTANCE`` at 100 um the clock root also drove 16 leaf buffers against the Liberty's fanout limit of 8; at 50 um the tree has 27 buffers and no slew, capacitance or fanout violation.
+
+Comparator noise estimate
+-------------------------
+
+A DC servo that held the comparator's output at mid-supply (a gain of 10 from OUT to INP through 1e12 H) worked at tt, but at slow_cold every operating point fell back to a transient one. The noise bench now finds the trip point by bisection over 30 plain operating points, and OUT lands within 0.3 mV of mid-supply at all three corners. The 2u/0.25u input pair makes 56 to 94 % of the output noise as flicker noise (``noise`` bench, schematic).

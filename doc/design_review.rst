@@ -16,13 +16,13 @@ R2   Model INL as a mean over clock phases        serious   INL from code transi
                                                                                                                 the INL code on a known bow, in both orders, with bad levels (``tests/test_model.py``);
                                                                                                                 with every analog error at zero the INL is 0.074 % FS at tt, not under 0.01 %, because
                                                                                                                 pulse 2's own count rounding stays in the levels (listed miss, see M3)
-R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 63.5, 73.8 and 72.0 degrees at tt,
+R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 61.0, 60.9 and 72.2 degrees at tt,
                                                                                                                 slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        ``logic`` bench: comparator held high 0 to 8 clocks past the start of RAMP2 at 50k and 1M
                                                                                                                 gives the right code without ERR, past the SHARE timeout ERR; planted fault
                                                                                                                 ``share_ignores_comparator`` is caught there; ``make convert-1m``:
-                                                                                                                the comparator falls 219, 240 and 232 ns after SHARE starts at tt, slow_cold and fast_hot,
-                                                                                                                CODE 907, 999 and 808 without ERR (``doc/runs/convert_1m.txt``)
+                                                                                                                the comparator falls 218, 240 and 231 ns after SHARE starts at tt, slow_cold and fast_hot,
+                                                                                                                CODE 912, 1003 and 824 without ERR (``doc/runs/convert_1m.txt``)
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK; TRACK of      ``logic`` bench checks the hold switch through DONE; ``make start-states``: a 100k
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 91, as the settled one does (tt,
                                                             2048 clocks from the gain loop's time constant at   ``doc/runs/start_states.txt``); TRACK length: see M1
@@ -32,8 +32,9 @@ R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 
                                                             each sample trimmed on its own netlist              against its PTAT drop (listed)
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
 R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
-                                                            the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 23 to 36 s a conversion at
-                                                            source                                              tt, slow_cold and fast_hot
+                                                            the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 125 to 181 s a conversion at
+                                                            source                                              tt, slow_cold and fast_hot in the sign-off run; the longest is 1 s
+                                                                                                                over the plan's 3 minutes since TRACK became 2048 clocks
 R9   ERR rejects good conversions at 1M           serious   N2 band of 4 counts plus 50 %                       ``logic`` bench: a model comparator offset of +15 and -15 mV at 1M gives CODE 899 and 900
                                                                                                                 without ERR; a 1.68 pF C_s sets ERR; Icarus sequence test: N1 = 1014 and N2 = 40 sets ERR
 R10  A bootstrapped switch held closed loses its  serious   TRACK opens every bootstrapped switch for its       ``logic`` bench counts exactly 4 open clocks of reset_sw, share_reset_sw and hold_sw in every
@@ -78,10 +79,10 @@ Findings of the whole conversion and the corner runs
 #    Failing case                                     Severity  Fix                                               Test or run
 ==== ================================================ ========= ================================================= ============================================
 C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across each divider diode; conversions     ``convert`` bench at tt; ``stability`` bench, pm_gain
-     kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                85.9, 88.0 and 79.2 degrees at tt, slow_cold and
+     kick on C_h leaves a slow tail and the                     start with C_h at the settled VREF                87.4, 89.4 and 83.0 degrees at tt, slow_cold and
      linearity error read 0.61 % at tt                                                                            fast_hot; power-up settling fails (see C3)
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
-     slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold (ratio 3.9924)
+     slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold (ratio 3.9971)
                                                                 fallback; conversions hold the string's nodes
 C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    scratch decks with every divider node recorded
      slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``    at three corners
