@@ -275,10 +275,12 @@ Front-end operating point needs the relaxed solve
 
 With the whole front end in TRACK, gmin and source stepping failed at reltol 1e-4 on most trim codes even at tt, and the solve falls back to reltol 1e-3, which gave the same offsets as the tight solve to 0.1 uV where both converged. A temperature sweep from 27 C of the whole front end had not finished after 2.4 CPU minutes, so that deck solves each temperature directly, which takes seconds (``drift`` bench at tt, gain core extracted). The relaxed retry now sets the solve's temperature as well; before, it ran at the corner's own temperature, which only mattered for a retry at 0 or 70 C on the tt corner.
 
-Trimmed samples drift through the divider (open)
-------------------------------------------------
+Trimmed samples drift after the trim (open)
+-------------------------------------------
 
 With each sample one circuit, five trimmed samples drift by -141, -110, -102, -62 and +82 ppm/C at 100k, against 7.3 ppm/C on nominal devices (``make trimmed-drift``, gain core extracted). The bench splits each figure into V_th/V(SENSE) at the ramp start and the rest. The gain share runs from -209 to +51 ppm/C, and the sample with the largest gain at 27 C (10.33) drifts most. The trim nulls TAP - SENSE, the pair's offset, but not the tap ratio. Each divider device drops 36 mV, proportional to temperature, plus its own threshold mismatch, which is flat, so a ratio error of a few percent at 27 C shrinks as V_R grows. The DAC's step also grows with temperature while the pair's offset does not, as the architecture's Budgets foresee. Divider devices of 6u/6u, four times the area, were drawn and tried: the samples drifted by -115 to +128 ppm/C with the gain share still at -223 to +97 ppm/C, so the divider is not the only cause, and the gain loop's operating point no longer converged at slow_cold. The 3u/3u devices were kept (``make trimmed-drift`` with the larger devices, gain core extracted).
+
+The record was made again after the divider's current return was added to the OTA, which shifts every later mismatch draw. The five samples now drift by -667, -433, +20, +49 and +408 ppm/C, and their V_th/V(SENSE) share follows the untrimmed offset: the three worst need trim codes 18, 22 and 40, 8 to 14 codes from mid-scale. That is the drift the architecture's Budgets foresee for a PTAT trim step against a flat pair offset, about 70 ppm/C a millivolt, so the trim step rather than the divider sets these samples (``make trimmed-drift``, gain core extracted).
 
 Buffer offset in the trimmed drift (open)
 -----------------------------------------

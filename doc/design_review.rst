@@ -27,9 +27,9 @@ R5   Hold capacitor floats between conversions    serious   hold switch closed i
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 91, as the settled one does (tt,
                                                             2048 clocks from the gain loop's time constant at   ``doc/runs/start_states.txt``); TRACK length: see M1
                                                             1M (see M1)
-R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 7.3 ppm/C, five samples
-                                                            mirror's reference made of output-string copies;    -141 to +82 ppm/C, three over 100 ppm/C, mostly the divider's flat threshold mismatch
-                                                            each sample trimmed on its own netlist              against its PTAT drop (listed)
+R6   PTAT trim step drifts after a 27 C trim      serious   DAC step printed at 0, 27 and 70 C; the ramp        ``offset`` bench prints the step; ``make trimmed-drift``: nominal 4.9 ppm/C, five samples
+                                                            mirror's reference made of output-string copies;    -667 to +408 ppm/C, three over 100 ppm/C, following the untrimmed offset
+                                                            each sample trimmed on its own netlist              against the PTAT trim step (listed)
 R7   V_R is U_T·ln 4 with the pair's bulk on VSS  minor     numbers use 36 mV, V(SENSE) printed                 ``betamult_op`` bench at 0, 27 and 70 C, recorded in ``doc/runs/betamult_op.txt``
 R8   WAKE dominates the whole-converter run       minor     WAKE_CLOCKS a parameter, resistances in parallel;   ``convert`` bench builds the controller with 64 WAKE clocks, runs three
                                                             the clock reaches the controller as a digital       ngspice processes and prints CPU seconds: 125 to 181 s a conversion at

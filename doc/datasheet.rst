@@ -1,0 +1,154 @@
+BEARD resistance-to-digital converter
+=====================================
+
+BEARD converts a skin-electrode resistance of 50 kOhm to 1 MOhm into a 12-bit code proportional to it. It is built in IHP SG13G2 for a wearable skin patch, runs from 1.08 to 1.32 V and from 0 to 70 C, and draws about 6 uW while it converts at 50k.
+
+The electrode is the degeneration resistor of a subthreshold beta multiplier. The sensor current I = V_R/R, a fifth of it mirrored onto a 5 pF ramp capacitor C_r, charges the ramp against a threshold of ten times the sensor voltage, held on C_h. The first pulse lasts 50·C_r·R. The buffer then precharges C_r to the threshold, C_r shares its charge with a discharged 0.56 pF capacitor C_s, and the second pulse ramps from 0.899 of the threshold back to it. An up/down counter counts the first pulse up and the second down at 4 MHz, so CODE = N1 - N2 reads 44.96·C_r·R in clock periods: 45 counts at 50k and 899 at 1M. The sensor voltage, the supply, the temperature and the comparator's offset and delay cancel.
+
+Pins
+----
+
+========== ========= ============================================================================
+Pin        Direction Function
+========== ========= ============================================================================
+VDDA       supply    analog supply, 1.08 to 1.32 V
+VDDD       supply    controller supply, 1.08 to 1.32 V
+VSS        supply    common ground
+SENSE      analog    sensor pin; the electrode goes from SENSE to VSS, with up to 20 pF of pad and cable
+CLK        input     4 MHz conversion clock
+RST_N      input     asynchronous reset, active low, safe in every state
+START      input     a rising edge starts a conversion; ignored until DONE
+TRIM[5:0]  input     gain-stage offset trim, offset binary, 32 is mid-scale, about 0.5 mV a step
+CODE[11:0] output    N1 - N2, valid while DONE is high
+DONE       output    high from the end of a conversion to the next START
+OVR        output    pulse 1 reached 4095 counts (open sensor)
+UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k, or shorted)
+ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE clocks, RAMP2 timed out
+                     at 511 clocks, or N2 lies more than 4 counts plus 50 % away from N1/9.93
+========== ========= ============================================================================
+
+Conversion sequence
+-------------------
+
+After RST_N is released the controller spends WAKE_CLOCKS (2048 clocks, 512 us) in WAKE while the bias and the gain stage settle. It then tracks the threshold and waits in DONE for START. A conversion runs these states:
+
+========== ========================== ====================================================================
+State      Length                     Action
+========== ========================== ====================================================================
+TRACK      2048 clocks (512 us)       the first 4 clocks open every bootstrapped switch to recharge its
+                                      boost capacitor; then C_h tracks the gain stage and RAMP and C_s
+                                      are held at 0 V
+RAMP1      until the comparator rises I/5 charges C_r from 0 V, counting up; timeout 4095 (OVR)
+PRECHARGE  64 clocks                  the buffer, in its drive mode, brings C_r to the threshold
+SHARE      4 clocks, then until the   C_r shares with C_s; the comparator must fall before pulse 2 starts
+           comparator falls (64 max)
+RAMP2      until the comparator rises I/5 charges C_r from 0.899 of the threshold, counting down;
+                                      timeout 511 (ERR)
+DONE       until START                CODE, OVR, UNDR and ERR are valid; C_h tracks again
+========== ========================== ====================================================================
+
+Ramps start on a clock edge, and the comparator reaches the counter through a two-flop synchroniser whose latency is the same for both pulses. A conversion takes about 2200 clocks (550 us) at 50k and 3250 clocks (810 us) at 1M, most of it TRACK. TRACK is this long because the gain loop, whose load is C_h and whose feedback factor is 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M and 70 C. With 256 TRACK clocks the threshold was still 2.4 mV low when pulse 1 started, which read as a gain error of 0.56 % at 1M and bent the transfer.
+
+Operating conditions
+--------------------
+
+================================ ==================================================
+Condition                        Range
+================================ ==================================================
+supply, VDDA and VDDD            1.08 to 1.32 V
+temperature                      0 to 70 C
+sensor resistance                50 kOhm to 1 MOhm, in parallel with up to 20 pF
+clock                            4 MHz
+trim                             set once at 27 C to the code whose offset is nearest zero
+================================ ==================================================
+
+Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts and OVR an open sensor.
+
+Performance
+-----------
+
+Every figure below comes from one ``signoff run signoff/beard.toml`` of the project at its present state, at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, resistors and capacitors bcs). In the transistor benches the gain core (gain_ota, gain_divider, trim_dac) is its extracted layout and every other block its schematic with estimated wire loads. The model's figures come from block runs made in the same way at the same corner. An empty cell is a corner that the row does not name.
+
+====================================== =============================== ================ ========== ========== ========================================
+Row                                    Limit                           tt               slow_cold  fast_hot   Bench and view
+====================================== =============================== ================ ========== ========== ========================================
+linearity, 50k to 200k                 at most 0.5 %                   0.099 %                                convert, transistors
+ratio 200k/50k                         3.96 to 4.04                    3.9958           3.9971     3.9973     convert, transistors
+power at 50k                           at most 10 uW                   6.00 uW                                convert, transistors
+drift at 100k                          at most 100 ppm/C (stretch 40)  4.9 ppm/C                              drift, transistors
+offset after trim, worst of 30 samples at most 0.4 mV                  0.314 mV                               offset, transistors, 30 mismatch samples
+gain-loop margin                       at least 55 deg                 87.4 deg         89.4 deg   83.0 deg   stability, transistors
+buffer margin, idle                    at least 55 deg                 59.5 deg         60.7 deg   58.3 deg   stability, transistors
+buffer margin, precharge               at least 55 deg                 61.0 deg         60.9 deg   72.2 deg   stability, transistors
+start-up at 50k                        at most 200 us                  11.2 us          13.0 us    11.0 us    startup, transistors (no gain core)
+start-up at 1M                         at most 200 us                  80.0 us          71.6 us    78.6 us    startup, transistors (no gain core)
+INL, 50k to 1M                         at most 0.25 % FS (stretch 0.1) 0.097 % FS       0.080 % FS 0.104 % FS model
+50k width, model against transistors   at most 0.5 %                   0.42 %           0.30 %     0.34 %     model and transistors
+controller bench                       0 failures                      0                                      logic, RTL around the model
+reset test                             0 unknown outputs               0                                      logic, RTL and Yosys netlist
+routing                                0 violations                    0                                      flow, routed layout
+setup slack, slow / fast Liberty       at least 0 ns                   24.19 / 24.65 ns                       flow, routed layout, 5 % derate
+hold slack, slow / fast Liberty        at least 0 ns                   0.338 / 0.113 ns                       flow, routed layout, 5 % derate
+gain-loop margin, drawn core alone     at least 55 deg                 87.4 deg         89.4 deg   82.7 deg   gain_loop, extracted core alone
+====================================== =============================== ================ ========== ========== ========================================
+
+Every row is met. The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
+
+The edge-timed widths and codes of the convert bench in the same run:
+
+====== ==================== ==================== ====================
+Sensor tt                   slow_cold            fast_hot
+====== ==================== ==================== ====================
+50k    11.399 us, CODE 46   12.559 us, CODE 50   10.275 us, CODE 41
+100k   22.773 us, CODE 91   25.097 us, CODE 100  20.525 us, CODE 82
+200k   45.547 us, CODE 182  50.198 us, CODE 201  41.071 us, CODE 164
+====== ==================== ==================== ====================
+
+.. image:: transfer.png
+
+The model's CODE at 1M is 916, 1006 and 827 at tt, slow_cold and fast_hot. The scale of the result follows C_r at each corner, because the code counts 44.96·C_r·R in clock periods.
+
+.. image:: inl.png
+
+The model's INL is a sawtooth of about 0.07 % FS with a small bow. The sawtooth is the rounding of pulse 2, which is counted on its own clock grid, so it remains in every code transition level even with every analog error at zero. The bow is what is left of the analog errors that grow with R.
+
+.. image:: drift.png
+
+The 100k width moves by 4.9 ppm/C from 0 to 70 C on nominal devices. After a trim at 27 C, mismatch samples drift by far more, and that is listed below.
+
+.. image:: startup.png
+
+The reference current settles within 1 % in 13 us at 50k and 80 us at 1M, well inside WAKE.
+
+Layout
+------
+
+The gain core (OTA, divider string and trim DAC) is drawn by a gdstk script and signed off on its own, with DRC, LVS and its gain loop on the extracted netlist. The ten divider devices sit interdigitated in one row, each in its own n-well tied to its source.
+
+.. image:: gain_core.png
+
+The controller goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 1468 cells on 48303 um² of core.
+
+.. image:: beard_ctrl_layout.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparator's input noise is an estimate from ``.noise`` at its trip point. It is 134 to 219 uV rms over the corners and both sensor ends, mostly flicker noise of the input pair. Divided by the ramp slope at each crossing and taken twice, it adds 0.063 to 0.079 % of the width rms, about 0.65 to 0.69 counts rms at 1M (noise bench, schematic, ``doc/runs/noise.txt``). Flicker noise slower than the time between the two crossings is common to both and cancels, so the figure is probably high. The noise of the ramp current is not included, and the threshold sampled on C_h is the same for both crossings.
+
+Open items
+----------
+
+These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
+
+- Precharge residue (scratch decks, before the current return): the buffer leaves C_r 0.69 mV low at fast_hot and 1M and 0.073 mV high at slow_cold and 50k, against 50 uV. The model carries the buffer's offset at each sensor, so the INL above includes it.
+- Power-up settling of the gain stage: 512 us after the supply ramp VREF is still about 300 mV low at tt and slow_cold with a 1M sensor, because the OTA's tail kicks the divider tap, which only the string's picoamps discharge. Conversions in the benches start from the settled gain stage. These figures come from scratch decks made before the divider's current return was added to the OTA, and were not made again.
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- With every analog error at zero the model's INL is 0.074 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
+
+The model differs from the transistors in a few known ways. It leaves out the charge that the share switch puts on C_r, about 0.57 mV at 50k and tt, which is most of its 0.3 to 0.4 % longer 50k width. At slow_cold the gain stage's operating point needs relaxed tolerances, and its VREF/TAP scatters between 9.976 and 10.021 over the five sensors, which both the model and the transistors' conversions inherit.
+
+Use
+---
+
+Set TRIM once at 27 C to the code whose offset is nearest zero; the offset bench's search shows how. Hold RST_N low while the supplies come up, release it, and wait for DONE. Raise START to convert; START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r), and because C_r varies by about ±10 % with process, a one-point calibration against a known resistor sets the scale.

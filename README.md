@@ -15,37 +15,42 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Results
 
-Every figure in the first table comes from one `signoff run signoff/beard.toml` in CI, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). The gain core (gain_ota, gain_divider, trim_dac) is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads. An empty cell is a corner that the row does not name.
+Every figure in the first table comes from one `signoff run signoff/beard.toml`, whole, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). The transistor benches simulate the gain core (gain_ota, gain_divider, trim_dac) from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from block runs made the same way at the same corner. The run ends in SIGNOFF PASS, and so does `signoff run signoff/gain_core.toml`. An empty cell is a corner that the row does not name.
 
-| row | limit | tt | slow_cold | fast_hot | bench |
+| row | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| linearity | 0.5 % | 0.150 % | | | convert |
-| ratio_200k_50k | 3.96 to 4.04 | 3.993 | 3.983 | 3.990 | convert |
-| power_50k | 10 uW | 6.07 uW | | | convert |
-| drift_100k | 100 ppm/C (stretch 40) | 7.3 ppm/C | | | drift |
-| offset_trimmed, 30 samples | 0.4 mV | 0.277 mV worst | | | offset |
-| pm_gain | 55 deg | 87.4 deg | 89.5 deg | 82.8 deg | stability |
-| pm_buffer_idle | 55 deg | 59.5 deg | 60.7 deg | 58.3 deg | stability |
-| pm_buffer_precharge | 55 deg | 61.1 deg | 60.9 deg | 72.2 deg | stability |
-| startup_50k | 200 us | 11.2 us | 13.0 us | 11.0 us | startup |
-| startup_1m | 200 us | 80.0 us | 71.6 us | 78.6 us | startup |
-| pm_gain_core (drawn core alone) | 55 deg | 87.4 deg | 89.5 deg | 82.6 deg | gain_loop, `signoff/gain_core.toml` |
-| model_inl, model_agreement | 0.25 % FS, 0.5 % | not built | | | model |
-| logic and flow rows | 0 | not built | | | logic, flow |
+| linearity, 50k to 200k | 0.5 % | 0.099 % | | | convert, transistors |
+| ratio_200k_50k | 3.96 to 4.04 | 3.9958 | 3.9971 | 3.9973 | convert, transistors |
+| power_50k | 10 uW | 6.00 uW | | | convert, transistors |
+| drift_100k | 100 ppm/C (stretch 40) | 4.9 ppm/C | | | drift, transistors |
+| offset_trimmed, 30 samples | 0.4 mV | 0.314 mV worst | | | offset, transistors |
+| pm_gain | 55 deg | 87.4 deg | 89.4 deg | 83.0 deg | stability, transistors |
+| pm_buffer_idle | 55 deg | 59.5 deg | 60.7 deg | 58.3 deg | stability, transistors |
+| pm_buffer_precharge | 55 deg | 61.0 deg | 60.9 deg | 72.2 deg | stability, transistors |
+| startup_50k | 200 us | 11.2 us | 13.0 us | 11.0 us | startup, transistors (no gain core) |
+| startup_1m | 200 us | 80.0 us | 71.6 us | 78.6 us | startup, transistors (no gain core) |
+| model_inl | 0.25 % FS (stretch 0.1) | 0.097 % FS | 0.080 % FS | 0.104 % FS | model |
+| model_agreement | 0.5 % | 0.42 % | 0.30 % | 0.34 % | model against transistors |
+| logic_failures | 0 | 0 | | | logic, RTL around the model |
+| logic_reset_unknowns | 0 | 0 | | | logic, RTL and Yosys netlist |
+| flow_route_violations | 0 | 0 | | | flow, routed layout |
+| flow setup slack, slow / fast | 0 ns | 24.19 / 24.65 ns | | | flow, routed layout, 5 % derate |
+| flow hold slack, slow / fast | 0 ns | 0.338 / 0.113 ns | | | flow, routed layout, 5 % derate |
+| pm_gain_core (drawn core alone) | 55 deg | 87.4 deg | 89.4 deg | 82.7 deg | gain_loop, extracted, `signoff/gain_core.toml` |
 
-The drawn core passes DRC and LVS, and `signoff run signoff/gain_core.toml` ends in SIGNOFF PASS. Its cells take 2678 um² (gain_ota), 5030 um² (gain_divider) and 18441 um² (trim_dac).
+The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The three planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.5 % FS; at tt and slow_cold the same fault leaves the INL at 0.18 and 0.08 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 3335 um² (gain_ota), 5030 um² (gain_divider) and 18441 um² (trim_dac).
 
 The convert bench gives these edge-timed widths and codes (same run):
 
 | sensor | tt width, CODE | slow_cold width, CODE | fast_hot width, CODE |
 |---|---|---|---|
-| 50k | 11.399 us, 46 | 12.582 us, 50 | 10.265 us, 41 |
-| 100k | 22.773 us, 91 | 25.072 us, 100 | 20.497 us, 82 |
-| 200k | 45.518 us, 182 | 50.117 us, 200 | 40.955 us, 164 |
+| 50k | 11.399 us, 46 | 12.559 us, 50 | 10.275 us, 41 |
+| 100k | 22.773 us, 91 | 25.097 us, 100 | 20.525 us, 82 |
+| 200k | 45.547 us, 182 | 50.198 us, 201 | 41.071 us, 164 |
 
-A conversion takes 38 to 57 CPU seconds in that run. The untrimmed offset of the gain stage spans -5.9 to +5.3 mV over the 30 samples, and the trim step is 0.46 to 0.52, 0.51 to 0.57 and 0.56 to 0.63 mV at 0, 27 and 70 C (offset bench at tt).
+A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use). At 1M the conversion gives CODE 907, 999 and 808 at tt, slow_cold and fast_hot without ERR, and the comparator falls 219 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.39 % and the smallest margin is 56.3 degrees. Five trimmed mismatch samples drift by -141 to +82 ppm/C at 100k, three of them over 100 ppm/C, mostly through the divider's threshold mismatch, and the gain stage does not settle within WAKE after power-up at tt and slow_cold. Both stand in `signoff/pending` with the other open items.
+Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. In scratch decks made before the divider's current return was added, the gain stage did not settle within WAKE after power-up at tt and slow_cold. Both stand in `signoff/pending` with the other open items.
 
 ## Design
 
@@ -55,7 +60,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the 
 |---|---|---|
 | betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector, five series unit pairs for I/5 | schematic |
 | steer | two sg13_hv_nmos switches (4 um to RAMP, 0.5 um to the dump), I/5 to RAMP or to an lv NMOS diode | schematic |
-| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes | extracted layout |
+| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes, three V_SG = 0 lv PMOS that return the divider's own current into OUT | extracted layout |
 | gain_divider | ten source-tied lv PMOS diodes, each in its own n-well, with a 0.3 pF capacitor across each | extracted layout |
 | trim_dac | 6-bit current DAC of hv NMOS units (I/320) steered into the folding nodes | extracted layout |
 | comparator | two stages, PMOS input, I/2 second stage, thick-oxide output inverter | schematic |
@@ -66,7 +71,13 @@ The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/ga
 
 ![gain core layout](doc/gain_core.png)
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (whose first 4 clocks open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 13.2 us at 50k and 80.3 us at 1M over the corners and crossings (startup bench in CI and `make crossings`, schematic; the bench holds no part of the gain core).
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 13.2 us at 50k and 80.3 us at 1M over the corners and crossings (startup bench in CI and `make crossings`, schematic; the bench holds no part of the gain core).
+
+TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors, START during a conversion and RST_N in every state. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
+
+![routed controller](doc/beard_ctrl_layout.png)
+
+The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels found by bisection and the 50k width against the transistors.
 
 The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (see `signoff/pending` and the design notes).
 
@@ -74,7 +85,7 @@ Design failures met on the way are in `doc/design_notes.rst`, and the findings o
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and gdstk (and the klayout module for `make layout-png`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today `signoff/beard.toml` ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the power-up settling, the drift after a trim, and one test case that is a listed miss), which no locked row judges.
 
 ## Use
 
@@ -84,13 +95,15 @@ Run the main job, a set of conversions at 50k, 100k and 200k at typical, which p
 make convert
 ```
 
-Run the tests (the measurement code's pytest cases and the controller's Icarus sequence test):
+Run the tests (the pytest cases of the measurement code, the model's transfer and the flow's and logic bench's parsers, and the controller's Icarus sequence test):
 
 ```
 make test
 ```
 
-`make gmid` builds the gm/ID tables in `build/gmid`, and `make layout` writes the gain core's GDS. The whole sign-off is `signoff run signoff/beard.toml` (about 6 minutes on 8 cores) and `signoff run signoff/gain_core.toml` (about 2 minutes).
+`make model` runs the model bench at typical, `make logic` the controller's bench around the model with the reset test, and `make flow` the OpenROAD flow of the controller (`make flow-png` then renders `doc/beard_ctrl_layout.png`). After a whole sign-off run, `python3 scripts/plots.py build/signoff/beard/spec doc` draws the datasheet's plots from its run folders.
+
+`make gmid` builds the gm/ID tables in `build/gmid`, and `make layout` writes the gain core's GDS. The whole sign-off is `signoff run signoff/beard.toml` (about 30 minutes on 8 cores) and `signoff run signoff/gain_core.toml` (about 2 minutes).
 
 Longer runs stay out of CI. Each is a make target that records its output, failures included, in `doc/runs/`, using `benches/recorded.toml` (the converter's configuration with the crossing corners added):
 
@@ -102,3 +115,4 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 | `make convert-1m` | the whole conversion at 1M at each corner, with the comparator's recovery after sharing | `doc/runs/convert_1m.txt` |
 | `make trimmed-drift` | five mismatch samples trimmed at 27 C, then 100k at 0 and 70 C | `doc/runs/trimmed_drift.txt` |
 | `make start-states` | 100k conversions entered with every boost capacitor drained during WAKE or with C_h 50 mV high, against a settled one | `doc/runs/start_states.txt` |
+| `make noise` | comparator input noise at 50k and 1M at each corner, an estimate from `.noise` | `doc/runs/noise.txt` |
