@@ -30,7 +30,7 @@ ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE cl
 Conversion sequence
 -------------------
 
-After RST_N is released the controller spends WAKE_CLOCKS (2048 clocks, 512 us) in WAKE while the bias and the gain stage settle. It then tracks the threshold and waits in DONE for START. A conversion runs these states:
+After RST_N is released the controller spends WAKE_CLOCKS (2048 clocks, 512 us) in WAKE while the bias and the gain stage settle. It then runs a first conversion and waits in DONE for START. A conversion runs these states:
 
 ========== ========================== ====================================================================
 State      Length                     Action
@@ -146,9 +146,9 @@ These items are not met and stay listed in ``signoff/pending`` with the attempts
 - Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - With every analog error at zero the model's INL is 0.074 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
 
-The model differs from the transistors in a few known ways. It leaves out the charge that the share switch puts on C_r, about 0.57 mV at 50k and tt, which is most of its 0.3 to 0.4 % longer 50k width. At slow_cold the gain stage's operating point needs relaxed tolerances, and its VREF/TAP scatters between 9.976 and 10.021 over the five sensors, which both the model and the transistors' conversions inherit.
+The model differs from the transistors in a few known ways. It leaves out the charge that the share switch puts on C_r, about 0.57 mV at 50k and tt, which accounts for about half of its 0.3 to 0.4 % longer 50k width. At slow_cold the gain stage's operating point needs relaxed tolerances, and its VREF/TAP scatters between 9.976 and 10.021 over the five sensors, which both the model and the transistors' conversions inherit.
 
 Use
 ---
 
-Set TRIM once at 27 C to the code whose offset is nearest zero; the offset bench's search shows how. Hold RST_N low while the supplies come up, release it, and wait for DONE. Raise START to convert; START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r), and because C_r varies by about ±10 % with process, a one-point calibration against a known resistor sets the scale.
+You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.
