@@ -132,6 +132,15 @@ def synthesise(folder, pdk_root):
     return netlist
 
 
+def reset_test(folder, view, sources, what):
+    """Build and run the reset test on one view of the controller and count its unknown outputs."""
+    run(["iverilog", "-g2012", "-o", f"tb_reset_{view}.vvp", *sources, RESET_TEST], folder, f"iverilog_reset_{view}.log")
+    lines = run(["vvp", "-n", f"tb_reset_{view}.vvp"], folder, f"tb_reset_{view}.log", echo_prefix=f"reset {view}: ")
+    count = parse_reset(lines)
+    print(f"logic: reset test on {what} leaves {count} outputs unknown", flush=True)
+    return count
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -159,10 +168,7 @@ def main(argv=None):
 
     # Run the reset test on the RTL
     try:
-        run(["iverilog", "-g2012", "-o", "tb_reset_rtl.vvp", CONTROLLER, RESET_TEST], folder, "iverilog_reset_rtl.log")
-        lines = run(["vvp", "-n", "tb_reset_rtl.vvp"], folder, "tb_reset_rtl.log", echo_prefix="reset rtl: ")
-        unknowns["rtl"] = parse_reset(lines)
-        print(f"logic: reset test on the RTL leaves {unknowns['rtl']} outputs unknown", flush=True)
+        unknowns["rtl"] = reset_test(folder, "rtl", [CONTROLLER], "the RTL")
     except (ToolError, MeasureError, OSError) as error:
         print(f"logic: the reset test on the RTL did not run to its end: {error}", flush=True)
         status = 1
@@ -177,11 +183,7 @@ def main(argv=None):
         for model in models:
             if not model.is_file():
                 raise ToolError(f"no cell models at {model}")
-        run(["iverilog", "-g2012", "-o", "tb_reset_gates.vvp", *models, netlist, RESET_TEST],
-            folder, "iverilog_reset_gates.log")
-        lines = run(["vvp", "-n", "tb_reset_gates.vvp"], folder, "tb_reset_gates.log", echo_prefix="reset gates: ")
-        unknowns["gates"] = parse_reset(lines)
-        print(f"logic: reset test on the gate-level netlist leaves {unknowns['gates']} outputs unknown", flush=True)
+        unknowns["gates"] = reset_test(folder, "gates", [*models, netlist], "the gate-level netlist")
     except (ToolError, MeasureError, OSError) as error:
         print(f"logic: the reset test on the gate-level netlist did not run to its end: {error}", flush=True)
         status = 1

@@ -144,6 +144,17 @@ echo "hold_c = $&hold_c"
 FRONT_END_FIGURES = ["ramp_on", "ramp_off", "hold_leak", "sense_v", "ramp_c", "shared_c", "hold_c"]
 
 
+def bias_lines(resistance, vdd, threshold):
+    """A beta multiplier with its sensor, whose bias feeds a block under test."""
+    return f"""* bias from the beta multiplier at this sensor
+Vsupply supply 0 {vdd}
+Rsupply supply vdda 10
+Xbias vdda 0 sense iramp vbp vbpc betamult
+Rsense sense 0 {resistance:.6g}
+Csense sense 0 20p
+Vmirror iramp 0 {threshold / 2:.6f}"""
+
+
 def comparator_deck(resistance, vdd, threshold, slope):
     """Comparator on its own bias at this sensor: trip point, delay on the ramp and recovery from sharing."""
     start = threshold - RAMP_START_BELOW
@@ -161,13 +172,7 @@ def comparator_deck(resistance, vdd, threshold, slope):
 .include {spice.environment("SIGNOFF_NETLIST")}
 .include {stdcells}
 
-* bias from the beta multiplier at this sensor
-Vsupply supply 0 {vdd}
-Rsupply supply vdda 10
-Xbias vdda 0 sense iramp vbp vbpc betamult
-Rsense sense 0 {resistance:.6g}
-Csense sense 0 20p
-Vmirror iramp 0 {threshold / 2:.6f}
+{bias_lines(resistance, vdd, threshold)}
 
 * comparator loaded by the controller's input buffer
 Xcomparator vdda 0 inp inn comp vbp vbpc comparator
@@ -211,13 +216,7 @@ def buffer_deck(resistance, vdd, threshold, relaxed):
 .include {spice.environment("SIGNOFF_HEADER")}
 .include {spice.environment("SIGNOFF_NETLIST")}
 
-* bias from the beta multiplier at this sensor
-Vsupply supply 0 {vdd}
-Rsupply supply vdda 10
-Xbias vdda 0 sense iramp vbp vbpc betamult
-Rsense sense 0 {resistance:.6g}
-Csense sense 0 20p
-Vmirror iramp 0 {threshold / 2:.6f}
+{bias_lines(resistance, vdd, threshold)}
 
 * buffer in its drive mode onto C_r
 Vthreshold threshold 0 {threshold:.6f}

@@ -43,6 +43,14 @@ def small_figure():
     return figure, axes
 
 
+def label(axes, x, y, title, legend=True):
+    axes.set_xlabel(x)
+    axes.set_ylabel(y)
+    axes.set_title(title, fontsize=9)
+    if legend:
+        axes.legend(fontsize=7)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)
@@ -61,10 +69,7 @@ def transfer(runs, out):
         conversions = found(CONVERSION, read(path), path, 3)
         axes.plot([float(kilo) for kilo, _, _ in conversions], [int(code) for _, _, code in conversions], "o",
                   color=COLOURS[corner], markersize=4)
-    axes.set_xlabel("sensor resistance (kOhm)")
-    axes.set_ylabel("CODE")
-    axes.set_title("CODE against R: model lines, transistor points", fontsize=9)
-    axes.legend(fontsize=7)
+    label(axes, "sensor resistance (kOhm)", "CODE", "CODE against R: model lines, transistor points")
     save(figure, out / "transfer.png")
 
 
@@ -77,10 +82,7 @@ def inl(runs, out):
                   ".-", color=COLOURS[corner], label=corner, markersize=3)
     axes.axhline(0.25, color="black", linewidth=0.8, linestyle="--")
     axes.axhline(-0.25, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("transition level (kOhm)")
-    axes.set_ylabel("INL (% FS)")
-    axes.set_title("Model INL from 64 code transition levels", fontsize=9)
-    axes.legend(fontsize=7)
+    label(axes, "transition level (kOhm)", "INL (% FS)", "Model INL from 64 code transition levels")
     save(figure, out / "inl.png")
 
 
@@ -89,9 +91,8 @@ def drift(runs, out):
     points = found(DRIFT, read(path), path, 3)
     figure, axes = small_figure()
     axes.plot([int(temperature) for temperature, _, _ in points], [float(width) for _, width, _ in points], "o-")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("width at 100k (us)")
-    axes.set_title("100k width against temperature, tt, 1.2 V, transistors", fontsize=9)
+    label(axes, "temperature (C)", "width at 100k (us)", "100k width against temperature, tt, 1.2 V, transistors",
+          legend=False)
     save(figure, out / "drift.png")
 
 
