@@ -1,0 +1,171 @@
+"""Gain-stage settling after a supply ramp."""
+import bisect
+import os
+import pathlib
+import re
+import sys
+
+from beard.measure import MeasureError, finite_numbers
+
+TOLERANCE_MV = 0.2
+WAKE_S = 512e-6
+CHECK_TIMES_S = ((WAKE_S, ""), (2e-3, "_2ms"), (10e-3, "_10ms"))
+RECORD_S = 20e-3
+NEVER_MS = 1e9
+SENSE_AGREEMENT = 0.01
+SETTLED = ("vref", "vth", "sense", "tap")
+COLUMNS = ("vdda", "sense", "vref", "vth", "tap")
+SETTLED_FILE = "settled.txt"
+RECORD_FILE = "record.txt"
+RUN_LOG = "run.log"
+FALLBACK = "transient op started"
+
+
+def read_settled(path):
+    """VREF, C_h, SENSE and tap of the operating point, in volts, from 'settled_NAME = value' lines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text()
+    settled = {}
+    for name in SETTLED:
+        found = re.findall(rf"^settled_{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path} holds {len(found)} values of settled_{name}, expected 1")
+        settled[name] = finite_numbers(found, f"{path}: settled_{name}")[0]
+    if not 0.0 < settled["sense"] < settled["vref"]:
+        raise MeasureError(f"{path}: VREF {settled['vref']:.4g} V and SENSE {settled['sense']:.4g} V "
+                           "are no operating point of the gain stage")
+    return settled
+
+
+def read_record(path, length=RECORD_S):
+    """Times and the named waves of a wrdata file with a time column before each wave."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    width = 2 * len(COLUMNS)
+    times, waves = [], {name: [] for name in COLUMNS}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected {width}")
+        values = finite_numbers(fields, f"{path}: line {number}")
+        times.append(values[0])
+        for index, name in enumerate(COLUMNS):
+            waves[name].append(values[2 * index + 1])
+    if len(times) < 100:
+        raise MeasureError(f"{path}: only {len(times)} points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+
+    # A transient that stopped early leaves a short record
+    if times[-1] < length * (1.0 - 1e-6):
+        raise MeasureError(f"{path}: the record ends at {times[-1] * 1e3:.4g} ms, before {length * 1e3:g} ms")
+    return times, waves
+
+
+def check_log(path):
+    """Fail when the log is missing or an operating point fell back to a transient one."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace").lower()
+    if "doing analysis" not in text:
+        raise MeasureError(f"{path} shows no analysis")
+    if FALLBACK in text:
+        raise MeasureError(f"an operating point fell back to a transient one, see {path}")
+
+
+def value_at(times, values, time):
+    """Linear interpolation of a wave at one time inside the record."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time * 1e3:.4g} ms lies outside the record")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def settle_time(times, errors_mv, tolerance_mv=TOLERANCE_MV):
+    """Time after which the error stays within tolerance to the end, or None.
+
+    A wave that comes within tolerance only over the last fifth of the record has not shown that
+    it stays there, so it counts as unsettled.
+    """
+    if abs(errors_mv[-1]) > tolerance_mv:
+        return None
+    index = len(errors_mv) - 1
+    while index > 0 and abs(errors_mv[index - 1]) <= tolerance_mv:
+        index -= 1
+    if times[index] > times[-1] - 0.2 * (times[-1] - times[0]):
+        return None
+    return times[index]
+
+
+def judge(settled, times, waves, vdd):
+    """Figures of one run as (name, value) pairs, and notes to print."""
+    figures, notes = [], []
+
+    # Check that the record ends in the state of the operating point
+    if abs(waves["vdda"][-1] - vdd) > 0.01 * vdd:
+        raise MeasureError(f"the supply ends at {waves['vdda'][-1]:.4g} V, not {vdd:g} V")
+    sense_end = waves["sense"][-1]
+    if abs(sense_end - settled["sense"]) > SENSE_AGREEMENT * settled["sense"]:
+        raise MeasureError(f"SENSE ends at {sense_end * 1e3:.4g} mV but the operating point has "
+                           f"{settled['sense'] * 1e3:.4g} mV, so the two are different states")
+    gain = settled["vref"] / settled["sense"]
+    notes.append(f"settled VREF {settled['vref'] * 1e3:.3f} mV, C_h {settled['vth'] * 1e3:.3f} mV, "
+                 f"tap {settled['tap'] * 1e3:.4f} mV, SENSE {settled['sense'] * 1e3:.4f} mV")
+    figures += [("settled_vref_v", settled["vref"]), ("settled_sense_mv", settled["sense"] * 1e3),
+                ("settled_gain", gain)]
+
+    # Read the tap's excess at the end of WAKE
+    tap_mv = 1e3 * (value_at(times, waves["tap"], WAKE_S) - settled["tap"])
+    figures.append(("tap_error_mv", tap_mv))
+
+    # Compare VREF and C_h with the operating point
+    for wave, name in (("vref", "vref"), ("vth", "hold")):
+        errors_mv = [1e3 * (value - settled[wave]) for value in waves[wave]]
+        for time, suffix in CHECK_TIMES_S + ((times[-1], "_end"),):
+            figures.append((f"{name}_error{suffix}_mv", value_at(times, errors_mv, time)))
+        settled_at = settle_time(times, errors_mv)
+        if settled_at is None:
+            notes.append(f"{name} does not stay within {TOLERANCE_MV:g} mV over the last fifth of the "
+                         f"{times[-1] * 1e3:.3g} ms record (error {errors_mv[-1]:+.3f} mV at its end), "
+                         f"so {name}_settle_ms is printed as {NEVER_MS:g}, meaning not settled")
+            figures.append((f"{name}_settle_ms", NEVER_MS))
+        else:
+            figures.append((f"{name}_settle_ms", settled_at * 1e3))
+    return figures, notes
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    label = f"power_up {os.environ.get('SIGNOFF_CORNER', '?')} rsense={os.environ.get('SIGNOFF_RSENSE', '?')}"
+    print(f"{label}: reading {folder}", flush=True)
+
+    # Void the run on a record that cannot be read, and print an unsettled one's figures
+    try:
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if vdd is None:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        check_log(folder / RUN_LOG)
+        settled = read_settled(folder / SETTLED_FILE)
+        times, waves = read_record(folder / RECORD_FILE)
+        figures, notes = judge(settled, times, waves, float(vdd))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{label}: FAILED: {error}", flush=True)
+        return 1
+    for note in notes:
+        print(f"{label}: {note}", flush=True)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+* BEARD gain stage power-up settling
+
+* front end
+.include $ROOT/spice/beard_afe.sp
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp beard_afe
+
+* supply ramp through the source resistance
+* The DC value is the settled supply for the reference operating point, and the transient
+* starts from the PWL's 0 V.
+.param rsense=1meg
+VSUPPLY supply 0 DC {vdd} PWL(0 0 10u {vdd})
+RSUPPLY supply vdda 50
+
+* sensor with pad and cable
+RSENSE sense 0 {rsense}
+CSENSE sense 0 20p
+
+* switches in WAKE
+* The controller holds WAKE from reset, so the hold, ramp reset and C_s reset switches are closed
+* as the supply rises and the others stay open.
+Rhold vdda hold 1k
+Rresetsw vdda resetsw 1k
+Rsharereset vdda sharereset 1k
+Rramp_en ramp_en 0 1k
+Rshare share 0 1k
+Rprecharge precharge 0 1k
+Rdrive drive 0 1k
+
+* trim pins at code 32
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 0 1k
+Rt5 vdda t5 1k
+
+* boost nodes of the closed switches
+* A closed bootswitch leaves its gate with no DC path. For the operating point each gate is tied
+* through 1 Tohm to 0.93 VDDA above its switched node. The ties are cut before the transient,
+* because their picoamp would lift a boost gate by about 0.2 V over the record.
+Bboost_hold boost_hold 0 V = v(xafe.vref) + 0.93 * v(vdda)
+Rboost_hold boost_hold xafe.xhold.gate 1e12
+Bboost_reset boost_reset 0 V = 0.93 * v(vdda)
+Rboost_reset boost_reset xafe.xreset.gate 1e12
+Bboost_csreset boost_csreset 0 V = v(xafe.cs) + 0.93 * v(vdda)
+Rboost_csreset boost_csreset xafe.xcsreset.gate 1e12
+
+* start Newton near the bias state
+.nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(sense)=0.036 v(xafe.vref)=0.38 v(xafe.tap)=0.038 v(xafe.vth)=0.38
+.nodeset v(xafe.foldp)=0.16 v(xafe.foldn)=0.16 v(xafe.xota.mirror)=0.59 v(xafe.xota.tail)=0.63
+
+.control
+set num_threads=1
+
+* solve the settled state
+* Newton does not meet reltol 1e-4 on the divider string at slow_cold, so the solve runs at 1e-3.
+option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
+op
+let settled_vref = v(xafe.vref)
+let settled_vth = v(xafe.vth)
+let settled_sense = v(sense)
+let settled_tap = v(xafe.tap)
+print settled_vref settled_vth settled_sense settled_tap > settled.txt
+
+* cut the boost ties
+alter rboost_hold = 1e30
+alter rboost_reset = 1e30
+alter rboost_csreset = 1e30
+
+* ramp the supply
+option reltol=1e-4
+save v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap)
+tran 1u 20m 0 10u
+wrdata record.txt v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap)
+rusage time
+.endc
+.end
