@@ -141,8 +141,8 @@ Open items
 
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
-- Precharge residue (scratch decks, before the current return): the buffer leaves C_r 0.69 mV low at fast_hot and 1M and 0.073 mV high at slow_cold and 50k, against 50 uV. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Power-up settling of the gain stage: 512 us after the supply ramp VREF is still about 300 mV low at tt and slow_cold with a 1M sensor, because the OTA's tail kicks the divider tap, which only the string's picoamps discharge. Conversions in the benches start from the settled gain stage. These figures come from scratch decks made before the divider's current return was added to the OTA, and were not made again.
+- Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
+- Power-up settling of the gain stage: 512 us after the supply ramp VREF is still 246 to 290 mV low at tt and slow_cold, because the OTA's tail kicks the divider tap, which only the string's picoamps discharge. It settles within 0.2 mV after 10.3 ms at tt and within WAKE at fast_hot, and at slow_cold it is still 226 to 259 mV low 20 ms after the ramp (``make power-up``, gain core extracted). Conversions in the benches start from the settled gain stage.
 - Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - With every analog error at zero the model's INL is 0.074 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
 
@@ -151,4 +151,4 @@ The model differs from the transistors in a few known ways. It leaves out the ch
 Use
 ---
 
-You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.
+You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. The codes of the first conversions after power-up are low, because the gain stage settles far more slowly than WAKE (see Open items). Discard every code for at least 11 ms after the supply ramp at 27 C, and longer when cold, since at 0 C and 1.08 V the threshold was still 226 mV low after 20 ms. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.

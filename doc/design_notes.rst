@@ -174,7 +174,7 @@ The bench's starting point is solved at ``reltol=1e-3`` with ``gmin=1e-14`` and 
 Gain stage settles for milliseconds after power-up (open)
 ---------------------------------------------------------
 
-From a supply ramp of 10 us, VREF was 303 mV low at tt and 300 mV low at slow_cold 512 us after the ramp with the 1M sensor, and it settled in time at fast_hot (scratch decks with every divider node recorded, schematic). At the end of the ramp the OTA's tail rises to 0.45 to 0.65 V while the string is still near 0 V, and drags the tap through the input device to 47 to 70 mV, against 33 to 38 mV settled. The OTA output then rails low. The steps above the tap stay equal, so the whole error is about 15 fC of excess charge on the tap node, and only the string's picoamps remove it, over milliseconds at tt and far longer at slow_cold. WAKE (2048 clocks, 512 us) is too short, so the first conversions after power-up use a low V_th.
+From a supply ramp of 10 us, VREF is 282 mV (1M) and 246 mV (50k) low at tt and 290 and 252 mV low at slow_cold 512 us after the ramp. It settles in time at fast_hot (-0.061 and -0.007 mV). At tt it is within 0.2 mV after 10.3 ms, and at slow_cold it is still 259 and 226 mV low at the end of the 20 ms record (``make power-up``, gain core extracted, reference from an operating point of the same circuit). The earlier scratch decks, with every divider node recorded on the schematic, gave 303 mV at tt and 300 mV at slow_cold (1M). At the end of the ramp the OTA's tail rises to 0.45 to 0.65 V while the string is still near 0 V, and drags the tap through the input device to 47 to 70 mV, against 33 to 38 mV settled. The OTA output then rails low. The steps above the tap stay equal, so the whole error is about 15 fC of excess charge on the tap node, and only the string's picoamps remove it, over milliseconds at tt and far longer at slow_cold. WAKE (2048 clocks, 512 us) is too short, so the first conversions after power-up use a low V_th.
 
 Four repairs were tried at tt and 1M, each in a scratch deck, and each left VREF 119 to 319 mV low at 512 us:
 
@@ -182,6 +182,8 @@ Four repairs were tried at tt and 1M, each in a scratch deck, and each left VREF
 #. The tap held at SENSE through an hv NMOS during the first half of WAKE. The OTA has no feedback while it is held, and VREF was still 192 mV low.
 #. A strong replica string switched onto the tap. At 36 mV a wide lv PMOS diode carries no more current than a 3u/3u one (2.4 pA for 100u/1u against 5.3 pA), so the replica pulled nothing. A useful one would need about a thousand unit devices per position and would draw more than the OTA can supply at fast_hot.
 #. An edge through a 12.9 fF capacitor on the tap to cancel the kick. The control line's own rise at power-up puts the same charge in first.
+
+The divider's current return into OUT does not change the picture. On the schematic at tt and 1M VREF is 303.2 mV low at 512 us with it and 303.1 mV without it (scratch runs of the ``power_up`` deck), because the tap's excess charge holds the OTA output low and the return's picoamps flow into the output stage.
 
 VREF within 0.2 mV needs the tap's charge right to about 7 aC. The repair has to give the string far more current per unit of capacitance when cold, which the present divider cannot.
 
@@ -227,7 +229,11 @@ At 1M and fast_hot the buffer's replica cascode, a diode at V_DS = 68 mV, sat 14
 Buffer residue at the corners (open)
 ------------------------------------
 
-The buffer's mirror sits at a V_GS of 79 mV at fast_hot and 1M and of 340 mV at slow_cold and 50k. The first case needs the mirror saturated or XM6's drain within about 0.7 mV of d1, and the second needs d1 under about 0.23 V below a 0.334 V output. A wider mirror mended slow_cold but gave -1.2 to -4.0 mV at fast_hot. A follower that lifts the replica cascode's drain starved the replica at slow_cold. A weaker triode load raised the first stage's gain but cut the drive-mode margin to 27 to 46 degrees (scratch decks, schematic). The residue stays at -0.69 mV at fast_hot and 1M and +0.073 mV at slow_cold and 50k.
+The buffer's mirror sits at a V_GS of 79 mV at fast_hot and 1M and of 340 mV at slow_cold and 50k. The first case needs the mirror saturated or XM6's drain within about 0.7 mV of d1, and the second needs d1 under about 0.23 V below a 0.334 V output. A wider mirror mended slow_cold but gave -1.2 to -4.0 mV at fast_hot. A follower that lifts the replica cascode's drain starved the replica at slow_cold. A weaker triode load raised the first stage's gain but cut the drive-mode margin to 27 to 46 degrees (scratch decks, schematic).
+
+The ``residue`` bench now records the residue that C_r carries into SHARE, 500 ns after the precharge switch has opened, with the real steer, switches and comparator and an ideal V_th on C_h (``make residue``, schematic). From RAMP 5 mV above V_th it reads +0.046 and +0.011 mV at tt, +0.114 and +0.109 mV at slow_cold, and -0.819 and -0.118 mV at fast_hot (1M, then 50k), and a start 5 mV below moves each by at most 0.03 mV. With the switch still closed the bench reads +0.073 mV at slow_cold and 50k and at most 0.020 mV in the other cases except fast_hot and 1M, which agrees with the earlier scratch decks. At fast_hot and 1M it reads -0.78 mV with the switch closed, because the buffer is still moving at the end of the 64 precharge clocks. A longer drive took it from -0.66 mV at 10 us to -0.83 mV at 48 us (scratch run of the same deck).
+
+The switch's opening step adds -0.115 to +0.100 mV. The precharge switch opens on the same clock edge on which the buffer leaves drive mode, and the two steps partly cancel. With DRIVE held high through the opening, the switch alone gave -0.08 to -0.38 mV (scratch runs of the same deck), so the shared edge is kept.
 
 Buffer supply current
 ---------------------

@@ -17,7 +17,7 @@ R2   Model INL as a mean over clock phases        serious   INL from code transi
                                                                                                                 with every analog error at zero the INL is 0.074 % FS at tt, not under 0.01 %, because
                                                                                                                 pulse 2's own count rounding stays in the levels (listed miss, see M3)
 R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 61.0, 60.9 and 72.2 degrees at tt,
-                                                                                                                slow_cold and fast_hot; precharge transient at the three corners (scratch deck)
+                                                                                                                slow_cold and fast_hot; ``make residue``: residue at the three corners (listed)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        ``logic`` bench: comparator held high 0 to 8 clocks past the start of RAMP2 at 50k and 1M
                                                                                                                 gives the right code without ERR, past the SHARE timeout ERR; planted fault
                                                                                                                 ``share_ignores_comparator`` is caught there; ``make convert-1m``:
@@ -67,9 +67,9 @@ F4   trim_dac     units below their off current at 1M and 70 C             hv NM
 F5   comparator   RAMP on the wrong input, second stage over budget        RAMP on INP, I/2 second stage; thick-oxide output         ``convert`` bench (OUT rises at both crossings);
                                                                            inverter against the crowbar at the threshold             DC sweep at tt and 50k, 1.135 uA with OUT high
                                                                                                                                      (scratch deck); delay at 1M not rerun
-F6   buffer       class-AB output thought necessary                        class-A second stage, cascoded to the mirror's V_DS       ``stability`` bench; precharge residue +0.025 mV
-                                                                                                                                     (50k) and -0.031 mV (1M) at tt (scratch transient);
-                                                                                                                                     fast_hot 1M and slow_cold 50k still missed (listed)
+F6   buffer       class-AB output thought necessary                        class-A second stage, cascoded to the mirror's V_DS       ``stability`` bench; ``make residue``: +0.011 mV
+                                                                                                                                     (50k) and +0.046 mV (1M) at tt; slow_cold and
+                                                                                                                                     fast_hot missed, to -0.82 mV (listed)
 ==== ============ ======================================================== ========================================================= ================================================
 
 Findings of the whole conversion and the corner runs
@@ -84,8 +84,10 @@ C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across ea
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
      slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold (ratio 3.9971)
                                                                 fallback; conversions hold the string's nodes
-C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    scratch decks with every divider node recorded
-     slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``    at three corners
+C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    ``make power-up`` at the three corners, 50k
+     slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``;  and 1M: 246 to 290 mV low at 512 us, 10.3 ms
+                                                                the datasheet tells the user to discard codes     to settle at tt, not settled in 20 ms at
+                                                                                                                  slow_cold
 C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three
      slow_cold and 50k (slope of pulse 2 15 % low)                                                                corners; ``leakage`` bench (1.81 pA at fast_hot)
 C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     C_h of eight units (4.5 pF), 0.04 %               ``leakage`` bench (``make leakage``);

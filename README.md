@@ -50,7 +50,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. In scratch decks made before the divider's current return was added, the gain stage did not settle within WAKE after power-up at tt and slow_cold. Both stand in `signoff/pending` with the other open items.
+Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. After a supply ramp VREF is 246 to 290 mV low at the end of WAKE at tt and slow_cold, settles within 0.2 mV after 10.3 ms at tt, and is still 226 mV or more low after 20 ms at slow_cold. The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV. These three stand in `signoff/pending` with the other open items.
 
 ## Design
 
@@ -79,7 +79,7 @@ TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback f
 
 The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels found by bisection and the 50k width against the transistors.
 
-The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (see `signoff/pending` and the design notes).
+The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (`make power-up`, `signoff/pending` and the design notes).
 
 Design failures met on the way are in `doc/design_notes.rst`, and the findings of the reviews with the runs that cover them in `doc/design_review.rst`.
 
@@ -116,3 +116,5 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 | `make trimmed-drift` | five mismatch samples trimmed at 27 C, then 100k at 0 and 70 C | `doc/runs/trimmed_drift.txt` |
 | `make start-states` | 100k conversions entered with every boost capacitor drained during WAKE or with C_h 50 mV high, against a settled one | `doc/runs/start_states.txt` |
 | `make noise` | comparator input noise at 50k and 1M at each corner, an estimate from `.noise` | `doc/runs/noise.txt` |
+| `make residue` | the buffer's precharge residue on C_r at 50k and 1M at each corner, schematic with an ideal V_th | `doc/runs/residue.txt` |
+| `make power-up` | VREF against its settled level over 20 ms from a supply ramp, 50k and 1M at each corner | `doc/runs/power_up.txt` |
