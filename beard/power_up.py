@@ -5,6 +5,7 @@ import pathlib
 import re
 import sys
 
+from beard.loop import check_operating_points
 from beard.measure import MeasureError, finite_numbers
 
 TOLERANCE_MV = 0.2
@@ -18,7 +19,6 @@ COLUMNS = ("vdda", "sense", "vref", "vth", "tap")
 SETTLED_FILE = "settled.txt"
 RECORD_FILE = "record.txt"
 RUN_LOG = "run.log"
-FALLBACK = "transient op started"
 
 
 def read_settled(path):
@@ -65,18 +65,6 @@ def read_record(path, length=RECORD_S):
     if times[-1] < length * (1.0 - 1e-6):
         raise MeasureError(f"{path}: the record ends at {times[-1] * 1e3:.4g} ms, before {length * 1e3:g} ms")
     return times, waves
-
-
-def check_log(path):
-    """Fail when the log is missing or an operating point fell back to a transient one."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace").lower()
-    if "doing analysis" not in text:
-        raise MeasureError(f"{path} shows no analysis")
-    if FALLBACK in text:
-        raise MeasureError(f"an operating point fell back to a transient one, see {path}")
 
 
 def value_at(times, values, time):
@@ -153,7 +141,7 @@ def main():
         vdd = os.environ.get("SIGNOFF_VDD")
         if vdd is None:
             raise MeasureError("SIGNOFF_VDD is not set")
-        check_log(folder / RUN_LOG)
+        check_operating_points(folder / RUN_LOG)
         settled = read_settled(folder / SETTLED_FILE)
         times, waves = read_record(folder / RECORD_FILE)
         figures, notes = judge(settled, times, waves, float(vdd))

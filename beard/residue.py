@@ -4,6 +4,7 @@ import pathlib
 import re
 import sys
 
+from beard.loop import FALLBACK
 from beard.measure import MeasureError, finite_numbers
 from beard.startup import sensor_voltage
 
@@ -11,7 +12,6 @@ FIGURES = ("sense_mv", "vth_v", "start_mv", "residue_closed_mv", "residue_mv",
            "start_below_mv", "residue_closed_below_mv", "residue_below_mv")
 RUNS = 2
 ANALYSIS = "Doing analysis at TEMP"
-FALLBACK = "Transient op started"
 RUN_LOG = "run.log"
 
 
