@@ -1,5 +1,6 @@
 """Edge timing and worst-of selection on simulated waveforms."""
 import math
+import re
 
 
 class MeasureError(ValueError):
@@ -15,6 +16,17 @@ def finite_numbers(fields, where):
     if any(math.isnan(value) or math.isinf(value) for value in values):
         raise MeasureError(f"{where} holds a value that is not finite")
     return values
+
+
+def printed_once(text, names, where="the log"):
+    """Values printed as 'name = number', each exactly once and finite."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise MeasureError(f"{where} prints {name} {len(found)} times, expected once")
+        figures[name] = finite_numbers(found, f"{where}: {name}")[0]
+    return figures
 
 
 def crossing(times, values, level, rising, start=0.0):

@@ -2,11 +2,11 @@
 import bisect
 import os
 import pathlib
-import re
 import sys
 
 from beard.loop import check_operating_points
-from beard.measure import MeasureError, finite_numbers
+from beard.measure import MeasureError, finite_numbers, printed_once
+from beard.spice import SimulationError, read_columns
 
 TOLERANCE_MV = 0.2
 WAKE_S = 512e-6
@@ -26,13 +26,8 @@ def read_settled(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    text = path.read_text()
-    settled = {}
-    for name in SETTLED:
-        found = re.findall(rf"^settled_{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasureError(f"{path} holds {len(found)} values of settled_{name}, expected 1")
-        settled[name] = finite_numbers(found, f"{path}: settled_{name}")[0]
+    printed = printed_once(path.read_text(), [f"settled_{name}" for name in SETTLED], str(path))
+    settled = {name: printed[f"settled_{name}"] for name in SETTLED}
     if not 0.0 < settled["sense"] < settled["vref"]:
         raise MeasureError(f"{path}: VREF {settled['vref']:.4g} V and SENSE {settled['sense']:.4g} V "
                            "are no operating point of the gain stage")
@@ -44,18 +39,12 @@ def read_record(path, length=RECORD_S):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    width = 2 * len(COLUMNS)
-    times, waves = [], {name: [] for name in COLUMNS}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected {width}")
-        values = finite_numbers(fields, f"{path}: line {number}")
-        times.append(values[0])
-        for index, name in enumerate(COLUMNS):
-            waves[name].append(values[2 * index + 1])
+    try:
+        times, waves = read_columns(path, COLUMNS)
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
+    for name, wave in (("time", times),) + tuple(waves.items()):
+        finite_numbers(wave, f"{path}: {name}")
     if len(times) < 100:
         raise MeasureError(f"{path}: only {len(times)} points")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):

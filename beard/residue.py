@@ -1,11 +1,10 @@
 """Precharge residue run check."""
 import os
 import pathlib
-import re
 import sys
 
 from beard.loop import FALLBACK
-from beard.measure import MeasureError, finite_numbers
+from beard.measure import MeasureError, printed_once
 from beard.startup import sensor_voltage
 
 FIGURES = ("sense_mv", "vth_v", "start_mv", "residue_closed_mv", "residue_mv",
@@ -17,13 +16,7 @@ RUN_LOG = "run.log"
 
 def read_figures(text):
     """Each figure that print wrote, exactly once and finite."""
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise MeasureError(f"{name} is printed {len(found)} times, expected once")
-        figures[name] = finite_numbers(found, name)[0]
-    return figures
+    return printed_once(text, FIGURES)
 
 
 def check(text, temperature_c):
