@@ -151,4 +151,4 @@ The model differs from the transistors in a few known ways. It leaves out the ch
 Use
 ---
 
-You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. The codes of the first conversions after power-up are low, because the gain stage settles far more slowly than WAKE (see Open items). Discard every code for at least 11 ms after the supply ramp at 27 C, and longer when cold, since at 0 C and 1.08 V the threshold was still 226 mV low after 20 ms. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.
+You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. The codes of the first conversions after power-up are low, because the gain stage settles far more slowly than WAKE (see Open items). Discard every code for at least 11 ms after the supply ramp at 27 C, and longer when cold, since at 0 C and 1.08 V the threshold was still 226 mV low after 20 ms (``make power-up``, gain core extracted). A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.

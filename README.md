@@ -50,7 +50,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. After a supply ramp VREF is 246 to 290 mV low at the end of WAKE at tt and slow_cold, settles within 0.2 mV after 10.3 ms at tt, and is still 226 mV or more low after 20 ms at slow_cold. The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV. These three stand in `signoff/pending` with the other open items.
+Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. After a supply ramp VREF is 246 to 290 mV low at the end of WAKE at tt and slow_cold, settles within 0.2 mV after 10.3 ms at tt, and is still 226 mV or more low after 20 ms at slow_cold (`make power-up`, gain core extracted). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These three and the missed stretch INL stand in `signoff/pending` with the other open items.
 
 ## Design
 
