@@ -262,6 +262,7 @@ def block_figures(folder, resistance, vdd, temperature):
         try:
             front = run(folder, name, front_end_deck(resistance, vdd, solved["threshold"], nodes, relaxed, held),
                         FRONT_END_FIGURES)
+            solve = name
             break
         except offset.OperatingPointError as error:
             print(f"{folder.name}: {error}", flush=True)
@@ -289,6 +290,7 @@ def block_figures(folder, resistance, vdd, temperature):
     out, tap, sense = (gain[f"v({offset.GAIN_NODES[name].lower()})"] for name in ("out", "tap", "sense"))
     figures = {
         "sense_volts": sense,
+        "ramp_sense_volts": front["sense_v"],
         "divider_gain": out / tap,
         "gain_offset_volts": tap - sense,
         "ratio_error": mirror / sensor_current / 0.2 - 1.0,
@@ -303,12 +305,15 @@ def block_figures(folder, resistance, vdd, temperature):
     for name, value in list(figures.items()) + list(corner.items()):
         if not math.isfinite(value):
             raise ModelError(f"{folder.name}: {name} is {value}")
+    # Say when the mirror and leakage figures come from the fallback whose VREF is an ideal source
+    held_note = (", front end solved with VREF held by an ideal source at the gain stage's own solve"
+                 if solve == "front_end_held" else "")
     print(f"{folder.name}: V(SENSE) {figures['sense_volts'] * 1e3:.3f} mV ({front['sense_v'] * 1e3:.3f} mV in the front end), VREF/TAP {figures['divider_gain']:.5f}, "
           f"offset {figures['gain_offset_volts'] * 1e3:+.4f} mV, ratio error {figures['ratio_error'] * 100:+.4f} %, "
           f"buffer {figures['buffer_offset_volts'] * 1e3:+.4f} mV, comparator {figures['comparator_offset_volts'] * 1e3:+.3f} mV "
           f"and {figures['comparator_delay_s'] * 1e9:.1f} ns, recovery {figures['comparator_recovery_s'] * 1e9:.1f} ns, "
-          f"RAMP leakage {corner['ramp_leakage_amps'] * 1e12:+.2f} pA, C_h leakage {corner['hold_leakage_amps'] * 1e12:+.2f} pA",
-          flush=True)
+          f"RAMP leakage {corner['ramp_leakage_amps'] * 1e12:+.2f} pA, C_h leakage {corner['hold_leakage_amps'] * 1e12:+.2f} pA"
+          f"{held_note}", flush=True)
     return figures, corner
 
 
@@ -322,7 +327,7 @@ def figures_text(tables, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, figures_path, levels=LEVELS, sweep=SWEEP):
+def run_model(folder, figures_path, levels=LEVELS, sweep=SWEEP, reversal_steps=None):
     """Build the controller and the model in Icarus and run the transfer sweep."""
     executable = folder / "tb_model.vvp"
     sources = [spice.ROOT / "rtl/beard_ctrl.sv", spice.ROOT / "model/beard_afe.sv", spice.ROOT / "model/tb_model.sv"]
@@ -331,7 +336,8 @@ def run_model(folder, figures_path, levels=LEVELS, sweep=SWEEP):
     if build.returncode != 0:
         raise ModelError(f"iverilog failed: {build.stderr.strip()[-400:]}")
     result = subprocess.run(["vvp", "-n", str(executable), f"+figures={figures_path}", f"+levels={levels}",
-                             f"+sweep={sweep}"], cwd=folder, capture_output=True, text=True)
+                             f"+sweep={sweep}"] + ([f"+reversal_steps={reversal_steps}"] if reversal_steps else []),
+                            cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"the model run failed, see {folder / 'model.log'}")
@@ -368,10 +374,13 @@ def main():
     figures_path.write_text(figures_text(tables, corner))
 
     # Run the controller around the model
-    points, levels = transfer.read_model_log(run_model(folder, figures_path))
+    points, levels, counts = transfer.read_model_log(run_model(folder, figures_path))
     for point in points:
         print(f"model {point['ohms'] / 1e3:8.2f}k: width {(point['t1'] - point['t2']) * 1e6:.4f} us, "
               f"CODE {point['code']}, flags {point['flags']}", flush=True)
+    print(f"CODE stepped back {counts['reversals']} times in {counts['conversions']} conversions a quarter "
+          f"of a code apart; {counts['flagged']} conversions of the model run raised a flag", flush=True)
+    transfer.refuse_flags(points, counts)
     inl, worst_code, deviations = transfer.inl_pct_fs(levels)
     level_ohms = dict(levels)
     for code, deviation in deviations:
@@ -389,6 +398,7 @@ def main():
           f"model {model_width * 1e6:.4f} us (CODE {model_point['code']}), "
           f"{spice.cpu_seconds(log):.1f} CPU seconds for the transistors", flush=True)
     print(f"inl_pct_fs = {inl:.5f}")
+    print(f"code_reversals = {counts['reversals']}")
     print(f"width_50k_error_pct = {transfer.width_error_pct(model_width, transistor_width):.5f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.4g}")

@@ -55,7 +55,7 @@ def start(folder, text):
 
 def finish(folder, process):
     """Wait for a run and fail on any error that ngspice reports."""
-    code = process.wait()
+    code = wait_for(folder, process)
     log = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
@@ -67,12 +67,28 @@ def finish(folder, process):
     return log
 
 
+def wait_for(folder, process):
+    """Reap one ngspice and append its user and system time to its log.
+
+    ngspice's own "Total analysis time" is elapsed time, which reads up to twice the CPU time on a
+    loaded machine, so the time is taken from the process's resource usage instead.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with (folder / "run.log").open("a") as log:
+        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.3f}\n")
+    return process.returncode
+
+
+CPU_LINE = "ngspice user and system time (seconds)"
+
+
 def cpu_seconds(log):
-    """CPU time that ngspice reports with rusage."""
+    """User and system time of one ngspice run, as wait_for appended it to the log."""
     for line in log.splitlines():
-        if line.strip().lower().startswith("total analysis time") or line.strip().lower().startswith("total elapsed time"):
-            return float(line.split("=")[-1].split()[0])
-    raise SimulationError("ngspice printed no analysis time")
+        if line.startswith(CPU_LINE + " = "):
+            return float(line.split("=")[-1])
+    raise SimulationError("the log holds no CPU time of the run")
 
 
 def read_columns(path, names):

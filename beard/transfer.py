@@ -4,6 +4,8 @@ import re
 
 POINT = re.compile(r"^point (\S+) ohm: t1 (\S+) s, t2 (\S+) s, code (-?\d+), flags (\d+)$")
 LEVEL = re.compile(r"^level (\d+) (\S+) ohm$")
+REVERSALS = re.compile(r"^reversals (\d+) in (\d+) conversions$")
+FLAGGED = re.compile(r"^flagged (\d+)$")
 
 
 class TransferError(RuntimeError):
@@ -21,8 +23,12 @@ def number(text, what):
 
 
 def read_model_log(text):
-    """Sweep points and transition levels that the model run prints, in order."""
-    points, levels = [], []
+    """Sweep points, transition levels and the run's counts that the model run prints, in order.
+
+    The counts are the code reversals of the even sweep, its number of conversions, and the number of
+    conversions of the whole run that raised a flag.
+    """
+    points, levels, counts = [], [], {}
     finished = False
     for line in text.splitlines():
         line = line.strip()
@@ -38,13 +44,34 @@ def read_model_log(text):
             if not match:
                 raise TransferError(f"unreadable level line: {line!r}")
             levels.append((int(match.group(1)), number(match.group(2), line)))
+        elif line.startswith("reversals "):
+            match = REVERSALS.match(line)
+            if not match or "reversals" in counts:
+                raise TransferError(f"unreadable or repeated reversals line: {line!r}")
+            counts["reversals"], counts["conversions"] = int(match.group(1)), int(match.group(2))
+        elif line.startswith("flagged "):
+            match = FLAGGED.match(line)
+            if not match or "flagged" in counts:
+                raise TransferError(f"unreadable or repeated flagged line: {line!r}")
+            counts["flagged"] = int(match.group(1))
         elif line == "model run done":
             finished = True
     if not finished:
         raise TransferError("the model run did not finish")
     if not points or len(levels) < 2:
         raise TransferError(f"the model run printed {len(points)} points and {len(levels)} levels")
-    return points, levels
+    if set(counts) != {"reversals", "conversions", "flagged"}:
+        raise TransferError("the model run printed no reversals or flagged count")
+    return points, levels, counts
+
+
+def refuse_flags(points, counts):
+    """Fail when a sweep point or any conversion of the run raised ERR, OVR or UNDR."""
+    flagged = [point for point in points if point["flags"]]
+    if flagged:
+        raise TransferError(f"{len(flagged)} sweep points raised a flag, the first at {flagged[0]['ohms']:.6g} ohm")
+    if counts["flagged"]:
+        raise TransferError(f"{counts['flagged']} conversions of the model run raised a flag")
 
 
 def inl_pct_fs(levels):

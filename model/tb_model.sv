@@ -29,6 +29,7 @@ module tb_model;
     end
 
   // One conversion at a sensor, started from DONE
+  int flagged_conversions = 0;
   task automatic convert(input real ohms, output int result, output logic flagged);
     sense_ohms = ohms;
     @(negedge clk) start = 1'b1;
@@ -37,10 +38,11 @@ module tb_model;
     wait (done);
     result = int'(code);
     flagged = err || ovr || undr;
+    if (flagged) flagged_conversions++;
   endtask
 
-  // Lowest sensor whose code reaches a target, by bisection
-  task automatic transition(input int target, input real low, input real high, output real level);
+  // Lowest sensor whose code reaches a target, by bisection between a low and a high sensor
+  task automatic bisect(input int target, input real low, input real high, output real level);
     int result;
     logic flagged;
     while (high - low > 0.5) begin
@@ -51,11 +53,31 @@ module tb_model;
     level = high;
   endtask
 
+  // First crossing of a code: bisect, then scan back one code's width for an earlier crossing
+  // Pulse 2 is rounded on its own clock grid, so CODE can step back by one as R rises, and a
+  // bisection may land on a later crossing of the same code.
+  task automatic transition(input int target, input real low, input real high, input real code_ohms,
+                            output real level);
+    int result;
+    logic flagged;
+    real probe, step;
+    step = code_ohms / 8.0;
+    bisect(target, low, high, level);
+    probe = level - step;
+    while (probe > low && probe > level - code_ohms) begin
+      convert(probe, result, flagged);
+      if (result >= target) begin
+        bisect(target, (probe - step > low) ? probe - step : low, probe, level);
+        probe = level - step;
+      end else probe -= step;
+    end
+  endtask
+
   initial begin
     string figures;
-    int levels, sweep, first_code, last_code, target, result;
+    int levels, sweep, first_code, last_code, target, result, reversals, previous, steps;
     logic flagged;
-    real level, low, ohms;
+    real level, low, ohms, code_ohms;
 
     if (!$value$plusargs("figures=%s", figures)) $fatal(1, "no +figures=FILE");
     if (!$value$plusargs("levels=%d", levels)) levels = 64;
@@ -77,14 +99,27 @@ module tb_model;
     // Transition levels of codes spread evenly between the ends
     convert(50e3, first_code, flagged);
     convert(1e6, last_code, flagged);
+    code_ohms = (1e6 - 50e3) / (last_code - first_code);
     first_code++;
     low = 50e3;
     for (int index = 0; index < levels; index++) begin
       target = first_code + ((last_code - first_code) * index + (levels - 1) / 2) / (levels - 1);
-      transition(target, low, 1e6, level);
+      transition(target, low, 1e6, code_ohms, level);
       $display("level %0d %.6e ohm", target, level);
       low = level;
     end
+
+    // Count the steps back in CODE on an even sweep a quarter of a code apart
+    reversals = 0;
+    previous = first_code - 1;
+    if (!$value$plusargs("reversal_steps=%d", steps)) steps = int'((1e6 - 50e3) / (code_ohms / 4.0));
+    for (int point = 0; point <= steps; point++) begin
+      convert(50e3 + (1e6 - 50e3) * point / steps, result, flagged);
+      if (result < previous) reversals++;
+      previous = result;
+    end
+    $display("reversals %0d in %0d conversions", reversals, steps + 1);
+    $display("flagged %0d", flagged_conversions);
     $display("model run done");
     $finish;
   end

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from beard import convert, spice
@@ -28,9 +31,9 @@ Values:
 """
 
 
-class Finished:
-    def wait(self):
-        return 0
+def finished():
+    """A real child that has already ended cleanly, in place of an ngspice run."""
+    return subprocess.Popen(["true"])
 
 
 def test_raw_last_point(tmp_path):
@@ -91,13 +94,24 @@ def test_transient_operating_point_fails(tmp_path):
     (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Transient op started\n"
                                       "Note: Transient op finished successfully\nTotal analysis time (seconds) = 20\n")
     with pytest.raises(spice.SimulationError):
-        spice.finish(tmp_path, Finished())
+        spice.finish(tmp_path, finished())
     (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\nTotal analysis time (seconds) = 20\n")
-    assert "20" in spice.finish(tmp_path, Finished())
+    log = spice.finish(tmp_path, finished())
+    assert 0.0 <= spice.cpu_seconds(log) < 1.0
 
 
 def test_reversed_cosimulation_fails(tmp_path):
     print("d_cosim running behind the controller is an error")
     (tmp_path / "run.log").write_text("Error: time reversal (1.78e-05->1.77e-05) in Icarus Shim VPI!\n")
     with pytest.raises(spice.SimulationError):
-        spice.finish(tmp_path, Finished())
+        spice.finish(tmp_path, finished())
+
+
+def test_cpu_time_comes_from_the_process(tmp_path):
+    print("the CPU time is the child's own, not ngspice's elapsed analysis time")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 20\n")
+    process = subprocess.Popen([sys.executable, "-c", "sum(range(3000000))"])
+    seconds = spice.cpu_seconds(spice.finish(tmp_path, process))
+    assert 0.01 < seconds < 10.0
+    with pytest.raises(spice.SimulationError):
+        spice.cpu_seconds("Total analysis time (seconds) = 20\n")

@@ -63,13 +63,17 @@ point 1.000000e+06 ohm: t1 2.500000000e-04 s, t2 2.517985600e-05 s, code 900, fl
 level 46 5.100021e+04 ohm
 level 473 5.250000e+05 ohm
 level 900 1.000000e+06 ohm
+reversals 3 in 3401 conversions
+flagged 0
 model run done
 """
 
 
 def test_model_log_is_read():
-    points, levels = transfer.read_model_log(GOOD_LOG)
+    points, levels, counts = transfer.read_model_log(GOOD_LOG)
     assert points[0]["code"] == 45 and points[1]["ohms"] == 1e6
+    assert counts == {"reversals": 3, "conversions": 3401, "flagged": 0}
+    transfer.refuse_flags(points, counts)
     assert points[0]["t1"] - points[0]["t2"] == pytest.approx(11.241007e-6)
     assert levels == [(46, 5.100021e4), (473, 5.25e5), (900, 1e6)]
 
@@ -79,11 +83,25 @@ def test_model_log_is_read():
     GOOD_LOG.replace("code 45", "code x"),
     GOOD_LOG.replace("level 473 5.250000e+05", "level 473 nan"),
     GOOD_LOG.replace("t2 1.258993000e-06 s", "t2 s"),
+    GOOD_LOG.replace("reversals 3 in 3401 conversions\n", ""),
+    GOOD_LOG.replace("flagged 0\n", ""),
+    GOOD_LOG.replace("flagged 0", "flagged x"),
+    GOOD_LOG.replace("flagged 0", "flagged 0\nflagged 0"),
     "model run done\n",
 ])
 def test_model_log_garbled_or_short_fails(log):
     with pytest.raises(transfer.TransferError):
         transfer.read_model_log(log)
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("code 900, flags 0", "code 900, flags 1"),
+    GOOD_LOG.replace("flagged 0", "flagged 2"),
+])
+def test_flagged_conversions_fail(log):
+    points, _, counts = transfer.read_model_log(log)
+    with pytest.raises(transfer.TransferError):
+        transfer.refuse_flags(points, counts)
 
 
 def test_width_error():
@@ -104,13 +122,14 @@ CORNERS = {
 def run_ideal(tmp_path, corner, levels=64, sweep=2):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog and vvp are needed for the model run")
-    figures = {50e3: {"sense_volts": corner["sense_volts"]}, 100e3: {"sense_volts": corner["sense_volts"]},
-               200e3: {"sense_volts": corner["sense_volts"]}, 500e3: {"sense_volts": corner["sense_volts"]},
-               1e6: {"sense_volts": corner["sense_volts"]}}
+    figures = {ohms: {"sense_volts": corner["sense_volts"], "ramp_sense_volts": corner["sense_volts"]}
+               for ohms in model.TABLE_OHMS}
     path = tmp_path / "figures.txt"
     path.write_text(model.figures_text(figures, {"ramp_farads": corner["ramp_farads"],
                                                   "share_farads": corner["share_farads"]}))
-    return transfer.read_model_log(model.run_model(tmp_path, path, levels=levels, sweep=sweep))
+    points, levels, _ = transfer.read_model_log(model.run_model(tmp_path, path, levels=levels, sweep=sweep,
+                                                                    reversal_steps=100))
+    return points, levels
 
 
 def test_ideal_model_width_is_the_ramp_equation(tmp_path):
