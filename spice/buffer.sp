@@ -11,7 +11,9 @@ XM1 d1 INN tail tail sg13_lv_pmos w=2u l=0.25u $ 0.5 um2 of gate, since INP sits
 XM2 d2 INP tail tail sg13_lv_pmos w=2u l=0.25u $ matches XM1
 
 * mirror load
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ W/L of 1/6 keeps d1 clear of the leakage floor at 1M and fast_hot
+* At 1M and fast_hot d1 sits at 80 mV and XM3 carries only 8.6 times the current of a V_GS = 0 copy at
+* the same V_DS (11.6 nA against 1.34 nA, operating point, schematic), so the leakage floor is close there.
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ W/L of 1/6 lifts d1 off the off-current floor at 1M
 XM4 d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=3u $ matches XM3
 
 * first-stage load
