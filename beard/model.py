@@ -289,8 +289,7 @@ def block_figures(folder, resistance, vdd, temperature):
     gain = spice.read_raw(raw)
     out, tap, sense = (gain[f"v({offset.GAIN_NODES[name].lower()})"] for name in ("out", "tap", "sense"))
     figures = {
-        "sense_volts": sense,
-        "ramp_sense_volts": front["sense_v"],
+        "sense_volts": front["sense_v"],
         "divider_gain": out / tap,
         "gain_offset_volts": tap - sense,
         "ratio_error": mirror / sensor_current / 0.2 - 1.0,
@@ -308,7 +307,7 @@ def block_figures(folder, resistance, vdd, temperature):
     # Say when the mirror and leakage figures come from the fallback whose VREF is an ideal source
     held_note = (", front end solved with VREF held by an ideal source at the gain stage's own solve"
                  if solve == "front_end_held" else "")
-    print(f"{folder.name}: V(SENSE) {figures['sense_volts'] * 1e3:.3f} mV ({front['sense_v'] * 1e3:.3f} mV in the front end), VREF/TAP {figures['divider_gain']:.5f}, "
+    print(f"{folder.name}: V(SENSE) {figures['sense_volts'] * 1e3:.3f} mV ({sense * 1e3:.3f} mV in the gain stage's solve), VREF/TAP {figures['divider_gain']:.5f}, "
           f"offset {figures['gain_offset_volts'] * 1e3:+.4f} mV, ratio error {figures['ratio_error'] * 100:+.4f} %, "
           f"buffer {figures['buffer_offset_volts'] * 1e3:+.4f} mV, comparator {figures['comparator_offset_volts'] * 1e3:+.3f} mV "
           f"and {figures['comparator_delay_s'] * 1e9:.1f} ns, recovery {figures['comparator_recovery_s'] * 1e9:.1f} ns, "

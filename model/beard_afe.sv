@@ -16,7 +16,7 @@ module beard_afe (
   // Figures against the sensor, read by log interpolation
   localparam int SENSE_VOLTS = 0, DIVIDER_GAIN = 1, GAIN_OFFSET_VOLTS = 2, RATIO_ERROR = 3,
                  COMPARATOR_DELAY_S = 4, COMPARATOR_RECOVERY_S = 5,
-                 BUFFER_OFFSET_VOLTS = 6, COMPARATOR_OFFSET_VOLTS = 7, RAMP_SENSE_VOLTS = 8, TABLES = 9;
+                 BUFFER_OFFSET_VOLTS = 6, COMPARATOR_OFFSET_VOLTS = 7, TABLES = 8;
   real table_ohms [POINTS] = '{50e3, 100e3, 200e3, 500e3, 1e6};
   real figures [TABLES][POINTS] = '{
     '{35.8e-3, 35.8e-3, 35.8e-3, 35.8e-3, 35.8e-3},
@@ -26,8 +26,7 @@ module beard_afe (
     '{0.0, 0.0, 0.0, 0.0, 0.0},
     '{30e-9, 30e-9, 30e-9, 30e-9, 30e-9},
     '{0.0, 0.0, 0.0, 0.0, 0.0},
-    '{0.0, 0.0, 0.0, 0.0, 0.0},
-    '{35.8e-3, 35.8e-3, 35.8e-3, 35.8e-3, 35.8e-3}};
+    '{0.0, 0.0, 0.0, 0.0, 0.0}};
 
   // Figures of one corner
   real ramp_farads = 5.0e-12;
@@ -61,11 +60,15 @@ module beard_afe (
     return figures[figure][POINTS - 1];
   endfunction
 
-  // Ramp current and threshold
-  // The ramp current takes V(SENSE) and the mirror ratio from the same front-end solve, and the
-  // threshold takes V(SENSE) from the gain stage's own solve.
+  // Sensor current, ramp current and threshold
+  // V(SENSE) and the mirror ratio come from the same front-end solve, so V(SENSE) cancels between the
+  // ramp and the threshold as it does in the circuit.
+  function automatic real sensor_amps();
+    return at_sensor(SENSE_VOLTS, sense_ohms) / sense_ohms;
+  endfunction
+
   function automatic real ramp_amps();
-    return at_sensor(RAMP_SENSE_VOLTS, sense_ohms) / sense_ohms / 5.0 * (1.0 + at_sensor(RATIO_ERROR, sense_ohms));
+    return sensor_amps() / 5.0 * (1.0 + at_sensor(RATIO_ERROR, sense_ohms));
   endfunction
 
   function automatic real threshold_volts();
@@ -90,8 +93,7 @@ module beard_afe (
              name == "comparator_delay_s" ? COMPARATOR_DELAY_S :
              name == "comparator_recovery_s" ? COMPARATOR_RECOVERY_S :
              name == "buffer_offset_volts" ? BUFFER_OFFSET_VOLTS :
-             name == "comparator_offset_volts" ? COMPARATOR_OFFSET_VOLTS :
-             name == "ramp_sense_volts" ? RAMP_SENSE_VOLTS : -1;
+             name == "comparator_offset_volts" ? COMPARATOR_OFFSET_VOLTS : -1;
     if (figure >= 0) begin
       if (point < 0) $fatal(1, "model figure %s at %g ohm is off the table", name, ohms);
       figures[figure][point] = value;

@@ -111,19 +111,18 @@ def test_width_error():
         transfer.width_error_pct(-1.0, 11.0e-6)
 
 
-# Ideal figures of each corner: C_r and C_s as the model bench measured them, V_R at 50k
+# Ideal figures of each corner: C_r, C_s and V_R at 50k as the model bench's front-end runs gave them
 CORNERS = {
-    "tt": {"ramp_farads": 5.0833e-12, "share_farads": 5.7665e-13, "sense_volts": 37.5e-3},
-    "slow_cold": {"ramp_farads": 5.58e-12, "share_farads": 6.33e-13, "sense_volts": 33.2e-3},
-    "fast_hot": {"ramp_farads": 4.57e-12, "share_farads": 5.18e-13, "sense_volts": 43.9e-3},
+    "tt": {"ramp_farads": 5.08331e-12, "share_farads": 5.7665e-13, "sense_volts": 37.535e-3},
+    "slow_cold": {"ramp_farads": 5.58576e-12, "share_farads": 6.3252e-13, "sense_volts": 33.225e-3},
+    "fast_hot": {"ramp_farads": 4.58105e-12, "share_farads": 5.3103e-13, "sense_volts": 43.865e-3},
 }
 
 
 def run_ideal(tmp_path, corner, levels=64, sweep=2):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog and vvp are needed for the model run")
-    figures = {ohms: {"sense_volts": corner["sense_volts"], "ramp_sense_volts": corner["sense_volts"]}
-               for ohms in model.TABLE_OHMS}
+    figures = {ohms: {"sense_volts": corner["sense_volts"]} for ohms in model.TABLE_OHMS}
     path = tmp_path / "figures.txt"
     path.write_text(model.figures_text(figures, {"ramp_farads": corner["ramp_farads"],
                                                   "share_farads": corner["share_farads"]}))
