@@ -7,14 +7,15 @@ export PDK = ihp-sg13g2
 
 all: gmid rtl
 
-# Shortened WAKE for the transistor benches, which start from a settled operating point
+# Shortened WAKE and CLEAR for the transistor benches, which start from a settled operating point
 BENCH_WAKE_CLOCKS = 64
+BENCH_CLEAR_CLOCKS = 16
 
 rtl: build/rtl/tb_beard_ctrl.vvp build/rtl/beard_ctrl_bench
 
 build/rtl/beard_ctrl_bench: rtl/beard_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -P beard_ctrl.WAKE_CLOCKS=$(BENCH_WAKE_CLOCKS) -o $@ $^
+	iverilog -g2012 -P beard_ctrl.WAKE_CLOCKS=$(BENCH_WAKE_CLOCKS) -P beard_ctrl.CLEAR_CLOCKS=$(BENCH_CLEAR_CLOCKS) -o $@ $^
 
 build/rtl/tb_beard_ctrl.vvp: rtl/beard_ctrl.sv tests/rtl/tb_beard_ctrl.sv
 	mkdir -p build/rtl

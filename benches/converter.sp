@@ -39,14 +39,14 @@ acontrol_in [reset_n start comp] [reset_d start_d comp_d] bridge_in
 
 * controller in Icarus
 acontrol [clock_d reset_d start_d comp_d]
-+ [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d
++ [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d clear_d
 + code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + done_d ovr_d undr_d err_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
 
 * switch controls through kit buffers
-acontrol_out [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d]
-+ [ramp_x resetsw_x share_x sharereset_x hold_x precharge_x drive_x] bridge_out
+acontrol_out [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d clear_d]
++ [ramp_x resetsw_x share_x sharereset_x hold_x precharge_x drive_x clear_x] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 Xramp_buf ramp_en ramp_x vddd 0 sg13g2_buf_2
 Xreset_buf resetsw resetsw_x vddd 0 sg13g2_buf_2
@@ -55,6 +55,8 @@ Xsharereset_buf sharereset sharereset_x vddd 0 sg13g2_buf_2
 Xhold_buf hold hold_x vddd 0 sg13g2_buf_2
 Xprecharge_buf precharge precharge_x vddd 0 sg13g2_buf_2
 Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
+Xclear_buf clear clear_x vddd 0 sg13g2_buf_2
+Rclear clear 0 1meg
 
 * DONE rises slowly so that the run stops only after CODE has settled
 adone [done_d] [done] bridge_done

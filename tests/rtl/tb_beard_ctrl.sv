@@ -2,12 +2,12 @@
 `timescale 1ns/1ps
 module tb_beard_ctrl;
   logic clk = 0, rst_n = 0, start = 0, comp = 0;
-  logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive;
+  logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
   int failures = 0, checks = 0;
 
-  beard_ctrl #(.WAKE_CLOCKS(16), .TRACK_CLOCKS(8)) dut (.*);
+  beard_ctrl #(.WAKE_CLOCKS(16), .CLEAR_CLOCKS(4), .TRACK_CLOCKS(8)) dut (.*);
 
   always #125 clk = !clk;
 

@@ -8,22 +8,24 @@ module tb_logic;
   localparam int CONVERSION_LIMIT = 8000;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  logic comp, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive;
+  logic comp, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
   real sense_ohms = 200e3;
   int checks = 0, failures = 0;
 
   // The model starts with C_h at V_th and has no bias to settle, so 16 WAKE clocks are enough here.
-  beard_ctrl #(.WAKE_CLOCKS(16)) controller (.*);
+  beard_ctrl #(.WAKE_CLOCKS(16), .CLEAR_CLOCKS(4)) controller (.*);
   beard_afe afe (.*);
 
   always #(PERIOD / 2) clk = !clk;
 
-  // Watch the switches in TRACK and DONE
-  // A TRACK cut short by RST_N is left out of the count.
+  // Watch the switches in WAKE, TRACK and DONE
+  // A TRACK cut short by RST_N is left out of the count, and a WAKE counts from the last release of RST_N.
   int track_clock = 0, track_open = 0, track_misses = 0, track_entries = 0;
-  int tracks_right = 0, tracks_wrong = 0, done_hold_open = 0, share_clocks = 0;
+  int tracks_right = 0, tracks_wrong = 0, done_hold_open = 0, share_clocks = 0, clear_outside = 0;
+  int wake_clock = 0, wake_entries = 0, wakes_right = 0, wakes_wrong = 0;
+  int previous_state = 0;
   always @(negedge clk) begin
     if (controller.state == controller.TRACK) begin
       if (track_clock < controller.RECHARGE_CLOCKS) begin
@@ -35,16 +37,30 @@ module tb_logic;
     end
     if (done && !hold_sw) done_hold_open++;
     if (share_sw) share_clocks++;
+    if (clear_sw !== 1'b0 && controller.state != controller.WAKE) clear_outside++;
   end
 
+  always @(posedge clk)
+    if (rst_n && controller.state == controller.WAKE) wake_clock++;
+  always @(negedge rst_n) wake_clock = 0;
+
   always @(controller.state) begin
+    if (controller.state == controller.WAKE) begin
+      wake_entries++;
+      wake_clock = 0;
+    end else if (previous_state == controller.WAKE) begin
+      if (wake_clock == controller.WAKE_CLOCKS) wakes_right++;
+      else wakes_wrong++;
+    end
+    previous_state = controller.state;
     if (controller.state == controller.TRACK) begin
       track_entries++;
       track_clock = 0;
       track_open = 0;
       track_misses = 0;
     end else if (controller.state == controller.RAMP1) begin
-      if (track_open == controller.RECHARGE_CLOCKS && track_misses == 0) tracks_right++;
+      if (track_open == controller.RECHARGE_CLOCKS && track_misses == 0 && track_clock == controller.TRACK_CLOCKS)
+        tracks_right++;
       else tracks_wrong++;
     end
   end
@@ -110,11 +126,59 @@ module tb_logic;
     wait_done(reached);
   endtask
 
+  // Count the clocks of one WAKE from its first clock, with those of CLEAR and of each flag
+  task automatic measure_wake(output int wake_clocks, output int clear_clocks, output logic clear_first,
+                              output int ovr_clocks, output int undr_clocks);
+    wake_clocks = 0;
+    clear_clocks = 0;
+    clear_first = 1'b1;
+    ovr_clocks = 0;
+    undr_clocks = 0;
+    while (controller.state == controller.WAKE && wake_clocks < CONVERSION_LIMIT) begin
+      if (clear_sw === 1'b1) begin
+        if (clear_clocks != wake_clocks) clear_first = 1'b0;
+        clear_clocks++;
+      end else if (clear_sw !== 1'b0) clear_first = 1'b0;
+      if (ovr) ovr_clocks++;
+      if (undr) undr_clocks++;
+      @(negedge clk);
+      wake_clocks++;
+    end
+  endtask
+
+  function automatic logic full_wake(input int wake_clocks, input int clear_clocks, input logic clear_first);
+    return wake_clocks == controller.WAKE_CLOCKS && clear_clocks == controller.CLEAR_CLOCKS && clear_first;
+  endfunction
+
+  function automatic string wake_text(input int wake_clocks, input int clear_clocks, input logic clear_first);
+    return $sformatf("CLEAR for %0s%0d of %0d WAKE clocks", clear_first ? "the first " : "", clear_clocks,
+                     wake_clocks);
+  endfunction
+
+  // Start from DONE, follow a WAKE if one comes, and wait for the end of the conversion
+  task automatic start_and_wake(input real ohms, output logic woke, output int wake_clocks, output int clear_clocks,
+                                output logic clear_first, output int ovr_clocks, output int undr_clocks,
+                                output logic reached);
+    int clocks;
+    sense_ohms = ohms;
+    share_clocks = 0;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    clocks = 0;
+    while (controller.state == controller.DONE && clocks < CONVERSION_LIMIT) begin
+      @(negedge clk);
+      clocks++;
+    end
+    woke = controller.state == controller.WAKE;
+    measure_wake(wake_clocks, clear_clocks, clear_first, ovr_clocks, undr_clocks);
+    wait_done(reached);
+  endtask
+
   // Compare every output with its value in reset
   function automatic logic at_reset_values();
     return code === 12'd0 && done === 1'b0 && ovr === 1'b0 && undr === 1'b0 && err === 1'b0 &&
            ramp_en === 1'b0 && reset_sw === 1'b1 && share_sw === 1'b0 && share_reset_sw === 1'b1 &&
-           hold_sw === 1'b1 && precharge_sw === 1'b0 && buffer_drive === 1'b0;
+           hold_sw === 1'b1 && precharge_sw === 1'b0 && buffer_drive === 1'b0 && clear_sw === 1'b1;
   endfunction
 
   function automatic string state_name(input int state);
@@ -131,14 +195,17 @@ module tb_logic;
   endfunction
 
   initial begin
-    logic reached;
-    int entries, wake_clocks;
-    real ohms, target;
+    logic reached, woke, clear_first;
+    int entries, wakes, wake_clocks, clear_clocks, ovr_clocks, undr_clocks;
+    real ohms, target, flagged_ohms;
     logic [11:0] reference;
 
     // Release reset and take the first conversion
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    measure_wake(wake_clocks, clear_clocks, clear_first, ovr_clocks, undr_clocks);
+    check(full_wake(wake_clocks, clear_clocks, clear_first),
+          $sformatf("after reset: %s", wake_text(wake_clocks, clear_clocks, clear_first)));
     wait_done(reached);
     check(reached, "first conversion after reset reaches DONE");
 
@@ -216,9 +283,51 @@ module tb_logic;
     convert(20e3, reached);
     check(reached && undr && !ovr, $sformatf("20k sensor, under the 25-count limit: %s", outcome()));
 
+    // Wake again after an open and after a shorted sensor
+    for (int fault = 0; fault < 2; fault++) begin
+      string sensor, flag;
+      sensor = fault == 0 ? "open sensor" : "shorted sensor";
+      flag = fault == 0 ? "OVR" : "UNDR";
+      flagged_ohms = fault == 0 ? 1e12 : 1.0;
+      target = expected_code(200e3);
+      convert(200e3, reached);
+      check(reached && near(code, target) && !ovr && !undr && !err,
+            $sformatf("200k before the %s: %s against %.2f", sensor, outcome(), target));
+      wakes = wake_entries;
+      convert(flagged_ohms, reached);
+      check(reached && wake_entries == wakes && (fault == 0 ? ovr && !undr : undr && !ovr),
+            $sformatf("%s after a good conversion, with %0d WAKE before it: %s", sensor, wake_entries - wakes,
+                      outcome()));
+
+      // The sensor stays faulty for one more START
+      start_and_wake(flagged_ohms, woke, wake_clocks, clear_clocks, clear_first, ovr_clocks, undr_clocks, reached);
+      check(woke && full_wake(wake_clocks, clear_clocks, clear_first) &&
+            (fault == 0 ? ovr_clocks : undr_clocks) == wake_clocks &&
+            reached && (fault == 0 ? ovr && !undr : undr && !ovr),
+            $sformatf("%s still there: %0s, %s, %s high through %0d of them, then %s", sensor,
+                      woke ? "WAKE" : "no WAKE", wake_text(wake_clocks, clear_clocks, clear_first), flag,
+                      fault == 0 ? ovr_clocks : undr_clocks, outcome()));
+
+      // The sensor comes back
+      start_and_wake(200e3, woke, wake_clocks, clear_clocks, clear_first, ovr_clocks, undr_clocks, reached);
+      check(woke && full_wake(wake_clocks, clear_clocks, clear_first) &&
+            (fault == 0 ? ovr_clocks : undr_clocks) == wake_clocks &&
+            reached && near(code, target) && !ovr && !undr && !err,
+            $sformatf("200k after the %s: %0s, %s, %s high through %0d of them, then %s against %.2f", sensor,
+                      woke ? "WAKE" : "no WAKE", wake_text(wake_clocks, clear_clocks, clear_first), flag,
+                      fault == 0 ? ovr_clocks : undr_clocks, outcome(), target));
+      wakes = wake_entries;
+      convert(200e3, reached);
+      check(reached && wake_entries == wakes && near(code, target) && !ovr && !undr && !err,
+            $sformatf("200k again after the %s, with %0d WAKE before it: %s against %.2f", sensor,
+                      wake_entries - wakes, outcome(), target));
+    end
+
     // Pulse START in each state of a conversion
+    // A START after a flagged conversion runs WAKE, which gives WAKE its pulse.
     target = expected_code(1e6);
-    for (int state = controller.RAMP1; state <= controller.RAMP2; state++) begin
+    for (int state = controller.WAKE; state <= controller.RAMP2; state++) begin
+      if (state == controller.WAKE) convert(1.0, reached);
       sense_ohms = 1e6;
       entries = track_entries;
       @(negedge clk) start = 1'b1;
@@ -231,6 +340,24 @@ module tb_logic;
       check(reached && done && track_entries == entries + 1 && near(code, target) && !ovr && !undr && !err,
             $sformatf("START in %s ignored: %s against %.2f, %0d conversions started",
                       state_name(state), outcome(), target, track_entries - entries));
+    end
+
+    // Hold START high through DONE, rising in DONE and then in TRACK
+    for (int from_track = 0; from_track < 2; from_track++) begin
+      sense_ohms = 1e6;
+      entries = track_entries;
+      @(negedge clk) start = 1'b1;
+      if (from_track) begin
+        @(negedge clk) start = 1'b0;
+        wait_state(controller.TRACK, reached);
+        @(negedge clk) start = 1'b1;
+      end
+      wait_done(reached);
+      repeat (2 * controller.TRACK_CLOCKS) @(negedge clk);
+      check(reached && done && track_entries == entries + 1 && near(code, target) && !ovr && !undr && !err,
+            $sformatf("START rising in %0s and held through DONE: %s against %.2f, %0d conversions started",
+                      from_track ? "TRACK" : "DONE", outcome(), target, track_entries - entries));
+      @(negedge clk) start = 1'b0;
     end
 
     // Assert RST_N in every state
@@ -255,23 +382,23 @@ module tb_logic;
       check(reached && at_reset_values() && controller.state == controller.WAKE,
             $sformatf("RST_N in %s: outputs at reset values 1 ns later", state_name(state)));
       repeat (2) @(negedge clk);
-      wake_clocks = 0;
       rst_n = 1'b1;
-      while (controller.state == controller.WAKE && wake_clocks <= controller.WAKE_CLOCKS) begin
-        @(posedge clk) #1;
-        wake_clocks++;
-      end
+      measure_wake(wake_clocks, clear_clocks, clear_first, ovr_clocks, undr_clocks);
       wait_done(reached);
-      check(reached && wake_clocks == controller.WAKE_CLOCKS && near(code, target) && !ovr && !undr && !err,
-            $sformatf("RST_N in %s: %0d clocks of WAKE, then %s against %.2f",
-                      state_name(state), wake_clocks, outcome(), target));
+      check(reached && full_wake(wake_clocks, clear_clocks, clear_first) && near(code, target) &&
+            !ovr && !undr && !err,
+            $sformatf("RST_N in %s: %s, then %s against %.2f",
+                      state_name(state), wake_text(wake_clocks, clear_clocks, clear_first), outcome(), target));
     end
 
     // Check the switches over every conversion
     check(tracks_right > 0 && tracks_wrong == 0,
-          $sformatf("TRACK opens every bootstrapped switch for its first %0d clocks only: %0d right, %0d wrong",
-                    controller.RECHARGE_CLOCKS, tracks_right, tracks_wrong));
+          $sformatf("TRACK lasts %0d clocks and opens every bootstrapped switch for its first %0d only: %0d right, %0d wrong",
+                    controller.TRACK_CLOCKS, controller.RECHARGE_CLOCKS, tracks_right, tracks_wrong));
+    check(wakes_right > 0 && wakes_wrong == 0,
+          $sformatf("WAKE lasts %0d clocks: %0d right, %0d wrong", controller.WAKE_CLOCKS, wakes_right, wakes_wrong));
     check(done_hold_open == 0, $sformatf("hold switch open for %0d clocks in DONE", done_hold_open));
+    check(clear_outside == 0, $sformatf("CLEAR high for %0d clocks outside WAKE", clear_outside));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -2,11 +2,11 @@
 `timescale 1ns/1ps
 module tb_reset;
   localparam realtime PERIOD = 250.0;
-  localparam int OUTPUTS = 23;
-  localparam int RUN_CLOCKS = 12000;
+  localparam int OUTPUTS = 24;
+  localparam int RUN_CLOCKS = 100000;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, comp = 1'b0;
-  logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive;
+  logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
   logic [OUTPUTS-1:0] seen_unknown = '0;
@@ -19,14 +19,14 @@ module tb_reset;
 
   function automatic logic [OUTPUTS-1:0] outputs();
     return {code, done, ovr, undr, err, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw,
-            precharge_sw, buffer_drive};
+            precharge_sw, buffer_drive, clear_sw};
   endfunction
 
   function automatic string output_name(input int bit_index);
-    string names [11] = '{"buffer_drive", "precharge_sw", "hold_sw", "share_reset_sw", "share_sw", "reset_sw",
-                          "ramp_en", "err", "undr", "ovr", "done"};
-    if (bit_index < 11) return names[bit_index];
-    return $sformatf("code[%0d]", bit_index - 11);
+    string names [12] = '{"clear_sw", "buffer_drive", "precharge_sw", "hold_sw", "share_reset_sw", "share_sw",
+                          "reset_sw", "ramp_en", "err", "undr", "ovr", "done"};
+    if (bit_index < 12) return names[bit_index];
+    return $sformatf("code[%0d]", bit_index - 12);
   endfunction
 
   function automatic int unknown_count(input logic [OUTPUTS-1:0] values);
