@@ -55,6 +55,7 @@ Xsharereset_buf sharereset sharereset_x vddd 0 sg13g2_buf_2
 Xhold_buf hold hold_x vddd 0 sg13g2_buf_2
 Xprecharge_buf precharge precharge_x vddd 0 sg13g2_buf_2
 Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
+* CLEAR reaches no pin of this front end, so a resistor loads its buffer.
 Xclear_buf clear clear_x vddd 0 sg13g2_buf_2
 Rclear clear 0 1meg
 

@@ -19,14 +19,14 @@ set_load 0.010 [all_outputs]
 
 # Port budgets from the mean clock arrival
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 50 [get_ports {rst_n start}]
-set_input_delay {*}$outside -min 0 [get_ports {rst_n start}]
+set_input_delay {*}$outside -max 50 [get_ports rst_n]
+set_input_delay {*}$outside -min 0 [get_ports rst_n]
 set_output_delay {*}$outside -max 50 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# The comparator output is asynchronous to clk and enters only the two-flop synchroniser (sync[0]).
-# It gets a zero input delay only to be clocked at all, its wire is bounded by a maximum delay, and
-# its hold check is removed because no clock launches it.
-set_input_delay {*}$outside 0 [get_ports comp]
-set_max_delay 25 -ignore_clock_latency -from [get_ports comp]
-set_false_path -hold -from [get_ports comp]
+# The comparator output and START are asynchronous to clk and enter only their two-flop synchronisers
+# (sync[0] and start_sync[0]). They get a zero input delay only to be clocked at all, their wires are
+# bounded by a maximum delay, and their hold checks are removed because no clock launches them.
+set_input_delay {*}$outside 0 [get_ports {comp start}]
+set_max_delay 25 -ignore_clock_latency -from [get_ports {comp start}]
+set_false_path -hold -from [get_ports {comp start}]

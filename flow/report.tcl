@@ -38,6 +38,9 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap fano
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
 puts "== electrical"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 puts "== end electrical"
 
 # Worst slacks

@@ -42,6 +42,7 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds
   [[ -s $file ]] || fail "the flow left no ${file#"$root"/}"
 done
 [[ -f $reports/5_route_drc.rpt ]] || fail "the flow left no DRC report of detailed routing"
+[[ -s $reports/6_finish.rpt ]] || fail "the flow left no final report"
 
 # Time the final layout at each Liberty corner alone
 for corner in slow fast; do
@@ -60,5 +61,6 @@ done
 
 # Print the figures
 "$python" "$root/flow/figures.py" --metrics "$logs/5_2_route.json" --drc "$reports/5_route_drc.rpt" \
-  --slow "$work/timing_slow.log" --fast "$work/timing_fast.log" || fail "figures could not be read"
+  --final "$reports/6_finish.rpt" --slow "$work/timing_slow.log" --fast "$work/timing_fast.log" \
+  || fail "the figures could not be read, or the block breaks an electrical limit"
 echo "flow: done in $((SECONDS - start)) s"
