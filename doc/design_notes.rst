@@ -332,3 +332,13 @@ Comparator noise estimate
 -------------------------
 
 A DC servo that held the comparator's output at mid-supply (a gain of 10 from OUT to INP through 1e12 H) worked at tt, but at slow_cold every operating point fell back to a transient one. The noise bench now finds the trip point by bisection over 30 plain operating points, and OUT lands within 0.3 mV of mid-supply at all three corners. The 2u/0.25u input pair makes 56 to 94 % of the output noise as flicker noise (``noise`` bench, schematic).
+
+State register re-encoded one-hot
+---------------------------------
+
+Yosys recognised the controller's state register and re-encoded it one-hot in seven flops, so the RTL's ``default`` branch gave no way out of a state with every bit low. START also reached the state and timer flops without a synchroniser, so an edge that one flop caught and another missed could leave the controller in that state, with DONE low and the hold switch open. START now passes a two-flop synchroniser with an edge detect, and the state register keeps its binary encoding (``fsm_encoding = "none"``), whose one illegal value, 7, decodes back to WAKE. The ``logic`` bench forces 7 onto the D inputs of the three state flops of the Yosys netlist, simulated with the kit's cell models, and sees WAKE from the next clock, CLEAR for the first 200 of 80000 WAKE clocks, and CODE 180 against 179.84 at 200k from the model. In scratch copies of the controller, removing the attribute brought back the one-hot flops and the bench stopped without its figure, and removing the ``default`` branch left the forced state stuck until the bench timed out.
+
+Zero-delay netlist glitches under the model
+-------------------------------------------
+
+The first gate-level run around the model read CODE 0 with ERR at 200k, even in the first conversion after reset. The zero-delay netlist glitches its switch controls when SHARE gives way to RAMP2 (RESET_SW, HOLD_SW and DONE rise for no time at all), and the event-driven model acted on each glitch, so the ramp was reset and charge was shared again. The gate-level bench now hands the model the switches as they stand at each falling clock edge. The switch controls are decoded from the state and the timer without an output register, so in silicon they may glitch for a gate delay at the same edges (``logic`` bench, gate-level, not simulated with cell delays).

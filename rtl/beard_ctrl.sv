@@ -47,6 +47,7 @@ module beard_ctrl #(
   logic comp_sync;
   logic recharge;
 
+  // Refuse a CLEAR longer than WAKE
   if (CLEAR_CLOCKS < 1 || CLEAR_CLOCKS > WAKE_CLOCKS) $error("CLEAR_CLOCKS must lie within WAKE");
 
   // Synchronise the comparator
