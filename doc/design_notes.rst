@@ -332,3 +332,33 @@ Comparator noise estimate
 -------------------------
 
 A DC servo that held the comparator's output at mid-supply (a gain of 10 from OUT to INP through 1e12 H) worked at tt, but at slow_cold every operating point fell back to a transient one. The noise bench now finds the trip point by bisection over 30 plain operating points, and OUT lands within 0.3 mV of mid-supply at all three corners. The 2u/0.25u input pair makes 56 to 94 % of the output noise as flicker noise (``noise`` bench, schematic).
+
+Bias stayed off after the electrode came back
+---------------------------------------------
+
+Once the bias ran, XSA held the start-up node at VDDA, and only the picoamp off leakage of XSB could pull it down again. An electrode lifted while the bias ran and put back 50 ms later, or attached after power-up, left the bias off for milliseconds, 28.3 ms at slow_cold and 50k (scratch deck with the sensor through a switch, schematic). XSG, a thin-oxide NMOS of 1.5 by 1.5 um used as a gate leak, now pulls the node down permanently. With the node at VDDA it draws 0.13 nA at slow_cold, 1.1 nA at tt and 9.2 nA at fast_hot (scratch deck, operating point of the device alone), under a quarter of XSA's 43 nA at 1M and fast_hot, so XSA still wins while the bias runs. Its 12 nW at fast_hot is lost in the supply's 7.7 uW. When the current stops, the node falls to 0.40 V at slow_cold and 0.49 V at tt within the 50 ms open, and XSI restarts the loop on contact. The ``rearm`` bench (schematic) times the reference current from contact to within 1 % of its final value.
+
+======================================== ====== ============= ============
+Case                                     tt, us slow_cold, us fast_hot, us
+======================================== ====== ============= ============
+50k, lifted for 50 ms                    5.6    12.3          5.0
+1M, lifted for 50 ms                     75.0   90.2          71.7
+50k, attached 5 ms after the supply ramp 5.9    4.2           5.0
+1M, attached 5 ms after the supply ramp  76.7   75.8          71.7
+======================================== ====== ============= ============
+
+The contact in the bench is an ngspice switch with a smooth change over the 1 us edge of its control. Its first steps reach 5 fs, which the default six digits of ``wrdata`` print as equal times, so the deck prints 15 digits.
+
+Start-up bench carried a tenth of the bias load
+-----------------------------------------------
+
+The ``startup`` bench loaded VBP and VBPC with three unit pairs each, while the converter hangs 38 unit gates on VBP and 10 cascode gates on VBPC outside the beta multiplier (gain_ota 9 and 3, trim_dac 16 and 1, comparator 3 and 2, buffer 10 and 4). The bench now carries the converter's strings, each a series stack of units and a cascode into an NMOS diode. With that load and XSG the reference current settles within 11.3, 12.1 and 10.9 us at 50k and 67.1, 66.9 and 66.7 us at 1M (tt, slow_cold, fast_hot, ``startup`` bench, schematic).
+
+Shorted electrode draws thirteen times the 50k current
+------------------------------------------------------
+
+With the sensor shorted the beta multiplier has no degeneration, so its loop gain of four holds until the 4x pair leaves saturation, and every copy of VBP follows. In TRACK the analog supply draws 64.4 uA at tt, 44.6 uA at slow_cold and 77.8 uA at fast_hot with a 1 ohm short, and 63.3, 43.8 and 76.4 uA with 1 kOhm, against twice the 50k figure of 9.98, 8.83 and 11.69 uA (``make short``, gain core extracted and the other blocks schematic). The bias current in the short is 8 to 14 uA. When the short goes, the reference current is back within 1 % after 4.6 to 4.8 us at 50k and 90.3 to 91.0 us at 1M. In the short, V(SENSE) is 0.016 to 0.029 mV with 1 ohm and 7.7 to 14.1 mV with 1 kOhm, and V_th sits at 384, 645 and 905 mV at slow_cold, tt and fast_hot, because the gain stage cannot follow an input near VSS.
+
+No limit is in the circuit yet. A limit has to hold the gate voltage of every copy, and it must stay out of the way at 50k while it stops the current below twice the 50k figure, a window of less than 2 in current at each corner. Two ways were weighed on paper, not simulated. A resistor in the 4x drain cannot do it alone, since the headroom it works against moves with the supply from 1.08 to 1.32 V. An on-chip resistor in series with the 4x source keeps V(SENSE)/I equal to R, but it lowers V(SENSE) by R/(R + R_int), so a gain-stage offset would then bend the transfer, by about 0.4 % from 50k to 200k at 0.3 mV for R_int = 30 kOhm. A short detector that compares a 1x replica of the pair, with its source on SENSE, against a half-unit copy of I, and switches an on-chip resistor into the source only while V(SENSE) is under about U_T·ln 2, would keep the normal range untouched. Any limit also lengthens pulse 1 in the short, so UNDR then depends on V_th staying high there.
+
+The ``short`` bench first stopped at slow_cold and 1 kOhm with a timestep too small on NG during the supply ramp. A maximum step of 0.5 us instead of 2 us runs every case.

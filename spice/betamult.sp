@@ -34,7 +34,7 @@ XPB VBPC VBPC VDDA VDDA sg13_lv_pmos w=0.3u l=33u $ VBPC 0.10 V (1M) to 0.37 V (
 * restarts the loop as soon as the sensor is back.
 XSA startup VBP VDDA VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 XSB startup VSS VSS VSS sg13_hv_nmos w=0.3u l=1u $ discharges the node when the supply is off, under 0.2 pA once started
-XSG VSS startup VSS VSS sg13_lv_nmos w=1.5u l=1.5u $ thin-oxide gate leak, 0.1 nA at slow_cold to 8 nA at fast_hot, a fifth of XSA's current at 1M
+XSG VSS startup VSS VSS sg13_lv_nmos w=1.5u l=1.5u $ thin-oxide gate leak of 0.13 nA at slow_cold to 9.2 nA at fast_hot, under a quarter of XSA's current at 1M
 XSC startup VSS cap_cmim w=7u l=7u $ about 75 fF, holds XSI on for microseconds at power-up
 XSI NGD startup VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ minimum thick-oxide injector, off once started
 
