@@ -347,6 +347,8 @@ Case                                     tt, us slow_cold, us fast_hot, us
 1M, attached 5 ms after the supply ramp  76.7   75.8          71.7
 ======================================== ====== ============= ============
 
+The planted fault that ties the start-up capacitor to VDDA is still caught, now because XSG needs hundreds of microseconds to pull the node down: the reference current settles after 225.8 us at 50k and 290.4 us at 1M at tt, and does not start within the 400 us record at slow_cold (``startup`` bench on a patched copy, schematic).
+
 The contact in the bench is an ngspice switch with a smooth change over the 1 us edge of its control. Its first steps reach 5 fs, which the default six digits of ``wrdata`` print as equal times, so the deck prints 15 digits.
 
 Start-up bench carried a tenth of the bias load
