@@ -52,7 +52,7 @@ def run(folder, name, text, names):
 def front_end_deck(resistance, vdd, threshold, nodes, relaxed, held):
     """The whole front end with RAMP and C_h held by sources, for currents and capacitances."""
     levels = {"ramp_en": vdd, "resetsw": 0.0, "share": 0.0, "sharereset": vdd, "hold": 0.0,
-              "precharge": 0.0, "drive": 0.0}
+              "precharge": 0.0, "drive": 0.0, "clear": 0.0}
     controls = "\n".join(f"V{name} {name} 0 {level}" for name, level in levels.items())
     pins = "\n".join(f"Vtrim{bit} trim{bit} 0 {level}\nRtrim{bit} trim{bit} t{bit} 1k"
                      for bit, level in enumerate(offset.code_bits(TRIM_CODE, vdd)))
@@ -73,7 +73,7 @@ def front_end_deck(resistance, vdd, threshold, nodes, relaxed, held):
 .include {spice.ROOT / "spice/beard_afe.sp"}
 
 * front end, first instance as in the conversion deck
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 
 * supply and sensor
 Vsupply supply 0 {vdd}

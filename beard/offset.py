@@ -106,7 +106,7 @@ Vramp IRAMP 0 0.3
 
 * gain stage
 Xota VDDA 0 SENSE TAP OUT FOLDP FOLDN VBP VBPC gain_ota
-Xdivider OUT TAP 0 gain_divider
+Xdivider OUT TAP 0 0 gain_divider
 Xtrim VDDA 0 T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 
 * hold switch closed onto C_h
@@ -136,7 +136,7 @@ set num_threads=1
 def afe_bench(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
     """The whole front end held in TRACK, drawing the same mismatch as the conversion deck."""
     levels = {"hold": vdd, "resetsw": vdd, "sharereset": vdd, "ramp_en": 0.0, "share": 0.0, "precharge": 0.0,
-              "drive": 0.0}
+              "drive": 0.0, "clear": 0.0}
     controls = "\n".join(f"V{name} {name} 0 {level}" for name, level in levels.items())
     pins = "\n".join(f"Vtrim{bit} trim{bit} 0 {level}\nRtrim{bit} trim{bit} t{bit} 1k"
                       for bit, level in enumerate(code_bits(code, vdd)))
@@ -151,7 +151,7 @@ def afe_bench(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
 * front end
 * ngspice draws mismatch in netlist order, so Xafe must stay the first instance here and in the
 * conversion deck. Anything placed ahead of it gives the sample another circuit.
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 
 * supply and sensor as in the conversion deck
 Vsupply supply 0 {vdd}

@@ -1,5 +1,6 @@
 """Gain-stage settling after a supply ramp."""
 import bisect
+import math
 import os
 import pathlib
 import sys
@@ -10,12 +11,13 @@ from beard.spice import SimulationError, read_columns
 
 TOLERANCE_MV = 0.2
 WAKE_S = 512e-6
-CHECK_TIMES_S = ((WAKE_S, ""), (2e-3, "_2ms"), (10e-3, "_10ms"))
-RECORD_S = 20e-3
+CLOCK_S = 250e-9
+CHECK_TIMES_S = ((WAKE_S, ""), (2e-3, "_2ms"), (10e-3, "_10ms"), (20e-3, "_20ms"))
+RECORD_S = 25e-3
 NEVER_MS = 1e9
 SENSE_AGREEMENT = 0.01
 SETTLED = ("vref", "vth", "sense", "tap")
-COLUMNS = ("vdda", "sense", "vref", "vth", "tap")
+COLUMNS = ("vdda", "sense", "vref", "vth", "tap", "clear")
 SETTLED_FILE = "settled.txt"
 RECORD_FILE = "record.txt"
 RUN_LOG = "run.log"
@@ -83,6 +85,20 @@ def settle_time(times, errors_mv, tolerance_mv=TOLERANCE_MV):
     return times[index]
 
 
+def clear_release(times, clear, vdd):
+    """Time at which CLEAR falls through half the supply after being high, in seconds."""
+    high = [index for index, value in enumerate(clear) if value > 0.5 * vdd]
+    if not high:
+        raise MeasureError("CLEAR is never high, so the divider was not cleared")
+    if clear[-1] > 0.5 * vdd:
+        raise MeasureError("CLEAR is still high at the end of the record")
+    index = high[-1]
+    if index + 1 >= len(times):
+        raise MeasureError("CLEAR falls only at the end of the record")
+    fraction = (clear[index] - 0.5 * vdd) / (clear[index] - clear[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def judge(settled, times, waves, vdd):
     """Figures of one run as (name, value) pairs, and notes to print."""
     figures, notes = [], []
@@ -99,6 +115,11 @@ def judge(settled, times, waves, vdd):
                  f"tap {settled['tap'] * 1e3:.4f} mV, SENSE {settled['sense'] * 1e3:.4f} mV")
     figures += [("settled_vref_v", settled["vref"]), ("settled_sense_mv", settled["sense"] * 1e3),
                 ("settled_gain", gain)]
+
+    # Check that CLEAR held the divider and released it
+    release = clear_release(times, waves["clear"], vdd)
+    figures.append(("clear_release_us", release * 1e6))
+    notes.append(f"CLEAR falls at {release * 1e6:.2f} us, {release / CLOCK_S:.0f} clocks of 250 ns")
 
     # Read the tap's excess at the end of WAKE
     tap_mv = 1e3 * (value_at(times, waves["tap"], WAKE_S) - settled["tap"])
@@ -117,6 +138,8 @@ def judge(settled, times, waves, vdd):
             figures.append((f"{name}_settle_ms", NEVER_MS))
         else:
             figures.append((f"{name}_settle_ms", settled_at * 1e3))
+            if name == "hold":
+                figures.append(("hold_settle_clocks", math.ceil(settled_at / CLOCK_S)))
     return figures, notes
 
 

@@ -3,7 +3,7 @@
 * converter
 * ngspice draws mismatch in netlist order. Xafe stays the first instance, as in the threshold and trim
 * solves, so that a mismatch sample is the same circuit in all of them. The kit buffers draw after it.
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
 
 * supplies through their source resistance
 Vsupply supply 0 {vdd}
@@ -59,6 +59,9 @@ Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
 * DONE rises slowly so that the run stops only after CODE has settled
 adone [done_d] [done] bridge_done
 .model bridge_done dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=0.5n
+
+* divider clamp, low until the controller drives it
+Rclear clear 0 1k
 
 * trim pins
 Rtrim0 trim0 t0 1k

@@ -18,7 +18,7 @@ RSENSE_50k sense_50k 0 50k
 CSENSE_50k sense_50k 0 20p
 VIRAMP_50k iramp_50k 0 0.2
 XOTA_50k vdda_50k 0 sense_50k probe_gain_50k vref_50k foldp_50k foldn_50k vbp_50k vbpc_50k gain_ota
-XDIV_50k vref_50k tap_50k 0 gain_divider
+XDIV_50k vref_50k tap_50k 0 0 gain_divider
 XTRIM_50k vdda_50k 0 low low low low low vdda_50k foldp_50k foldn_50k vbp_50k vbpc_50k trim_dac
 XHOLD_50k vref_50k hold_gate_50k vth_50k 0 sg13_hv_nmos w=1u l=0.45u
 BHOLD_50k hold_gate_50k 0 V = v(vref_50k) + 0.93 * v(vdda_50k)
@@ -41,7 +41,7 @@ RSENSE_1m sense_1m 0 1meg
 CSENSE_1m sense_1m 0 20p
 VIRAMP_1m iramp_1m 0 0.2
 XOTA_1m vdda_1m 0 sense_1m probe_gain_1m vref_1m foldp_1m foldn_1m vbp_1m vbpc_1m gain_ota
-XDIV_1m vref_1m tap_1m 0 gain_divider
+XDIV_1m vref_1m tap_1m 0 0 gain_divider
 XTRIM_1m vdda_1m 0 low low low low low vdda_1m foldp_1m foldn_1m vbp_1m vbpc_1m trim_dac
 XHOLD_1m vref_1m hold_gate_1m vth_1m 0 sg13_hv_nmos w=1u l=0.45u
 BHOLD_1m hold_gate_1m 0 V = v(vref_1m) + 0.93 * v(vdda_1m)

@@ -21,7 +21,7 @@ VOUTSTEER ramp steer_out 0
 VINP sense ota_inp 0
 XOTA vdda vss ota_inp ota_inn vref foldp_ota foldn_ota vbp vbpc gain_ota
 VTOP vref divider_top 0
-XDIV divider_top divider_tap vss gain_divider
+XDIV divider_top divider_tap vss vss gain_divider
 VINN divider_tap ota_inn 0
 VFOLDP foldp_ota foldp_dac 0
 VFOLDN foldn_ota foldn_dac 0

@@ -2,7 +2,7 @@
 
 * front end
 .include $ROOT/spice/beard_afe.sp
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp beard_afe
 
 * supply ramp through the source resistance
 * The DC value is the settled supply for the reference operating point, and the transient
@@ -14,6 +14,14 @@ RSUPPLY supply vdda 50
 * sensor with pad and cable
 RSENSE sense 0 {rsense}
 CSENSE sense 0 20p
+
+* divider clamp
+* The controller holds CLEAR high from reset for CLEAR_CLOCKS of 250 ns and then low. Its DC value is
+* the settled state, low, for the reference operating point.
+.param clear_time=100u
+VCLEAR_WINDOW clear_window 0 DC 0 PWL(0 1 {clear_time} 1 {clear_time + 2n} 0)
+BCLEAR clear_drive 0 V = v(vdda) * v(clear_window)
+RCLEAR clear_drive clear 1k
 
 * switches in WAKE
 * The controller holds WAKE from reset, so the hold, ramp reset and C_s reset switches are closed
@@ -48,13 +56,16 @@ Rboost_csreset boost_csreset xafe.xcsreset.gate 1e12
 * start Newton near the bias state
 .nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(sense)=0.036 v(xafe.vref)=0.38 v(xafe.tap)=0.038 v(xafe.vth)=0.38
 .nodeset v(xafe.foldp)=0.16 v(xafe.foldn)=0.16 v(xafe.xota.mirror)=0.59 v(xafe.xota.tail)=0.63
+.nodeset v(xafe.xdiv.n2)=0.074 v(xafe.xdiv.n3)=0.111 v(xafe.xdiv.n4)=0.148 v(xafe.xdiv.n5)=0.185 v(xafe.xdiv.n6)=0.222 v(xafe.xdiv.n7)=0.259 v(xafe.xdiv.n8)=0.296 v(xafe.xdiv.n9)=0.333
 
 .control
 set num_threads=1
 
 * solve the settled state
-* Newton does not meet reltol 1e-4 on the divider string at slow_cold, so the solve runs at 1e-3.
-option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
+* Newton does not meet reltol 1e-4 on the divider string, and at abstol 1e-16 not even 1e-3 at
+* slow_cold, so the solve runs at 3e-3.
+* The string carries picoamperes cold, and at abstol 1e-13 it freezes, so both analyses run at 1e-16.
+option method=gear reltol=3e-3 vntol=1e-6 gmin=1e-14 abstol=1e-16 itl1=1000
 op
 let settled_vref = v(xafe.vref)
 let settled_vth = v(xafe.vth)
@@ -68,10 +79,12 @@ alter rboost_reset = 1e30
 alter rboost_csreset = 1e30
 
 * ramp the supply
-option reltol=1e-4
-save v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap)
-tran 1u 20m 0 10u
-wrdata record.txt v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap)
+* The string's nodes must hold their charge to a few attocoulombs, which reltol 1e-4 does not
+* keep over the record: V_th wandered by 0.3 mV at slow_cold with the tap settled.
+option reltol=1e-5 vntol=1e-9 chgtol=1e-19
+save v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)
+tran 1u 25m 0 10u
+wrdata record.txt v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)
 rusage time
 .endc
 .end

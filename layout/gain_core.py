@@ -308,16 +308,11 @@ def next_row(layout):
 # ---------------------------------------------------------------------------------------------
 # gain divider
 
-def gain_divider():
-    layout = Layout("gain_divider", ["TOP", "TAP", "VSS"])
-    cell = layout.cell
-    nodes = ["VSS", "TAP"] + [f"n{index}" for index in range(2, 10)] + ["TOP"]
-
-    # Interleave the string so that the tap device XM1 sits in the middle of the row
-    order = [9, 7, 5, 3, 1, 2, 4, 6, 8, 10]
+def diode_row(cell, y, positions, nodes):
+    """One row of string devices, each in its own n-well tied to its source. Returns the row's part."""
     part = Part()
-    x, y, w, l = 0.0, 0.0, 3.0, 3.0
-    for number in order:
+    x, w, l = 0.0, 3.0, 1.0
+    for number in positions:
         lower, upper = nodes[number - 1], nodes[number]
         well_tap_column(cell, part, x, y, y + w, upper)
         device_x = x + 0.36 + 0.55
@@ -326,11 +321,30 @@ def gain_divider():
         part.grow(x - 0.24, y - 0.31, end + 0.31, y + w + 0.31)
         x = end + 0.31 + 2.0 + 0.24
 
-    # Tie the substrate under the string to VSS, so that the wells' junctions see a driven node
+    # Tie the substrate under the row to VSS, so that the wells' junctions see a driven node
     substrate_tap(cell, part, -1.5, x - 2.0, y - 1.3, "VSS")
-    channel = layout.channel(part)
+    return part
 
-    # one compensation capacitor across each diode, in string order
+
+def gain_divider():
+    layout = Layout("gain_divider", ["TOP", "TAP", "VSS", "CLEAR"])
+    cell = layout.cell
+    nodes = ["VSS", "TAP"] + [f"n{index}" for index in range(2, 10)] + ["TOP"]
+
+    # clamp switches
+    clamps = [(0.3, 1.0, ("TAP", "CLEAR", "VSS")), (1.0, 1.0, ("TOP", "CLEAR", "VSS"))]
+    layout.channel(row(layout, 0.0, clamps, "nmos", "VSS", thick=True))
+
+    # Interleave the five devices of each position over two rows, so that every position spans the string
+    base = [9, 7, 5, 3, 1, 2, 4, 6, 8, 10]
+    shifted = base[5:] + base[:5]
+    channel = None
+    for pattern in (base, shifted):
+        positions = (pattern * 3)[:25]
+        y = next_row(layout) + 1.3 + 0.6
+        channel = layout.channel(diode_row(cell, y, positions, nodes))
+
+    # one compensation capacitor across each position, in string order
     caps = Part()
     cap_y = layout.top + 3.0
     for index in range(10):
@@ -370,8 +384,7 @@ def gain_ota():
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
 
     # divider current return at V_SG = 0
-    sources += [(3.0, 3.0, ("OUT", "VDDA", "VDDA")), (3.0, 3.0, ("OUT", "VDDA", "VDDA")),
-                (3.0, 3.0, ("OUT", "VDDA", "VDDA"))]
+    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(12)]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

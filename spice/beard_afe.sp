@@ -1,5 +1,5 @@
 * BEARD analog front end
-.subckt beard_afe VDDA VSS SENSE RAMP_EN RESET SHARE SHARE_RESET HOLD PRECHARGE DRIVE
+.subckt beard_afe VDDA VSS SENSE RAMP_EN RESET SHARE SHARE_RESET HOLD PRECHARGE DRIVE CLEAR
 + T0 T1 T2 T3 T4 T5 COMP
 
 * bias and ramp current
@@ -8,7 +8,7 @@ XSTEER VDDA VSS IRAMP RAMP RAMP_EN steer
 
 * gain of ten and its trim
 XOTA VDDA VSS SENSE TAP VREF FOLDP FOLDN VBP VBPC gain_ota
-XDIV VREF TAP VSS gain_divider
+XDIV VREF TAP VSS CLEAR gain_divider
 XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 
 * threshold hold

@@ -25,7 +25,7 @@ def test_solve_deck_holds_track():
     levels = dict(re.findall(r"^V(\w+) \1 0 (\S+)$", text, re.MULTILINE))
     for name in ("hold", "resetsw", "sharereset"):
         assert float(levels[name]) == pytest.approx(1.08)
-    for name in ("ramp_en", "share", "precharge", "drive"):
+    for name in ("ramp_en", "share", "precharge", "drive", "clear"):
         assert float(levels[name]) == 0.0
     for switch in ("xhold", "xreset", "xcsreset"):
         assert re.search(rf"^Rboost_{switch} boost_{switch} xafe\.{switch}\.gate 1e12$", text, re.MULTILINE)

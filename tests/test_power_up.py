@@ -12,6 +12,8 @@ TAP = 0.03742
 STEP = 10e-6
 TAU = 1e-3
 START_ERROR = -0.3
+# CLEAR steps between the 100 us and 110 us samples, so it crosses half the supply at 105 us
+RELEASE = 102e-6
 
 
 def settled_text(vref=VREF, sense=SENSE):
@@ -19,14 +21,15 @@ def settled_text(vref=VREF, sense=SENSE):
             f"settled_sense = {sense:.10e}\nsettled_tap = {TAP:.10e}\n")
 
 
-def record_text(tau=TAU, end=20e-3, sense=SENSE):
+def record_text(tau=TAU, end=25e-3, sense=SENSE, release=RELEASE):
     # VREF and C_h approach the settled level exponentially from 300 mV below
     lines = []
     for index in range(int(round(end / STEP)) + 1):
         time = index * STEP
         vref = VREF + START_ERROR * math.exp(-time / tau)
         tap = TAP + 0.01 * math.exp(-time / tau)
-        values = (VDD, sense, vref, vref, tap)
+        clear = VDD if time < release else 0.0
+        values = (VDD, sense, vref, vref, tap, clear)
         lines.append(" ".join(f"{time:.10e} {value:.10e}" for value in values))
     return "\n".join(lines) + "\n"
 
@@ -68,6 +71,23 @@ def test_good_record_settles_at_known_time(tmp_path, monkeypatch, capsys):
     assert figures["vref_settle_ms"] == pytest.approx(expected_ms, abs=0.02)
     assert figures["hold_settle_ms"] == pytest.approx(expected_ms, abs=0.02)
     assert figures["settled_gain"] == pytest.approx(VREF / SENSE, rel=1e-5)
+    assert figures["clear_release_us"] == pytest.approx(105.0, abs=0.01)
+    assert figures["hold_settle_clocks"] == pytest.approx(expected_ms * 4000, abs=100)
+
+
+def test_clear_never_high_fails(tmp_path, monkeypatch, capsys):
+    print("a record without the clamp pulse cannot be judged")
+    folder = run_folder(tmp_path / "no_clear", record_text(release=-1.0), settled_text())
+    status, figures = run_main(folder, monkeypatch, capsys)
+    assert status == 1
+    assert not figures
+
+
+def test_clear_stuck_high_fails(tmp_path, monkeypatch, capsys):
+    print("a clamp that is never released cannot be judged")
+    folder = run_folder(tmp_path / "stuck", record_text(release=1.0), settled_text())
+    status, _ = run_main(folder, monkeypatch, capsys)
+    assert status == 1
 
 
 def test_unsettled_record_prints_the_sentinel(tmp_path, monkeypatch, capsys):
@@ -75,7 +95,7 @@ def test_unsettled_record_prints_the_sentinel(tmp_path, monkeypatch, capsys):
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 0
     assert figures["vref_settle_ms"] == power_up.NEVER_MS
-    assert figures["vref_error_end_mv"] < -200.0
+    assert figures["vref_error_end_mv"] == pytest.approx(START_ERROR * 1e3 * math.exp(-0.5), rel=1e-3)
 
 
 def test_late_entry_counts_as_unsettled():
@@ -117,7 +137,7 @@ def test_cut_record_fails(tmp_path):
 
 def test_short_transient_fails(tmp_path):
     path = tmp_path / "short.txt"
-    path.write_text(record_text(end=5e-3))
+    path.write_text(record_text(end=15e-3))
     with pytest.raises(MeasureError, match="ends at"):
         power_up.read_record(path)
 
