@@ -60,6 +60,7 @@ Rboost_csreset boost_csreset xafe.xcsreset.gate 1e12
 
 .control
 set num_threads=1
+set numdgt=12
 
 * solve the settled state
 * Newton does not meet reltol 1e-4 on the divider string, and at abstol 1e-16 not even 1e-3 at

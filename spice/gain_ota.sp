@@ -25,11 +25,12 @@ XSb3 src_b3 VBP src_b2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
 * divider current return
-* The divider draws its own subthreshold current from OUT, 12 pA cold and 2.9 nA at fast_hot and 1M,
-* and the pair would supply it as an offset that grows with R. These devices put it back into OUT. At
-* V_SG = 0 a 3u/1u device carries 0.41 of a divider device's channel current at fast_hot, so twelve
-* return 0.99 of the string's five devices a position there. Cold, where the ratio rises to 2, both
-* currents are picoamperes.
+* The divider draws its own subthreshold current from OUT, a few picoamperes cold and 2.9 nA at
+* fast_hot and 1M, and the pair would supply it as an offset that grows with R. These devices put it
+* back into OUT. At V_SG = 0 a 3u/1u device carries about 0.37 of a divider device's channel current
+* at fast_hot in this loop, so thirteen return 0.97 of the string's five devices a position there.
+* Twelve left V_th/V_R 0.26 % lower at 1M than at 50k, fast_hot, extracted. Cold, where the ratio
+* rises to 2, both currents are picoamperes.
 XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same size as a divider device, so it tracks process and temperature
 XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
@@ -42,6 +43,7 @@ XR9 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR10 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR11 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR12 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
