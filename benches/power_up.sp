@@ -63,8 +63,8 @@ set num_threads=1
 set numdgt=12
 
 * solve the settled state
-* Newton does not meet reltol 1e-4 on the divider string, and at abstol 1e-16 not even 1e-3 at
-* slow_cold, so the solve runs at 3e-3.
+* Newton does not meet reltol 1e-4 on the divider string, and at abstol 1e-16 not 1e-3 either,
+* so the solve runs at 3e-3. At slow_cold it can still fall back to a transient one, which voids the run.
 * The string carries picoamperes cold, and at abstol 1e-13 it freezes, so both analyses run at 1e-16.
 option method=gear reltol=3e-3 vntol=1e-6 gmin=1e-14 abstol=1e-16 itl1=1000
 op

@@ -384,7 +384,7 @@ def gain_ota():
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
 
     # divider current return at V_SG = 0
-    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(13)]
+    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(12)] + [(1.0, 1.0, ("OUT", "VDDA", "VDDA"))]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

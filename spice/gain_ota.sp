@@ -27,10 +27,10 @@ XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 * divider current return
 * The divider draws its own subthreshold current from OUT, a few picoamperes cold and 2.9 nA at
 * fast_hot and 1M, and the pair would supply it as an offset that grows with R. These devices put it
-* back into OUT. At V_SG = 0 a 3u/1u device carries about 0.37 of a divider device's channel current
-* at fast_hot in this loop, so thirteen return 0.97 of the string's five devices a position there.
-* Twelve left V_th/V_R 0.26 % lower at 1M than at 50k, fast_hot, extracted. Cold, where the ratio
-* rises to 2, both currents are picoamperes.
+* back into OUT at V_SG = 0. One 3u/1u unit moves V_th/V_R at 1M and fast_hot by 0.88 %, so twelve
+* units and a 1u/1u device of about 0.4 unit come closest (twelve alone gave -0.26 % against 50k and
+* thirteen +0.62 %, extracted). Cold, where the ratio to the string rises to 2, both currents are
+* picoamperes.
 XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same size as a divider device, so it tracks process and temperature
 XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
@@ -43,7 +43,7 @@ XR9 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR10 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR11 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR12 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=1u l=1u $ fine step, 0.4 of a unit
 
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
