@@ -332,3 +332,8 @@ Comparator noise estimate
 -------------------------
 
 A DC servo that held the comparator's output at mid-supply (a gain of 10 from OUT to INP through 1e12 H) worked at tt, but at slow_cold every operating point fell back to a transient one. The noise bench now finds the trip point by bisection over 30 plain operating points, and OUT lands within 0.3 mV of mid-supply at all three corners. The 2u/0.25u input pair makes 56 to 94 % of the output noise as flicker noise (``noise`` bench, schematic).
+
+Power-up settling of the divider string
+---------------------------------------
+
+After a supply ramp the tail's rise kicks the tap through the input gate, and the string's capacitors then relax through the diodes' own picoamperes. CLEAR now holds TAP and TOP at VSS until 100 us into WAKE (400 clocks), and each string position is five 3u/1u devices instead of one 3u/3u, which carries 13 times the current at every corner. At tt and fast_hot V_th is then within 0.2 mV after 0.16 to 1.43 ms at 50k and 1M (``make power-up``, gain core extracted). At slow_cold the string still relaxes with a time constant of about 5 ms, and the extracted core leaves V_th 68 mV low at 512 us and 1.15 mV low at 20 ms at 1M, where the schematic gives -8 mV and +0.39 mV, because the wiring of the drawn string loads its nodes unequally and the capacitive share at release is further from the diodes' share. At abstol 1e-16 the operating point at slow_cold needs reltol 3e-3 and still falls back to a transient one in some runs, which voids them. The stronger string draws 2.9 nA at fast_hot and 1M, and each 3u/1u return unit in gain_ota moves V_th/V_R there by 0.88 %, so twelve units and a 1u/1u fine step keep V_th/V_R at 1M within 0.05 % of 50k (power_up bench, fast_hot, extracted).
