@@ -348,7 +348,7 @@ Bias stayed off after the electrode came back
 
 Once the bias ran, XSA held the start-up node at VDDA, and only the picoamp off leakage of XSB could pull it down again. An electrode lifted while the bias ran and put back 50 ms later, or attached after power-up, left the bias off for milliseconds, 28.3 ms at slow_cold and 50k (scratch deck with the sensor through a switch, schematic). XSG, a thin-oxide NMOS of 1.5 by 1.5 um used as a gate leak, now pulls the node down permanently. With the node at VDDA it draws 0.13 nA at slow_cold, 1.1 nA at tt and 9.2 nA at fast_hot (scratch deck, operating point of the device alone), under a quarter of XSA's 43 nA at 1M and fast_hot, so XSA still wins while the bias runs. Its 12 nW at fast_hot is lost in the supply's 7.7 uW. When the current stops, the node falls to 0.40 V at slow_cold and 0.49 V at tt within the 50 ms open, and XSI restarts the loop on contact. The ``rearm`` bench (schematic) times the reference current from contact to within 1 % of its final value.
 
-======================================== ====== ============= ============
+======================================== ====== ============= =====
 Case                                     tt, us slow_cold, us fast_hot, us
 ======================================== ====== ============= ============
 50k, lifted for 50 ms                    5.6    12.3          5.0
@@ -374,3 +374,8 @@ With the sensor shorted the beta multiplier has no degeneration, so its loop gai
 No limit is in the circuit yet. A limit has to hold the gate voltage of every copy, and it must stay out of the way at 50k while it stops the current below twice the 50k figure, a window of less than 2 in current at each corner. Two ways were weighed on paper, not simulated. A resistor in the 4x drain cannot do it alone, since the headroom it works against moves with the supply from 1.08 to 1.32 V. An on-chip resistor in series with the 4x source keeps V(SENSE)/I equal to R, but it lowers V(SENSE) by R/(R + R_int), so a gain-stage offset would then bend the transfer, by about 0.4 % from 50k to 200k at 0.3 mV for R_int = 30 kOhm. A short detector that compares a 1x replica of the pair, with its source on SENSE, against a half-unit copy of I, and switches an on-chip resistor into the source only while V(SENSE) is under about U_T·ln 2, would keep the normal range untouched. Any limit also lengthens pulse 1 in the short, so UNDR then depends on V_th staying high there.
 
 The ``short`` bench first stopped at slow_cold and 1 kOhm with a timestep too small on NG during the supply ramp. A maximum step of 0.5 us instead of 2 us runs every case.
+=======
+Power-up settling of the divider string
+---------------------------------------
+
+After a supply ramp the tail's rise kicks the tap through the input gate, and the string's capacitors then relax through the diodes' own picoamperes. CLEAR now holds TAP and TOP at VSS until 100 us into WAKE (400 clocks), and each string position is five 3u/1u devices instead of one 3u/3u, which carries 13 times the current at every corner. At tt and fast_hot V_th is then within 0.2 mV after 0.16 to 1.43 ms at 50k and 1M (``make power-up``, gain core extracted). At slow_cold the string still relaxes with a time constant of about 5 ms, and the extracted core leaves V_th 68 mV low at 512 us and 1.15 mV low at 20 ms at 1M, where the schematic gives -8 mV and +0.39 mV, because the wiring of the drawn string loads its nodes unequally and the capacitive share at release is further from the diodes' share. At abstol 1e-16 the operating point at slow_cold needs reltol 3e-3 and still falls back to a transient one in some runs, which voids them. The stronger string draws 2.9 nA at fast_hot and 1M, and each 3u/1u return unit in gain_ota moves V_th/V_R there by 0.88 %, so twelve units and a 1u/1u fine step keep V_th/V_R at 1M within 0.05 % of 50k (power_up bench, fast_hot, extracted).
