@@ -139,8 +139,19 @@ def clock_edges(stop):
     return "\n".join(lines) + "\n"
 
 
-def conversion_deck(resistance, trim_code, vdd, temperature, start):
+# CLEAR held low where the run starts from the settled string, which a clamp would undo
+CLEAR_HELD = """* CLEAR held low, because the run starts from the settled divider string
+Rclear clear 0 1k
+Rclear_out clear_out 0 1meg"""
+
+
+def conversion_deck(resistance, trim_code, vdd, temperature, start, clear_joined=False):
+    """The converter deck; with clear_joined the controller's CLEAR buffer drives the divider clamp."""
     body = (spice.ROOT / "benches/converter.sp").read_text()
+    if clear_joined:
+        body = body.replace("Xclear_buf clear_out ", "Xclear_buf clear ").replace("{clear}", "")
+    else:
+        body = body.replace("{clear}", CLEAR_HELD)
     initial = "\n".join(f".ic v({node})={value:.9g}" for node, value in start.items())
     body = body.replace("{initial}", initial)
     body = body.replace("{controller}", str(controller()))

@@ -27,7 +27,7 @@ def wake_clocks():
 
 def power_up_deck(vdd, temperature):
     """The conversion deck started from zero: both supplies ramp, no operating point, no held node."""
-    text = convert.conversion_deck(RESISTANCE, 32, vdd, temperature, {})
+    text = convert.conversion_deck(RESISTANCE, 32, vdd, temperature, {}, clear_joined=True)
     replacements = {
         f"Vsupply supply 0 {vdd}": f"Vsupply supply 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})",
         f"Vdigital digital 0 {vdd}": f"Vdigital digital 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})",

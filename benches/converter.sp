@@ -55,16 +55,12 @@ Xsharereset_buf sharereset sharereset_x vddd 0 sg13g2_buf_2
 Xhold_buf hold hold_x vddd 0 sg13g2_buf_2
 Xprecharge_buf precharge precharge_x vddd 0 sg13g2_buf_2
 Xdrive_buf drive drive_x vddd 0 sg13g2_buf_2
-* CLEAR reaches no pin of this front end, so a resistor loads its buffer.
-Xclear_buf clear clear_x vddd 0 sg13g2_buf_2
-Rclear clear 0 1meg
+Xclear_buf clear_out clear_x vddd 0 sg13g2_buf_2
+{clear}
 
 * DONE rises slowly so that the run stops only after CODE has settled
 adone [done_d] [done] bridge_done
 .model bridge_done dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=0.5n
-
-* divider clamp, low until the controller drives it
-Rclear clear 0 1k
 
 * trim pins
 Rtrim0 trim0 t0 1k

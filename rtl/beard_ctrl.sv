@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module beard_ctrl #(
   parameter int WAKE_CLOCKS = 80000,
-  parameter int CLEAR_CLOCKS = 200,
+  parameter int CLEAR_CLOCKS = 400,
   parameter int TRACK_CLOCKS = 2048,
   parameter int PRECHARGE_CLOCKS = 64,
   parameter int SHARE_MIN_CLOCKS = 4,
