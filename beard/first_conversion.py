@@ -17,12 +17,12 @@ def controller():
     return path
 
 
-def wake_clocks():
-    """WAKE_CLOCKS of the product build, read from the controller's own source."""
-    match = re.search(r"parameter int WAKE_CLOCKS = (\d+)", (spice.ROOT / "rtl/beard_ctrl.sv").read_text())
+def wake_clocks(path):
+    """WAKE_CLOCKS of a controller build, read from the parameter that Icarus wrote into it."""
+    match = re.search(rb'WAKE_CLOCKS" 0 \d+ \d+, \+C4<([01]+)>', path.read_bytes())
     if not match:
-        raise spice.SimulationError("rtl/beard_ctrl.sv sets no WAKE_CLOCKS")
-    return int(match.group(1))
+        raise spice.SimulationError(f"{path} holds no WAKE_CLOCKS parameter")
+    return int(match.group(1), 2)
 
 
 def power_up_deck(vdd, temperature):
@@ -51,7 +51,7 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     temperature = float(spice.environment("SIGNOFF_TEMP"))
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
-    wake = wake_clocks()
+    wake = wake_clocks(controller())
     stop = RESET_RELEASE + wake * convert.CLOCK_PERIOD + convert.stop_time(RESISTANCE)
     print(f"first conversion at {RESISTANCE / 1e3:.0f}k after a {SUPPLY_RAMP * 1e6:.0f} us supply ramp, "
           f"WAKE of {wake} clocks, record of {stop * 1e3:.2f} ms", flush=True)
