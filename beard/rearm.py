@@ -85,6 +85,7 @@ def main():
         if reason is not None:
             print(f"rearm: {name} FAILED: {reason}")
             print(f"rearm_{name}_us = {FAILED_US:g}")
+            status = 1
             continue
         print(f"rearm: {name} final I = {currents[-1] * 1e9:.4g} nA, V(SENSE) = {voltages[-1] * 1e3:.4g} mV")
         print(f"rearm_{name}_us = {settled_us:.3f}")
