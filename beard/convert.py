@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from beard import measure, offset, spice
+from beard import gain_stage, measure, spice
 
 CLOCK_PERIOD = 250e-9
 RAMP_CAPACITANCE = 9 * 0.5615e-12
@@ -12,10 +12,6 @@ CLOCK_FIRST_EDGE = 52e-9
 BITS = [f"code{bit}_d" for bit in range(11, -1, -1)]
 FLAGS = ["err", "ovr", "undr"]
 SIGNALS = ["ramp_en", "comp_raw", "hold", "done", "supply_current", "vdda", "ramp", "vth", "vref", "sense"]
-
-# Gain-stage nodes of a threshold solve and their names in the converter
-START_NODES = {"v(out)": "xafe.vref", "v(tap)": "xafe.tap", "v(xafe.vref)": "xafe.vref", "v(xafe.tap)": "xafe.tap"}
-START_PREFIXES = {"v(xdivider.": "xafe.xdiv.", "v(xafe.xdiv.": "xafe.xdiv."}
 
 
 def controller():
@@ -29,91 +25,6 @@ def stop_time(resistance):
     """Reset, WAKE, TRACK, precharge and share clocks, both ramps with margin."""
     first = 50 * RAMP_CAPACITANCE * resistance
     return 1e-6 + BENCH_CLOCKS * CLOCK_PERIOD + 1.5 * first + 10e-6
-
-
-# Newton tolerances of the cold retry
-COLD_OPTIONS = "reltol=1e-3 vntol=1e-6 abstol=1e-13 itl1=1000"
-
-
-def threshold_control(temperature, relaxed=False, raw=None, nodes=offset.GAIN_NODES, direct=False):
-    """Control lines that print the gain stage's VREF as threshold, and write every node to raw."""
-    out, tap = f"v({nodes['out']})", f"v({nodes['tap']})"
-    if relaxed:
-        # At slow_cold the divider carries about 0.2 pA and Newton never meets reltol 1e-4 there,
-        # so the retry solves the corner temperature directly with looser tolerances.
-        control = [f"option {COLD_OPTIONS}", f"option temp={temperature:g}", "op",
-                   f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
-    elif round(temperature) == 27:
-        control = ["op", f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
-    elif direct:
-        # A temperature sweep of the whole front end takes minutes, so that deck solves directly.
-        control = [f"option temp={temperature:g}", "op", f"let threshold = {out}", f"let tap_ratio = {out} / {tap}"]
-    else:
-        control = [f"dc temp 27 {temperature:g} {-1 if temperature < 27 else 1}",
-                   f"let sweep = {out}", "let threshold = sweep[length(sweep) - 1]",
-                   f"let ratios = {out} / {tap}", "let tap_ratio = ratios[length(ratios) - 1]"]
-    control += ['echo "threshold = $&threshold"', 'echo "tap_ratio = $&tap_ratio"']
-    if raw:
-        control += ["set filetype=ascii", f"write {raw}"]
-    return "\n".join(control)
-
-
-def solve_threshold(folder, resistance, trim_code, vdd, temperature, front_end=False):
-    """The gain stage at this sensor, code and temperature: its figures and its node voltages.
-
-    With front_end the solve runs on the whole front end in TRACK, which draws the same mismatch as
-    the conversion deck.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    offset.spiceinit(folder)
-
-    def solve(name, relaxed):
-        nodes = offset.AFE_NODES if front_end else offset.GAIN_NODES
-        control = threshold_control(temperature, relaxed, raw=f"{name}.raw", nodes=nodes, direct=front_end)
-        bench = offset.afe_bench if front_end else offset.bench
-        text = bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd,
-                     trim_code, control, sensor_ohms=resistance)
-        return offset.run_deck(folder, name, text, ["threshold", "tap_ratio"]), folder / f"{name}.raw"
-
-    # try the sweep or the direct solve, then the looser direct solve
-    try:
-        figures, raw = solve("threshold", False)
-    except offset.OperatingPointError as error:
-        print(f"{folder.name}: {error}; retrying with {COLD_OPTIONS}", flush=True)
-        figures, raw = solve("threshold_relaxed", True)
-    print(f"{folder.name}: VREF/TAP {figures['tap_ratio']:.5f}", flush=True)
-    return figures, raw
-
-
-def settled_threshold(folder, resistance, trim_code, vdd, temperature):
-    """VREF of the gain stage at this sensor, code and temperature, from an operating point."""
-    figures, _ = solve_threshold(folder, resistance, trim_code, vdd, temperature)
-    return figures["threshold"]
-
-
-def start_voltages(threshold, nodes):
-    """Converter nodes held through its operating point: C_h, the ramp, C_s and the divider string."""
-    start = {"xafe.vth": threshold, "xafe.ramp": 0.0, "xafe.cs": 0.0}
-    for name, value in nodes.items():
-        if "#" in name:
-            continue
-        if name in START_NODES:
-            start[START_NODES[name]] = value
-        for prefix, target in START_PREFIXES.items():
-            if name.startswith(prefix) and name.endswith(")"):
-                start[target + name[len(prefix):-1]] = value
-    if "xafe.vref" not in start or "xafe.tap" not in start or len(start) < 8:
-        raise spice.SimulationError("the threshold solve gave no divider string voltages")
-    return start
-
-
-def settled_start(folder, resistance, trim_code, vdd, temperature, front_end=False):
-    """Settled gain stage at this sensor, code and temperature, as node voltages for the converter."""
-    figures, raw = solve_threshold(folder, resistance, trim_code, vdd, temperature, front_end)
-    start = start_voltages(figures["threshold"], spice.read_raw(raw))
-    print(f"{folder.name}: C_h starts at the settled VREF of {figures['threshold']:.5f} V, "
-          f"{len(start) - 3} gain-stage nodes held", flush=True)
-    return start
 
 
 def value_at(times, values, time):
@@ -209,7 +120,7 @@ def evaluate(folder, vdd):
 
 def start_conversion(folder, resistance, trim_code, vdd, temperature):
     """Settle the gain stage, then start the whole conversion in its own ngspice."""
-    start = settled_start(folder, resistance, trim_code, vdd, temperature)
+    start = gain_stage.settled_start(folder, resistance, trim_code, vdd, temperature)
     return launch(folder, resistance, conversion_deck(resistance, trim_code, vdd, temperature, start))
 
 

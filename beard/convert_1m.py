@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from beard import convert, measure, spice
+from beard import convert, gain_stage, measure, spice
 
 RESISTANCE = 1e6
 
@@ -36,7 +36,7 @@ def main():
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
 
     # Run the conversion from the settled gain stage
-    start = convert.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
+    start = gain_stage.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
     run = folder / "1m"
     log = spice.finish(run, convert.launch(run, RESISTANCE, recorded_deck(vdd, temperature, start)))
 

@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from beard import convert, offset, spice
+from beard import convert, gain_stage, offset, spice
 
 RESISTANCE = 100e3
 TEMPERATURES = (0, 27, 70)
@@ -21,22 +21,22 @@ def main():
     print("searching the trim code at 27 C", flush=True)
     search = folder / "trim"
     search.mkdir(parents=True, exist_ok=True)
-    offset.spiceinit(search)
+    gain_stage.spiceinit(search)
 
     def solve(name, code, control):
-        text = offset.afe_bench(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd, code,
+        text = gain_stage.track_deck(spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd, code,
                                 control, sensor_ohms=RESISTANCE)
-        return offset.run_deck(search, name, text, ["offset_mv"])
+        return gain_stage.run_deck(search, name, text, ["offset_mv"])
 
     def measure(code):
-        control = offset.offset_control(27, offset.AFE_NODES)
+        control = offset.offset_control(27, gain_stage.AFE_NODES)
         # Retry at the cold solve's looser tolerances, because gmin and source stepping failed on
         # some codes of some samples with the whole front end at reltol 1e-4.
         try:
             figures = solve(f"offset_code{code:02d}", code, control)
-        except offset.OperatingPointError as error:
-            print(f"code {code:2d}: {error}; retrying with {convert.COLD_OPTIONS}", flush=True)
-            figures = solve(f"offset_code{code:02d}_relaxed", code, f"option {convert.COLD_OPTIONS}\n{control}")
+        except gain_stage.OperatingPointError as error:
+            print(f"code {code:2d}: {error}; retrying with {gain_stage.COLD_OPTIONS}", flush=True)
+            figures = solve(f"offset_code{code:02d}_relaxed", code, f"option {gain_stage.COLD_OPTIONS}\n{control}")
         print(f"code {code:2d}: offset {figures['offset_mv']:+.4f} mV", flush=True)
         return figures["offset_mv"]
 
@@ -48,7 +48,7 @@ def main():
     for temperature in TEMPERATURES:
         print(f"starting the 100k conversion at {temperature} C", flush=True)
         run = folder / f"{temperature}C"
-        start = convert.settled_start(run, RESISTANCE, code, vdd, temperature, front_end=True)
+        start = gain_stage.settled_start(run, RESISTANCE, code, vdd, temperature, front_end=True)
         thresholds[temperature] = start["xafe.vth"]
         runs[temperature] = convert.launch(run, RESISTANCE,
                                            convert.conversion_deck(RESISTANCE, code, vdd, temperature, start))

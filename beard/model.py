@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-from beard import convert, offset, spice, transfer
+from beard import convert, gain_stage, spice, transfer
 
 TABLE_OHMS = (50e3, 100e3, 200e3, 500e3, 1e6)
 TRIM_CODE = 32
@@ -16,7 +16,7 @@ AC_HERTZ = 1e3
 LEVELS = 64
 SWEEP = 24
 BLOCK_WORKERS = 2
-COLD_OPTIONS = convert.COLD_OPTIONS
+COLD_OPTIONS = gain_stage.COLD_OPTIONS
 
 # Comparator stimulus: start below the threshold, ramp through it, precharge, share
 RAMP_START_BELOW = 0.03
@@ -30,8 +30,8 @@ class ModelError(RuntimeError):
 
 def figures_of(text, names):
     try:
-        return offset.parse_figures(text, names)
-    except offset.TrimError as error:
+        return gain_stage.parse_figures(text, names)
+    except gain_stage.SolveError as error:
         raise ModelError(str(error)) from error
 
 
@@ -45,7 +45,7 @@ def run(folder, name, text, names):
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", log, re.IGNORECASE | re.MULTILINE):
         raise ModelError(f"ngspice failed on {deck}, see {name}.log")
     if "transient op started" in log.lower() or "timestep too small" in log.lower():
-        raise offset.OperatingPointError(f"operating point did not converge on {deck}")
+        raise gain_stage.OperatingPointError(f"operating point did not converge on {deck}")
     return figures_of(result.stdout, names)
 
 
@@ -55,7 +55,7 @@ def front_end_deck(resistance, vdd, threshold, nodes, relaxed, held):
               "precharge": 0.0, "drive": 0.0, "clear": 0.0}
     controls = "\n".join(f"V{name} {name} 0 {level}" for name, level in levels.items())
     pins = "\n".join(f"Vtrim{bit} trim{bit} 0 {level}\nRtrim{bit} trim{bit} t{bit} 1k"
-                     for bit, level in enumerate(offset.code_bits(TRIM_CODE, vdd)))
+                     for bit, level in enumerate(gain_stage.code_bits(TRIM_CODE, vdd)))
     boosts = "\n".join(f"Vboost_{switch} boost_{switch} xafe.{node} {0.93 * vdd:.4f}\n"
                        f"Rboost_{switch} boost_{switch} xafe.{switch}.gate 1e12"
                        for switch, node in (("xshare", "ramp"), ("xcsreset", "cs"), ("xpre", "bufout")))
@@ -250,8 +250,8 @@ def block_figures(folder, resistance, vdd, temperature):
     spice.write_spiceinit(folder)
 
     # gain stage alone, for a starting point
-    solved, raw = convert.solve_threshold(folder, resistance, TRIM_CODE, vdd, temperature)
-    nodes = convert.start_voltages(solved["threshold"], spice.read_raw(raw))
+    solved, raw = gain_stage.solve_threshold(folder, resistance, TRIM_CODE, vdd, temperature)
+    nodes = gain_stage.start_voltages(solved["threshold"], spice.read_raw(raw))
 
     # whole front end: tight, relaxed, then relaxed with VREF held; relaxed first where the gain stage needed it
     attempts = [("front_end", False, False), ("front_end_relaxed", True, False), ("front_end_held", True, True)]
@@ -264,7 +264,7 @@ def block_figures(folder, resistance, vdd, temperature):
                         FRONT_END_FIGURES)
             solve = name
             break
-        except offset.OperatingPointError as error:
+        except gain_stage.OperatingPointError as error:
             print(f"{folder.name}: {error}", flush=True)
     if front is None:
         raise ModelError(f"{folder.name}: no operating point of the front end converged")
@@ -281,13 +281,13 @@ def block_figures(folder, resistance, vdd, temperature):
     # buffer precharging C_r, retried with looser tolerances
     try:
         buffer = run(folder, "buffer", buffer_deck(resistance, vdd, threshold, False), ["buffer_v"])
-    except offset.OperatingPointError as error:
+    except gain_stage.OperatingPointError as error:
         print(f"{folder.name}: {error}", flush=True)
         buffer = run(folder, "buffer_relaxed", buffer_deck(resistance, vdd, threshold, True), ["buffer_v"])
 
     sensor_current = front["sense_v"] / resistance
     gain = spice.read_raw(raw)
-    out, tap, sense = (gain[f"v({offset.GAIN_NODES[name].lower()})"] for name in ("out", "tap", "sense"))
+    out, tap, sense = (gain[f"v({gain_stage.GAIN_NODES[name].lower()})"] for name in ("out", "tap", "sense"))
     figures = {
         "sense_volts": front["sense_v"],
         "divider_gain": out / tap,
@@ -407,6 +407,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, transfer.TransferError, spice.SimulationError, offset.TrimError, OSError, KeyError) as error:
+    except (ModelError, transfer.TransferError, spice.SimulationError, gain_stage.SolveError, OSError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

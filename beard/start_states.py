@@ -2,8 +2,8 @@
 import pathlib
 import sys
 
-from beard import convert, spice
-from beard.offset import parse_figures as offset_figures
+from beard import convert, gain_stage, spice
+from beard.gain_stage import parse_figures as offset_figures
 
 RESISTANCE = 100e3
 SWITCHES = ["xhold", "xreset", "xshare", "xcsreset", "xpre"]
@@ -36,7 +36,7 @@ def main():
     folder = pathlib.Path(spice.environment("SIGNOFF_DIR"))
 
     # Start the three conversions from the same settled gain stage
-    start = convert.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
+    start = gain_stage.settled_start(folder / "threshold", RESISTANCE, 32, vdd, temperature)
     off = dict(start)
     off["xafe.vth"] = start["xafe.vth"] + HOLD_ERROR
     runs = {"settled": convert.launch(folder / "settled", RESISTANCE,

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from beard import convert, spice
+from beard import convert, gain_stage, spice
 
 RAW = """Title: * gain stage offset
 Date: Tue Dec 22 22:24:37  2026
@@ -65,7 +65,7 @@ def test_start_voltages_map_the_string(tmp_path):
     path.write_text(RAW)
     nodes = spice.read_raw(path)
     nodes.update({"v(xdivider.n3)": 0.1, "v(xdivider.x7.1)": 0.067})
-    start = convert.start_voltages(0.3351, nodes)
+    start = gain_stage.start_voltages(0.3351, nodes)
     assert start["xafe.vth"] == pytest.approx(0.3351)
     assert start["xafe.vref"] == pytest.approx(0.335)
     assert start["xafe.tap"] == pytest.approx(0.0335)
@@ -74,7 +74,7 @@ def test_start_voltages_map_the_string(tmp_path):
     assert start["xafe.ramp"] == 0.0 and start["xafe.cs"] == 0.0
     assert not any("#" in name for name in start)
     with pytest.raises(spice.SimulationError):
-        convert.start_voltages(0.3351, {"v(out)": 0.335, "v(tap)": 0.0335})
+        gain_stage.start_voltages(0.3351, {"v(out)": 0.335, "v(tap)": 0.0335})
 
 
 def test_clock_edges():

@@ -4,8 +4,9 @@ import textwrap
 
 import pytest
 
-from beard import convert
-from beard.offset import OperatingPointError, TrimError, code_bits, find_trim, parse_figures, run_deck
+from beard import gain_stage
+from beard.gain_stage import OperatingPointError, SolveError, code_bits, parse_figures, run_deck
+from beard.offset import find_trim
 
 
 def line(offset_mv, step_mv=0.5):
@@ -74,22 +75,22 @@ def test_out_of_range_clips_to_end_code():
 
 def test_failed_simulation_fails():
     print("a failed or garbled measurement stops the search")
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         find_trim(lambda code: math.nan)
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         find_trim(lambda code: None)
 
     def broken(code):
-        raise TrimError("ngspice failed")
+        raise SolveError("ngspice failed")
 
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         find_trim(broken)
 
 
 def test_code_bits():
     print("pins of code 37")
     assert code_bits(37, 1.2) == [1.2, 0.0, 1.2, 0.0, 0.0, 1.2]
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         code_bits(64, 1.2)
 
 
@@ -97,11 +98,11 @@ def test_parse_figures():
     print("figures from ngspice output")
     text = "Doing analysis\noffset_mv = -1.25\ngain = 10.0012\n"
     assert parse_figures(text, ["offset_mv", "gain"]) == {"offset_mv": -1.25, "gain": 10.0012}
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         parse_figures("gain = 10\n", ["offset_mv"])
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         parse_figures("offset_mv = \n", ["offset_mv"])
-    with pytest.raises(TrimError):
+    with pytest.raises(SolveError):
         parse_figures("offset_mv = nan\n", ["offset_mv"])
 
 
@@ -131,13 +132,13 @@ def test_fallback_operating_point_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "never in any deck")
     with pytest.raises(OperatingPointError):
         run_deck(tmp_path, "offset", "* deck\n.end\n", ["offset_mv"])
-    assert issubclass(OperatingPointError, TrimError)
+    assert issubclass(OperatingPointError, SolveError)
 
 
 def test_threshold_retries_with_looser_tolerances(tmp_path, monkeypatch):
     print("the cold threshold falls back to the looser direct solve")
-    fake_ngspice(tmp_path, monkeypatch, convert.COLD_OPTIONS)
-    threshold = convert.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
+    fake_ngspice(tmp_path, monkeypatch, gain_stage.COLD_OPTIONS)
+    threshold = gain_stage.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
     assert threshold == pytest.approx(0.3342)
     assert (tmp_path / "run" / "threshold.log").is_file()
     assert (tmp_path / "run" / "threshold_relaxed.log").is_file()
@@ -147,18 +148,18 @@ def test_threshold_fails_when_retry_fails(tmp_path, monkeypatch):
     print("a retry that also falls back stops the bench")
     fake_ngspice(tmp_path, monkeypatch, "never in any deck")
     with pytest.raises(OperatingPointError):
-        convert.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
+        gain_stage.settled_threshold(tmp_path / "run", 50e3, 32, 1.08, 0.0)
 
 
 def test_threshold_control():
     print("control lines of the three threshold solves")
-    assert convert.threshold_control(27.0).startswith("op")
-    assert convert.threshold_control(0.0).startswith("dc temp 27 0 -1")
-    assert convert.threshold_control(70.0).startswith("dc temp 27 70 1")
-    relaxed = convert.threshold_control(0.0, relaxed=True).splitlines()
-    assert relaxed[:3] == [f"option {convert.COLD_OPTIONS}", "option temp=0", "op"]
-    direct = convert.threshold_control(70.0, direct=True).splitlines()
+    assert gain_stage.threshold_control(27.0).startswith("op")
+    assert gain_stage.threshold_control(0.0).startswith("dc temp 27 0 -1")
+    assert gain_stage.threshold_control(70.0).startswith("dc temp 27 70 1")
+    relaxed = gain_stage.threshold_control(0.0, relaxed=True).splitlines()
+    assert relaxed[:3] == [f"option {gain_stage.COLD_OPTIONS}", "option temp=0", "op"]
+    direct = gain_stage.threshold_control(70.0, direct=True).splitlines()
     assert direct[:2] == ["option temp=70", "op"]
     for temperature, relaxed in ((27.0, False), (0.0, False), (0.0, True)):
-        text = convert.threshold_control(temperature, relaxed)
+        text = gain_stage.threshold_control(temperature, relaxed)
         assert 'echo "threshold = $&threshold"' in text and 'echo "tap_ratio = $&tap_ratio"' in text
