@@ -78,7 +78,9 @@ def main():
           f"width {width * 1e6:.4f} us ({counts:.2f} counts), CODE {result['code']}, ERR {result['err']}, "
           f"OVR {result['ovr']}, UNDR {result['undr']}, V_th at the ramp start {result['vth_start']:.5f} V, "
           f"{spice.cpu_seconds(log):.1f} CPU seconds", flush=True)
-    print(f"settled conversion: CODE {settled['code']}, width {(settled['t1'] - settled['t2']) * 1e6:.4f} us", flush=True)
+    print(f"settled conversion: CODE {settled['code']}, width {(settled['t1'] - settled['t2']) * 1e6:.4f} us, "
+          f"V_th at the ramp start {settled['vth_start']:.5f} V", flush=True)
+    print(f"first_vth_error_mv = {(result['vth_start'] - settled['vth_start']) * 1e3:.4f}")
     print(f"first_code = {result['code']}")
     print(f"first_code_error = {abs(result['code'] - settled['code'])}")
     failed = []
