@@ -63,10 +63,10 @@ set num_threads=1
 set numdgt=12
 
 * solve the settled state
-* Newton does not meet reltol 1e-4 on the divider string, and at abstol 1e-16 not 1e-3 either,
-* so the solve runs at 3e-3. At slow_cold it can still fall back to a transient one, which voids the run.
 * The string carries picoamperes cold, and at abstol 1e-13 it freezes, so both analyses run at 1e-16.
-option method=gear reltol=3e-3 vntol=1e-6 gmin=1e-14 abstol=1e-16 itl1=1000
+* At that abstol Newton meets no reltol under 1e-2 at slow_cold and 1M (3e-3 fell back to a
+* transient one), so the solve runs at 1e-2. The record's last 5 ms show how close it lands.
+option method=gear reltol=1e-2 vntol=1e-6 gmin=1e-14 abstol=1e-16 itl1=1000
 op
 let settled_vref = v(xafe.vref)
 let settled_vth = v(xafe.vth)
@@ -81,8 +81,9 @@ alter rboost_csreset = 1e30
 
 * ramp the supply
 * The string's nodes must hold their charge to a few attocoulombs, which reltol 1e-4 does not
-* keep over the record: V_th wandered by 0.3 mV at slow_cold with the tap settled.
-option reltol=1e-5 vntol=1e-9 chgtol=1e-19
+* keep over the record: V_th wandered by 0.3 mV at slow_cold with the tap settled. With trtol 7 it
+* still wandered by 0.24 mV at slow_cold and 50k, so the step follows the truncation error more closely.
+option reltol=1e-5 vntol=1e-9 chgtol=1e-19 trtol=1
 save v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)
 tran 1u 25m 0 10u
 wrdata record.txt v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)

@@ -21,6 +21,12 @@ TRACK_PITCH = 0.6
 ROW_GAP = 0.6
 TAP_GAP = 0.8
 
+# Sides of the divider's capacitors in um, position 1 (TAP to VSS) first
+# Each side is matched to the extracted wiring, so that the capacitive share of every node at
+# release equals its diode share.
+CAPACITOR_SIDES = (14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 19.09)
+BALANCE_SIDES = {"n3": 1.53, "n4": 2.34, "n5": 3.26, "n6": 4.31, "n7": 5.7, "n8": 7.89}
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -191,19 +197,23 @@ def thick_oxide(cell, extent):
 class Layout:
     """A cell built of rows, each with a channel of Metal3 tracks above it."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, order=None):
         self.cell = gdstk.Cell(name)
         self.ports = ports
+        self.order = order
         self.channels = []
         self.top = 0.0
         self.right = 0.0
 
-    def channel(self, part, extra=()):
+    def channel(self, part, extra=(), order=None):
         """Tracks above a part for every net that it reaches, and the Metal2 stubs up to them."""
+        order = order or self.order
         nets = []
         for net, _, _ in list(part.stubs) + list(extra):
             if net not in nets:
                 nets.append(net)
+        if order:
+            nets.sort(key=order.index)
         base = part.extent[3] + 0.6
         tracks = {net: base + 0.13 + index * TRACK_PITCH for index, net in enumerate(nets)}
         for net, x, y in part.stubs:
@@ -235,7 +245,7 @@ class Layout:
                 rows.setdefault(net, []).append(channel)
         columns = {}
         column_x = self.right + 1.0
-        for net, channels in rows.items():
+        for net, channels in sorted(rows.items(), key=lambda item: self.order.index(item[0]) if self.order else 0):
             if len(channels) > 1:
                 columns[net] = column_x
                 column_x += TRACK_PITCH
@@ -327,19 +337,21 @@ def diode_row(cell, y, positions, nodes):
 
 
 def gain_divider():
-    layout = Layout("gain_divider", ["TOP", "TAP", "VSS", "CLEAR"])
-    cell = layout.cell
     nodes = ["VSS", "TAP"] + [f"n{index}" for index in range(2, 10)] + ["TOP"]
+    # Keep every channel's tracks in string order, so that wiring couples neighbouring nodes only
+    layout = Layout("gain_divider", ["TOP", "TAP", "VSS", "CLEAR"], order=nodes + ["CLEAR"])
+    cell = layout.cell
 
     # clamp switches
+    # VSS and CLEAR run between the TAP and TOP tracks, which reach across the cell to the columns.
     clamps = [(0.3, 1.0, ("TAP", "CLEAR", "VSS")), (1.0, 1.0, ("TOP", "CLEAR", "VSS"))]
-    layout.channel(row(layout, 0.0, clamps, "nmos", "VSS", thick=True))
+    layout.channel(row(layout, 0.0, clamps, "nmos", "VSS", thick=True), order=["TAP", "VSS", "CLEAR", "TOP"])
 
-    # Interleave the five devices of each position over two rows, so that every position spans the string
+    # Interleave the ten devices of each position over four rows, so that every position spans the string
     base = [9, 7, 5, 3, 1, 2, 4, 6, 8, 10]
     shifted = base[5:] + base[:5]
     channel = None
-    for pattern in (base, shifted):
+    for pattern in (base, shifted, base[::-1], shifted[::-1]):
         positions = (pattern * 3)[:25]
         y = next_row(layout) + 1.3 + 0.6
         channel = layout.channel(diode_row(cell, y, positions, nodes))
@@ -347,8 +359,15 @@ def gain_divider():
     # one compensation capacitor across each position, in string order
     caps = Part()
     cap_y = layout.top + 3.0
-    for index in range(10):
-        cap_cmim(cell, caps, index * 17.0, cap_y, 14.0, 14.0, nodes[index + 1], nodes[index])
+    x = 0.0
+    for index, size in enumerate(CAPACITOR_SIDES):
+        cap_cmim(cell, caps, x, cap_y, size, size, nodes[index + 1], nodes[index])
+        x += size + 3.0
+
+    # balance capacitors from the upper nodes to TOP
+    for node, size in BALANCE_SIDES.items():
+        cap_cmim(cell, caps, x, cap_y, size, size, "TOP", node)
+        x += size + 3.0
     layout.drop(channel, caps)
     return layout.finish()
 
@@ -384,7 +403,7 @@ def gain_ota():
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
 
     # divider current return at V_SG = 0
-    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(12)] + [(1.0, 1.0, ("OUT", "VDDA", "VDDA"))]
+    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(24)] + [(1.5, 1.0, ("OUT", "VDDA", "VDDA"))]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

@@ -25,12 +25,11 @@ XSb3 src_b3 VBP src_b2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
 * divider current return
-* The divider draws its own subthreshold current from OUT, a few picoamperes cold and 2.9 nA at
+* The divider draws its own subthreshold current from OUT, a few picoamperes cold and about 6 nA at
 * fast_hot and 1M, and the pair would supply it as an offset that grows with R. These devices put it
-* back into OUT at V_SG = 0. One 3u/1u unit moves V_th/V_R at 1M and fast_hot by 0.88 %, so twelve
-* units and a 1u/1u device of about 0.4 unit come closest (twelve alone gave -0.26 % against 50k and
-* thirteen +0.62 %, extracted). Cold, where the ratio to the string rises to 2, both currents are
-* picoamperes.
+* back into OUT at V_SG = 0. One 3u/1u unit moves V_th/V_R at 1M and fast_hot by about 0.9 %, so
+* 24 units and a narrower fine step come closest to the ten-device string. Cold, where the ratio
+* to the string rises to 2, both currents are picoamperes.
 XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same size as a divider device, so it tracks process and temperature
 XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
@@ -43,7 +42,19 @@ XR9 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR10 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR11 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
 XR12 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=1u l=1u $ fine step, 0.4 of a unit
+XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR14 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR15 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR16 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR17 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR18 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR19 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR20 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR21 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR22 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR23 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR24 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
+XR25 OUT VDDA VDDA VDDA sg13_lv_pmos w=1.5u l=1u $ fine step, about half a unit
 
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
