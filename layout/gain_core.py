@@ -170,11 +170,17 @@ def cap_cmim(cell, part, x, y, w, l, top_net, bottom_net):
     plate_x0 = x + offset_x + margin - 0.42
     plate_x1 = x + offset_x + margin + (count_x - 1) * pitch + size + 0.42
     plate_y1 = y + offset_y + margin + (count_y - 1) * pitch + size + 0.42
-    box(cell, "topmetal1", plate_x0, y + offset_y + margin - 0.42, plate_x1, plate_y1)
+    plate_y0 = y + offset_y + margin - 0.42
+
+    # Widen a small capacitor's plate over its strap, so that no TopMetal1 is narrower than 1.64 um
+    strap_x = x + w - 1.64 - 0.2
+    if plate_x1 - plate_x0 < 2.6 or plate_y1 - plate_y0 < 2.6:
+        plate_x0, plate_x1 = min(plate_x0, strap_x), max(plate_x1, strap_x + 1.64)
+        plate_y0, plate_y1 = min(plate_y0, y), max(plate_y1, plate_y0 + 1.64)
+    box(cell, "topmetal1", plate_x0, plate_y0, plate_x1, plate_y1)
 
     # top plate strap out to its own Metal5 island
     island_y = y - 0.6 - 0.4 - 0.5
-    strap_x = x + w - 1.64 - 0.2
     box(cell, "topmetal1", strap_x, island_y - 0.21 - 0.42, strap_x + 1.64, y + 1.0)
     box(cell, "metal5", strap_x + 0.82 - 0.5, island_y - 0.5, strap_x + 0.82 + 0.5, island_y + 0.5)
     square(cell, "topvia1", strap_x + 0.82, island_y, 0.42)
