@@ -379,3 +379,12 @@ Power-up settling of the divider string
 ---------------------------------------
 
 After a supply ramp the tail's rise kicks the tap through the input gate, and the string's capacitors then relax through the diodes' own picoamperes. CLEAR now holds TAP and TOP at VSS until 100 us into WAKE (400 clocks), and each string position is five 3u/1u devices instead of one 3u/3u, which carries 13 times the current at every corner. At tt and fast_hot V_th is then within 0.2 mV after 0.16 to 1.43 ms at 50k and 1M (``make power-up``, gain core extracted). At slow_cold the string still relaxes with a time constant of about 5 ms, and the extracted core leaves V_th 68 mV low at 512 us and 1.15 mV low at 20 ms at 1M, where the schematic gives -8 mV and +0.39 mV, because the wiring of the drawn string loads its nodes unequally and the capacitive share at release is further from the diodes' share. At abstol 1e-16 the operating point at slow_cold needs reltol 3e-3 and still falls back to a transient one in some runs, which voids them. The stronger string draws 2.9 nA at fast_hot and 1M, and each 3u/1u return unit in gain_ota moves V_th/V_R there by 0.88 %, so twelve units and a 1u/1u fine step keep V_th/V_R at 1M within 0.05 % of 50k (power_up bench, fast_hot, extracted).
+
+Divider capacitive share after the redraw
+-----------------------------------------
+
+The extracted divider of the five-device string coupled non-adjacent nodes by 20 to 25 fF each (TAP to TOP, TAP to n4, n3 to n6, n5 to n8, n7 to TOP), because the routing channels took their tracks in the order in which the devices reached them, and the clamp channel ran the TAP and TOP tracks side by side across the cell. At CLEAR's release the tap then took 26 % more than its diode share, which left VREF 68 mV low at slow_cold. Every channel now takes its tracks in string order, and VSS and CLEAR run between TAP and TOP in the clamp channel. The wells and wiring still load each inner node with 16 to 21 fF to VSS, which alone put the middle of the string 35 % below its share. A balance capacitor from each of n3 to n8 to TOP, and a larger XCC10 for n9, each sized to k/(10 - k) times its node's extracted load, bring every node within 1.5 % of its diode share (operating on the extracted capacitances alone, at the kit's typical MIM; the cap corners move the MIM by 10 % against the wiring).
+
+Each position is now ten 3u/1u devices and the current return 24 units and a 1.5u/1u fine step. With the extracted core V_th settles to 0.2 mV after 0.71 and 0.63 ms at tt (1M and 50k) and 0.64 and 0.14 ms at fast_hot, and is 4.8 mV and 0.9 mV low at 1M at the end of WAKE (``power_up`` bench, tt and fast_hot, extracted). VREF/V(SENSE) at fast_hot reads 10.035 at 1M and 10.022 at 50k, from the same runs' operating points.
+
+At slow_cold the operating point at abstol 1e-16 is still not robust. With reltol 3e-3 the 1M point fell back to a transient one; with reltol 1e-2 the 1M point converges and the 50k point falls back. In the 50k run at 3e-3, V_th was 10.8 mV high at 512 us and within 0.07 mV at 10 ms, but then wandered up to 0.24 mV at 25 ms. In the 1M run at 1e-2, V_th was 9.2 mV low at 512 us, crossed zero at 2.5 ms, came back down to 1.2 mV low at 6 ms and was still 0.39 mV low at 25 ms. It is not yet known whether that tail is a slow mode of the string or the looser operating point (``power_up`` bench, slow_cold, extracted, trtol 1 in the transient).

@@ -22,8 +22,8 @@ XRc gate VBPC ref_15 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
 * reference diodes, 20 units
 * Twenty diodes set the unit to I/320, which gives a 0.5 mV step at 1M and 27 C.
-* Thick-oxide units keep I/320 (137 pA at 1M and fast_hot) over 300 times above their own V_GS = 0
-* current there.
+* Thick-oxide units keep I/320 (137 pA at 1M and fast_hot) 327 times above the 0.42 pA of a
+* V_GS = 0 copy at the same V_DS there (make trim-unit, operating point, gain core extracted).
 XD0 gate gate VSS VSS sg13_hv_nmos w=2u l=10u $ weak inversion at I/320, 20 um2 so that the MSB carry matches
 XD1 gate gate VSS VSS sg13_hv_nmos w=2u l=10u $ same as XD0
 XD2 gate gate VSS VSS sg13_hv_nmos w=2u l=10u $ same as XD0
