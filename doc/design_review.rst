@@ -127,3 +127,41 @@ L1   The clock root drove 16 leaf buffers against     minor     CTS_BUF_DISTANCE
 L2   The comparator input was left untimed            minor     zero input delay, 25 ns maximum delay, no hold    ``flow`` bench, check_setup clean at both
                                                                 check on the asynchronous input                   Liberty corners
 ==== ================================================ ========= ================================================= ============================================
+
+Review of the signed-off converter
+----------------------------------
+
+==== ================================================ ========= ================================================= ============================================
+#    Failing case                                     Severity  Fix                                               Test or run
+==== ================================================ ========= ================================================= ============================================
+G1   After a supply ramp VREF is 250 to 300 mV low at serious   @G1FIX@                                           @G1RUN@
+     the end of WAKE and settles only after about
+     10 ms (tt) to 0.3 s (slow_cold)
+G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
+     after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 5.6 / 12.3 / 5.0 us at 50k
+     28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 75.0 / 90.2 / 71.7 us at 1M after a 50 ms
+     low again                                                  runs; the controller wakes again after OVR        open (tt / slow_cold / fast_hot, schematic);
+                                                                                                                  ``logic`` bench: OVR through the open, CLEAR
+                                                                                                                  and the full WAKE before the next conversion
+G3   A shorted electrode draws 51 to 75 uA with       serious   @G3FIX@                                           @G3RUN@
+     nothing to limit it
+G4   START reaches the state flops unsynchronised,    serious   two-flop synchroniser and edge detect on START;   ``logic`` bench: START in every state, held
+     and the one-hot state register has no way out              binary state register kept by                     through DONE, and state 7 forced on the
+     of an illegal state                                        ``fsm_encoding = "none"``, state 7 decodes to     Yosys netlist with the kit's cell models;
+                                                                WAKE; START constrained like the comparator       ``flow`` bench fails on slew, capacitance or
+                                                                                                                  fanout violations (none)
+G5   CODE steps back by one about once in ten codes,  minor     each transition level is the first crossing       ``model`` bench prints the reversals of an even
+     and bisection lands on either crossing                     (bisection, then a scan back over one code's      sweep a quarter of a code apart at each corner;
+                                                                width in eighths); the datasheet states how       pytest of the log reader
+                                                                often CODE steps back
+G6   The model bench signs off an INL from            serious   the bench fails on any sweep or bisection         ``model`` bench; ``tests/test_model.py`` with
+     conversions that the controller flagged                    conversion that raises a flag                     flagged points and a flagged count
+G7   The divider's n-wells have no junction to the    minor     @G7FIX@                                           @G7RUN@
+     substrate in any netlist
+G8   Trimmed mismatch samples drift by up to 667      serious   none yet; the chopped pair of the modes is the    ``make trimmed-drift`` (listed in
+     ppm/C at 100k                                              planned repair                                    ``signoff/pending``)
+G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own 38 unit     ``startup`` bench: 11.3 / 12.1 / 10.9 us at 50k
+     gates and VBPC with 3 against 38 and 10                    gates on VBP and 10 on VBPC                       and 67.1 / 66.9 / 66.7 us at 1M (schematic)
+==== ================================================ ========= ================================================= ============================================
+
+Smaller points of the same review, each fixed: the ngspice runs print their own user and system time instead of ngspice's elapsed analysis time; the model's fallback front-end solve says in its figure line that VREF is held by an ideal source; the model takes V(SENSE) for both the ramp current and the threshold from the front-end solve; the comments of the buffer's XM3/XM4 and of the trim DAC's units give their measured margin over their own off current; the gain-stage solves live in ``beard/gain_stage.py``; ``make convert`` and ``make test`` build the layout, the controller and the Python packages they need.
