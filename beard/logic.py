@@ -13,6 +13,7 @@ MODEL = ROOT / "model" / "beard_afe.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_logic.sv"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
 ILLEGAL_TEST = ROOT / "tests" / "rtl" / "tb_illegal.sv"
+FLOP_MAP = ROOT / "flow" / "flops.v"
 CELLS = pathlib.Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 LIBERTY = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = (CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v")
@@ -21,8 +22,15 @@ FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 CHECK = re.compile(r"^(ok|FAIL) +(\S.*)$")
 CELL = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
-NET = re.compile(r"^(?:[A-Za-z_][\w$]*|\\\S+)$")
+NET = re.compile(r"^(?:[A-Za-z_][\w$]*(?:\[\d+\])?|\\\S+)$")
 STATE_BIT = re.compile(r"^state\[(\d+)\]$")
+OUTPUT = re.compile(r"^\s*output\s+(?:\[\d+:\d+\]\s*)?([A-Za-z_][\w$]*|\\\S+)\s*;", re.MULTILINE)
+ASSIGN = re.compile(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;", re.MULTILINE)
+SWITCH_PORTS = ("ramp_en", "reset_sw", "share_sw", "share_reset_sw", "hold_sw", "precharge_sw", "buffer_drive",
+                "clear_sw", "done")
+CELL_OUTPUTS = ("GCLK", "L_HI", "L_LO", "Q", "Q_N", "X", "Y", "Z")
+FLOP_OUTPUTS = ("Q", "Q_N")
+BUFFER = re.compile(r"^sg13g2_buf_\d+$")
 FIGURE = re.compile(r"^(checks|failures|reset_unknown_outputs) = (\d+)$")
 RESET_PROGRESS = re.compile(r"^(outputs unknown before reset|outputs unknown 1 ns after RST_N falls"
                             r"|conversions finished in \d+ clocks after reset|unknown after reset): \S.*$")
@@ -120,6 +128,84 @@ def state_flops(netlist_text):
     return [inputs[index] for index in range(len(inputs))]
 
 
+def assign_pairs(target, source):
+    """Net pairs of one assign, with a concatenation on both sides taken bit by bit."""
+    target, source = target.strip(), source.strip()
+    if target.startswith("{") and target.endswith("}"):
+        targets = [part.strip() for part in target[1:-1].split(",")]
+        if source.startswith("{") and source.endswith("}"):
+            sources = [part.strip() for part in source[1:-1].split(",")]
+        else:
+            sources = [source] * len(targets)
+        if len(sources) != len(targets):
+            sources = [source] * len(targets)
+        return list(zip(targets, sources))
+    return [(target, source)]
+
+
+def switch_drivers(netlist_text, ports=SWITCH_PORTS):
+    """For each port, whether a flop drives it straight or through one buffer, and what drives it."""
+    declared = set(OUTPUT.findall(netlist_text))
+    drivers = {}
+
+    # Map each net to the cell outputs and assigns that drive it
+    for cell, name, body in CELL.findall(netlist_text):
+        pins = dict(PIN.findall(body))
+        for pin in CELL_OUTPUTS:
+            if pins.get(pin):
+                drivers.setdefault(pins[pin], []).append((cell, name, pin, pins))
+    for target, source in ASSIGN.findall(netlist_text):
+        for target_net, source_net in assign_pairs(target, source):
+            drivers.setdefault(target_net, []).append(("assign", source_net, None, None))
+
+    # Follow each port back to its flop
+    results = []
+    for port in ports:
+        if port not in declared:
+            results.append((port, False, "is not an output port of the netlist"))
+            continue
+        net, buffers, path, verdict = port, 0, [], None
+        while verdict is None:
+            found = drivers.get(net, [])
+            if not found:
+                verdict = (False, f"has no driver on {net}")
+            elif len(found) > 1:
+                verdict = (False, f"has {len(found)} drivers on {net}")
+            else:
+                cell, name, pin, pins = found[0]
+                if cell == "assign":
+                    if not NET.match(name) or name in path:
+                        verdict = (False, f"is assigned {name}")
+                    else:
+                        path.append(net)
+                        net = name
+                elif pin in FLOP_OUTPUTS and "CLK" in pins:
+                    verdict = (True, f"comes from {pin} of the flop {cell} {name}")
+                elif BUFFER.match(cell) and buffers == 0 and pins.get("A"):
+                    buffers += 1
+                    path.append(net)
+                    net = pins["A"]
+                elif BUFFER.match(cell):
+                    verdict = (False, f"passes a second buffer, {cell} {name}")
+                else:
+                    verdict = (False, f"comes from {pin} of {cell} {name}, which is not a flop")
+        ok, text = verdict
+        if buffers and ok:
+            text += " through one buffer"
+        results.append((port, ok, text))
+    return results
+
+
+def driver_test(netlist):
+    """Print how each switch control and DONE is driven and count those that do not come from a flop."""
+    results = switch_drivers(netlist.read_text())
+    for port, ok, text in results:
+        print(f"drivers: {'ok  ' if ok else 'FAIL'} {port} {text}", flush=True)
+    failures = sum(1 for port, ok, text in results if not ok)
+    print(f"logic: {failures} of {len(results)} switch controls not driven straight by a flop", flush=True)
+    return failures
+
+
 def state_force(nets):
     """Verilog that forces a value onto the D inputs of the state flops inside the controller, and releases them."""
     references = [f"controller.{net} " if net.startswith("\\") else f"controller.{net}" for net in nets]
@@ -163,7 +249,8 @@ def synthesise(folder, pdk_root):
         "# Generated by beard/logic.py: gate-level controller for the reset and illegal-state tests\n"
         f"read_slang {CONTROLLER}\n"
         "synth -top beard_ctrl -flatten\n"
-        f"dfflibmap -liberty {liberty}\n"
+        "dfflegalize -cell $_DFF_PN0_ x -cell $_DFF_PN1_ x\n"
+        f"techmap -map {FLOP_MAP}\n"
         f"abc -liberty {liberty}\n"
         "opt_clean\n"
         "stat\n"
@@ -247,6 +334,15 @@ def main(argv=None):
         print(f"logic: the reset test on the gate-level netlist did not run to its end: {error}", flush=True)
         status = 1
 
+    # Trace every switch control of the netlist back to its flop
+    try:
+        if netlist is None:
+            raise ToolError("there is no gate-level netlist")
+        failures["drivers"] = driver_test(netlist)
+    except (ToolError, MeasureError, OSError) as error:
+        print(f"logic: the switch drivers of the gate-level netlist could not be traced: {error}", flush=True)
+        status = 1
+
     # Force the illegal states on the same netlist
     try:
         if netlist is None:
@@ -257,7 +353,7 @@ def main(argv=None):
         status = 1
 
     # Print the figures that ran
-    if len(failures) == 2:
+    if len(failures) == 3:
         print(f"failures = {sum(failures.values())}")
     if len(unknowns) == 2:
         print(f"reset_unknown_outputs = {reset_figure(unknowns)}")

@@ -341,14 +341,26 @@ Yosys recognised the controller's state register and re-encoded it one-hot in se
 Zero-delay netlist glitches under the model
 -------------------------------------------
 
-The first gate-level run around the model read CODE 0 with ERR at 200k, even in the first conversion after reset. The zero-delay netlist glitches its switch controls when SHARE gives way to RAMP2 (RESET_SW, HOLD_SW and DONE rise for no time at all), and the event-driven model acted on each glitch, so the ramp was reset and charge was shared again. The gate-level bench now hands the model the switches as they stand at each falling clock edge. The switch controls are decoded from the state and the timer without an output register, so in silicon they may glitch for a gate delay at the same edges (``logic`` bench, gate-level, not simulated with cell delays).
+The first gate-level run around the model read CODE 0 with ERR at 200k, even in the first conversion after reset. The zero-delay netlist glitched its switch controls when SHARE gave way to RAMP2 (RESET_SW, HOLD_SW and DONE rose for no time at all), and the event-driven model acted on each glitch, so the ramp was reset and charge was shared again. The gate-level bench then handed the model the switches as they stood at each falling clock edge. The cause was in the controller, whose switch controls were decoded from the state and the timer without an output register, so in silicon they could glitch for a gate delay at the same edges.
+
+Every switch control and DONE is now the output of a flop. The controller decodes them from the next state and the next timer value, so they change at the same clock edge as before, and their reset values are those of the first WAKE clock. The kit's one flop with a set input is a dont_use scan cell, and Yosys built the four outputs that reset high (RESET_SW, SHARE_RESET_SW, HOLD_SW and CLEAR) from a reset flop and an inverter. A flop map, used by the logic bench and the flow alike, takes them from Q_N of sg13g2_dfrbp_1 instead. The logic bench traces each of the nine ports of the Yosys netlist back to a flop, and the gate-level bench now connects the model to the netlist directly and counts pulses of no width on the nine outputs.
+
+====================================== =================== ==================
+Gate-level netlist, 200k               previous controller registered outputs
+====================================== =================== ==================
+ports driven straight by a flop        0 of 9              9 of 9
+pulses of no width on the nine outputs 24                  0
+CODE after reset and after state 7     180, 180, 180       180, 180, 180
+====================================== =================== ==================
+
+The figures come from the ``logic`` bench (zero-delay netlist with the kit's cell models), the previous controller's from the same bench on a scratch copy. With today's synthesis the previous netlist gave the right codes even when connected directly, so the glitches are no longer what broke the first run, but they were still there. DONE now leaves its flop at the same clock edge as CODE, where before it followed the state flops through gates. A reader should therefore take CODE on a clock edge while DONE is high, not on DONE's own rising edge.
 
 Bias stayed off after the electrode came back
 ---------------------------------------------
 
 Once the bias ran, XSA held the start-up node at VDDA, and only the picoamp off leakage of XSB could pull it down again. An electrode lifted while the bias ran and put back 50 ms later, or attached after power-up, left the bias off for milliseconds, 28.3 ms at slow_cold and 50k (scratch deck with the sensor through a switch, schematic). XSG, a thin-oxide NMOS of 1.5 by 1.5 um used as a gate leak, now pulls the node down permanently. With the node at VDDA it draws 0.13 nA at slow_cold, 1.1 nA at tt and 9.2 nA at fast_hot (scratch deck, operating point of the device alone), under a quarter of XSA's 43 nA at 1M and fast_hot, so XSA still wins while the bias runs. Its 12 nW at fast_hot is lost in the supply's 7.7 uW. When the current stops, the node falls to 0.40 V at slow_cold and 0.49 V at tt within the 50 ms open, and XSI restarts the loop on contact. The ``rearm`` bench (schematic) times the reference current from contact to within 1 % of its final value.
 
-======================================== ====== ============= =====
+======================================== ====== ============= ============
 Case                                     tt, us slow_cold, us fast_hot, us
 ======================================== ====== ============= ============
 50k, lifted for 50 ms                    5.6    12.3          5.0
@@ -374,7 +386,7 @@ With the sensor shorted the beta multiplier has no degeneration, so its loop gai
 No limit is in the circuit yet. A limit has to hold the gate voltage of every copy, and it must stay out of the way at 50k while it stops the current below twice the 50k figure, a window of less than 2 in current at each corner. Two ways were weighed on paper, not simulated. A resistor in the 4x drain cannot do it alone, since the headroom it works against moves with the supply from 1.08 to 1.32 V. An on-chip resistor in series with the 4x source keeps V(SENSE)/I equal to R, but it lowers V(SENSE) by R/(R + R_int), so a gain-stage offset would then bend the transfer, by about 0.4 % from 50k to 200k at 0.3 mV for R_int = 30 kOhm. A short detector that compares a 1x replica of the pair, with its source on SENSE, against a half-unit copy of I, and switches an on-chip resistor into the source only while V(SENSE) is under about U_T·ln 2, would keep the normal range untouched. Any limit also lengthens pulse 1 in the short, so UNDR then depends on V_th staying high there.
 
 The ``short`` bench first stopped at slow_cold and 1 kOhm with a timestep too small on NG during the supply ramp. A maximum step of 0.5 us instead of 2 us runs every case.
-=======
+
 Power-up settling of the divider string
 ---------------------------------------
 

@@ -7,6 +7,11 @@ export VERILOG_FILES = $(BEARD_ROOT)/rtl/beard_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BEARD_ROOT)/flow/constraint.sdc
 
+# Flops
+# Set flops come from the inverted output of a reset flop, so that every switch control leaves a flop
+# without a gate after it.
+export DFF_MAP_FILE = $(BEARD_ROOT)/flow/flops.v
+
 # Repair at both Liberty corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

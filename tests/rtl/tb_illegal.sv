@@ -16,19 +16,25 @@ module tb_illegal;
   real sense_ohms = SENSE_OHMS;
   int checks = 0, failures = 0;
 
-  logic [7:0] settled = 8'b0101_1001;
-
   // Default parameters, as synthesised
   beard_ctrl controller (.*);
+  beard_afe afe (.*);
 
-  // Hand the switches to the model as they stand at each falling clock edge
-  // The zero-delay netlist glitches at state changes, and the event-driven model would act on every
-  // glitch, such as a ramp reset for no time at all.
-  always @(negedge clk)
-    settled <= {ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw};
-  beard_afe afe (.sense_ohms, .ramp_en(settled[7]), .reset_sw(settled[6]), .share_sw(settled[5]),
-                 .share_reset_sw(settled[4]), .hold_sw(settled[3]), .precharge_sw(settled[2]),
-                 .buffer_drive(settled[1]), .comp);
+  // Count the switch controls that change twice at one instant
+  // The model acts on every event, so a pulse of no width from the zero-delay netlist would reset a
+  // ramp or share its charge.
+  localparam int SWITCHES = 9;
+  wire [SWITCHES-1:0] switches = {ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive,
+                                  clear_sw, done};
+  realtime changed_at [SWITCHES];
+  int changes = 0, pulses = 0;
+  for (genvar index = 0; index < SWITCHES; index++)
+    always @(switches[index])
+      if (rst_n === 1'b1) begin
+        changes++;
+        if (changed_at[index] == $realtime) pulses++;
+        changed_at[index] = $realtime;
+      end
 
   // STATE_BITS, force_state and release_state, written from the netlist
   `include "state_force.svh"
@@ -132,6 +138,9 @@ module tb_illegal;
         check(reached && good_code(),
               $sformatf("state %0d forced: the conversion after it gives %s against %.2f", value, outcome(), expected_code()));
       end
+
+    check(changes > 0 && pulses == 0,
+          $sformatf("switch controls and DONE change %0d times, with %0d pulses of no width", changes, pulses));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
