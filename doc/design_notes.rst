@@ -355,6 +355,10 @@ CODE after reset and after state 7     180, 180, 180       180, 180, 180
 
 The figures come from the ``logic`` bench (zero-delay netlist with the kit's cell models), the previous controller's from the same bench on a scratch copy. With today's synthesis the previous netlist gave the right codes even when connected directly, so the glitches are no longer what broke the first run, but they were still there. DONE now leaves its flop at the same clock edge as CODE, where before it followed the state flops through gates. A reader should therefore take CODE on a clock edge while DONE is high, not on DONE's own rising edge.
 
+Through the OpenROAD flow the block keeps positive slack at both Liberty corners with the 5 % derate, with 0 route and 0 electrical violations, and its final netlist passes the same trace with one output buffer after each flop (``flow/run.sh``). The hold slack at the fast Liberty is 0.0999 ns, against 0.1099 ns before.
+
+The ``convert`` bench at tt records the same waveforms before and after the change, sample for sample, with CODE 46, 91 and 182 and widths of 11.3988, 22.7763 and 45.5523 us at 50k, 100k and 200k (``convert`` bench, gain core extracted and the other blocks schematic, the previous controller's run on a scratch copy).
+
 Bias stayed off after the electrode came back
 ---------------------------------------------
 

@@ -1,4 +1,6 @@
 // Flop map for sg13g2_stdcell
+
+// Map a reset flop one to one
 module $_DFF_PN0_ (input D, input C, input R, output Q);
   sg13g2_dfrbpq_1 _TECHMAP_REPLACE_ (.CLK(C), .D(D), .RESET_B(R), .Q(Q));
 endmodule
