@@ -13,26 +13,39 @@ TOLERANCE_MV = 0.2
 WAKE_S = 512e-6
 CLOCK_S = 250e-9
 CHECK_TIMES_S = ((WAKE_S, ""), (2e-3, "_2ms"), (10e-3, "_10ms"), (20e-3, "_20ms"))
-RECORD_S = 25e-3
+RECORD_S = 60e-3
 NEVER_MS = 1e9
-SENSE_AGREEMENT = 0.01
+END_FRACTION = 0.2
+DRIFT_MV = 0.05
+GAIN_RANGE = (9.0, 11.0)
 SETTLED = ("vref", "vth", "sense", "tap")
 COLUMNS = ("vdda", "sense", "vref", "vth", "tap", "clear")
-SETTLED_FILE = "settled.txt"
 RECORD_FILE = "record.txt"
 RUN_LOG = "run.log"
 
 
-def read_settled(path):
-    """VREF, C_h, SENSE and tap of the operating point, in volts, from 'settled_NAME = value' lines."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    printed = printed_once(path.read_text(), [f"settled_{name}" for name in SETTLED], str(path))
-    settled = {name: printed[f"settled_{name}"] for name in SETTLED}
+def end_slope(times, values, fraction=END_FRACTION):
+    """Least-squares slope of a wave over the last fraction of the record, in units per second."""
+    start = times[-1] - fraction * (times[-1] - times[0])
+    points = [(time, value) for time, value in zip(times, values) if time >= start]
+    if len(points) < 10:
+        raise MeasureError(f"only {len(points)} points in the last {fraction:g} of the record")
+    mean_time = sum(time for time, _ in points) / len(points)
+    mean_value = sum(value for _, value in points) / len(points)
+    spread = sum((time - mean_time) ** 2 for time, _ in points)
+    return sum((time - mean_time) * (value - mean_value) for time, value in points) / spread
+
+
+def settled_state(times, waves):
+    """VREF, C_h, SENSE and tap at the record's end, in volts, as the settled reference."""
+    settled = {name: waves[name][-1] for name in SETTLED}
     if not 0.0 < settled["sense"] < settled["vref"]:
-        raise MeasureError(f"{path}: VREF {settled['vref']:.4g} V and SENSE {settled['sense']:.4g} V "
-                           "are no operating point of the gain stage")
+        raise MeasureError(f"VREF {settled['vref']:.4g} V and SENSE {settled['sense']:.4g} V at the "
+                           "record's end are no state of the gain stage")
+    gain = settled["vref"] / settled["sense"]
+    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
+        raise MeasureError(f"VREF/SENSE is {gain:.4g} at the record's end, outside {GAIN_RANGE}, "
+                           "so the gain stage did not reach its settled state")
     return settled
 
 
@@ -99,20 +112,18 @@ def clear_release(times, clear, vdd):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
-def judge(settled, times, waves, vdd):
+def judge(times, waves, vdd):
     """Figures of one run as (name, value) pairs, and notes to print."""
     figures, notes = [], []
 
-    # Check that the record ends in the state of the operating point
+    # Take the settled state from the record's end
     if abs(waves["vdda"][-1] - vdd) > 0.01 * vdd:
         raise MeasureError(f"the supply ends at {waves['vdda'][-1]:.4g} V, not {vdd:g} V")
-    sense_end = waves["sense"][-1]
-    if abs(sense_end - settled["sense"]) > SENSE_AGREEMENT * settled["sense"]:
-        raise MeasureError(f"SENSE ends at {sense_end * 1e3:.4g} mV but the operating point has "
-                           f"{settled['sense'] * 1e3:.4g} mV, so the two are different states")
+    settled = settled_state(times, waves)
     gain = settled["vref"] / settled["sense"]
     notes.append(f"settled VREF {settled['vref'] * 1e3:.3f} mV, C_h {settled['vth'] * 1e3:.3f} mV, "
-                 f"tap {settled['tap'] * 1e3:.4f} mV, SENSE {settled['sense'] * 1e3:.4f} mV")
+                 f"tap {settled['tap'] * 1e3:.4f} mV, SENSE {settled['sense'] * 1e3:.4f} mV at "
+                 f"{times[-1] * 1e3:.3g} ms")
     figures += [("settled_vref_v", settled["vref"]), ("settled_sense_mv", settled["sense"] * 1e3),
                 ("settled_gain", gain)]
 
@@ -125,16 +136,29 @@ def judge(settled, times, waves, vdd):
     tap_mv = 1e3 * (value_at(times, waves["tap"], WAKE_S) - settled["tap"])
     figures.append(("tap_error_mv", tap_mv))
 
-    # Compare VREF and C_h with the operating point
+    # Compare VREF and C_h with their final values
+    window_s = END_FRACTION * (times[-1] - times[0])
     for wave, name in (("vref", "vref"), ("vth", "hold")):
         errors_mv = [1e3 * (value - settled[wave]) for value in waves[wave]]
-        for time, suffix in CHECK_TIMES_S + ((times[-1], "_end"),):
+        for time, suffix in CHECK_TIMES_S:
             figures.append((f"{name}_error{suffix}_mv", value_at(times, errors_mv, time)))
+
+        # Count a record that still drifts over its last fifth as unsettled
+        slope = end_slope(times, waves[wave]) * 1e3 * 1e-3
+        drift_mv = slope * window_s * 1e3
+        figures.append((f"{name}_end_slope_mv_per_ms", slope))
+        figures.append((f"{name}_end_drift_mv", drift_mv))
         settled_at = settle_time(times, errors_mv)
+        if abs(drift_mv) > DRIFT_MV:
+            notes.append(f"{name} still drifts by {drift_mv:+.3f} mV over the last {window_s * 1e3:.3g} ms, "
+                         f"more than {DRIFT_MV:g} mV, so its final value is no settled reference and "
+                         f"{name}_settle_ms is printed as {NEVER_MS:g}, meaning not settled")
+            settled_at = None
+        elif settled_at is None:
+            notes.append(f"{name} does not stay within {TOLERANCE_MV:g} mV of its final value over the last "
+                         f"fifth of the {times[-1] * 1e3:.3g} ms record, so {name}_settle_ms is printed as "
+                         f"{NEVER_MS:g}, meaning not settled")
         if settled_at is None:
-            notes.append(f"{name} does not stay within {TOLERANCE_MV:g} mV over the last fifth of the "
-                         f"{times[-1] * 1e3:.3g} ms record (error {errors_mv[-1]:+.3f} mV at its end), "
-                         f"so {name}_settle_ms is printed as {NEVER_MS:g}, meaning not settled")
             figures.append((f"{name}_settle_ms", NEVER_MS))
         else:
             figures.append((f"{name}_settle_ms", settled_at * 1e3))
@@ -154,9 +178,8 @@ def main():
         if vdd is None:
             raise MeasureError("SIGNOFF_VDD is not set")
         check_operating_points(folder / RUN_LOG)
-        settled = read_settled(folder / SETTLED_FILE)
         times, waves = read_record(folder / RECORD_FILE)
-        figures, notes = judge(settled, times, waves, float(vdd))
+        figures, notes = judge(times, waves, float(vdd))
     except (MeasureError, OSError, ValueError) as error:
         print(f"{label}: FAILED: {error}", flush=True)
         return 1

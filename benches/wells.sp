@@ -3,7 +3,8 @@
 * front end with the divider's well diodes, and a reference copy without them
 .include $ROOT/spice/beard_afe.sp
 .param rsense=1meg
-VSUPPLY vdda 0 {vdd}
+VSUPPLY supply 0 PWL(0 0 10u {vdd})
+RSUPPLY supply vdda 50
 Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp beard_afe
 RSENSE sense 0 {rsense}
 Xref vdda 0 sense_ref ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_ref beard_afe
@@ -23,8 +24,13 @@ XWN8 xafe.xdiv.n8 0 ddnwpsub w=3.14u l=3.62u mf=10
 XWN9 xafe.xdiv.n9 0 ddnwpsub w=3.14u l=3.62u mf=10
 XWTOP xafe.vref 0 ddnwpsub w=3.14u l=3.62u mf=10
 
-* switches in WAKE with CLEAR low
-Rclear clear 0 1k
+* divider clamp at power-up, as in WAKE
+.param clear_time=100u
+VCLEAR_WINDOW clear_window 0 PWL(0 1 {clear_time} 1 {clear_time + 2n} 0)
+BCLEAR clear_drive 0 V = v(vdda) * v(clear_window)
+RCLEAR clear_drive clear 1k
+
+* switches in WAKE
 Rhold vdda hold 1k
 Rresetsw vdda resetsw 1k
 Rsharereset vdda sharereset 1k
@@ -41,38 +47,34 @@ Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 vdda t5 1k
 
-* boost nodes of the closed switches
-Bboost_hold boost_hold 0 V = v(xafe.vref) + 0.93 * v(vdda)
-Rboost_hold boost_hold xafe.xhold.gate 1e12
-Bboost_reset boost_reset 0 V = 0.93 * v(vdda)
-Rboost_reset boost_reset xafe.xreset.gate 1e12
-Bboost_csreset boost_csreset 0 V = v(xafe.cs) + 0.93 * v(vdda)
-Rboost_csreset boost_csreset xafe.xcsreset.gate 1e12
-Bboost_hold_ref boost_hold_ref 0 V = v(xref.vref) + 0.93 * v(vdda)
-Rboost_hold_ref boost_hold_ref xref.xhold.gate 1e12
-Bboost_reset_ref boost_reset_ref 0 V = 0.93 * v(vdda)
-Rboost_reset_ref boost_reset_ref xref.xreset.gate 1e12
-Bboost_csreset_ref boost_csreset_ref 0 V = v(xref.cs) + 0.93 * v(vdda)
-Rboost_csreset_ref boost_csreset_ref xref.xcsreset.gate 1e12
-
-.nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(sense)=0.036 v(xafe.vref)=0.38 v(xafe.tap)=0.038 v(xafe.vth)=0.38
-.nodeset v(xafe.foldp)=0.16 v(xafe.foldn)=0.16 v(xafe.xota.mirror)=0.59 v(xafe.xota.tail)=0.63
-.nodeset v(xref.vbp)=0.68 v(xref.vbpc)=0.36 v(sense_ref)=0.036 v(xref.vref)=0.38 v(xref.tap)=0.038 v(xref.vth)=0.38
-.nodeset v(xref.foldp)=0.16 v(xref.foldn)=0.16 v(xref.xota.mirror)=0.59 v(xref.xota.tail)=0.63
-
 .control
 set num_threads=1
-set numdgt=8
+set numdgt=10
 
-* solve at a gmin far below the wells' femtoamperes
-option method=gear reltol=1e-5 gmin=1e-20 abstol=1e-18 itl1=1000
-op
+* settle both copies from a supply ramp
+* An operating point at gmin 1e-20 falls back to a transient one at 70 C and at slow_cold, and the
+* points that converge put the string in no real state. Both copies therefore start from the same
+* ramp, and the comparison is made at the record's end, where the transient's own settling error
+* is common to both and drops out of the ratio.
+option method=gear gmin=1e-20 abstol=1e-18 reltol=1e-5 vntol=1e-9 chgtol=1e-19 trtol=1 itl1=1000
+save v(vdda) v(sense) v(sense_ref) v(xafe.vth) v(xref.vth)
+tran 1u 12m 0 10u
 
-* print V_th/V_R with and without the wells, and the wells' current
+* print V_th/V_R with and without the wells at the end, and how fast each still moves
 let gain_wells = v(xafe.vth)/v(sense)
 let gain_reference = v(xref.vth)/v(sense_ref)
-let shift_ppm = (gain_wells/gain_reference - 1)*1e6
-let sense_mv = v(sense)*1e3
-print gain_wells gain_reference shift_ppm sense_mv
+let last = length(gain_wells) - 1
+let early = length(gain_wells) - 1
+while time[early] > time[last] - 2e-3
+  let early = early - 1
+end
+let end_time_ms = time[last]*1e3
+let gain_wells_end = gain_wells[last]
+let gain_reference_end = gain_reference[last]
+let shift_ppm = (gain_wells_end/gain_reference_end - 1)*1e6
+let shift_2ms_before_ppm = (gain_wells[early]/gain_reference[early] - 1)*1e6
+let sense_mv = v(sense)[last]*1e3
+let vdda_end = v(vdda)[last]
+print end_time_ms gain_wells_end gain_reference_end shift_ppm shift_2ms_before_ppm sense_mv vdda_end
 .endc
 .end

@@ -16,17 +16,12 @@ START_ERROR = -0.3
 RELEASE = 102e-6
 
 
-def settled_text(vref=VREF, sense=SENSE):
-    return (f"settled_vref = {vref:.10e}\nsettled_vth = {vref:.10e}\n"
-            f"settled_sense = {sense:.10e}\nsettled_tap = {TAP:.10e}\n")
-
-
-def record_text(tau=TAU, end=25e-3, sense=SENSE, release=RELEASE):
-    # VREF and C_h approach the settled level exponentially from 300 mV below
+def record_text(tau=TAU, end=power_up.RECORD_S, sense=SENSE, release=RELEASE, start_error=START_ERROR, creep=0.0):
+    # VREF and C_h approach the settled level exponentially, plus a linear creep in volts per second
     lines = []
     for index in range(int(round(end / STEP)) + 1):
         time = index * STEP
-        vref = VREF + START_ERROR * math.exp(-time / tau)
+        vref = VREF + start_error * math.exp(-time / tau) + creep * time
         tap = TAP + 0.01 * math.exp(-time / tau)
         clear = VDD if time < release else 0.0
         values = (VDD, sense, vref, vref, tap, clear)
@@ -34,12 +29,10 @@ def record_text(tau=TAU, end=25e-3, sense=SENSE, release=RELEASE):
     return "\n".join(lines) + "\n"
 
 
-def run_folder(path, record=None, settled=None, log="Doing analysis at TEMP = 27.000000\n"):
+def run_folder(path, record=None, log="Doing analysis at TEMP = 27.000000\n"):
     path.mkdir(exist_ok=True)
     if record is not None:
         (path / power_up.RECORD_FILE).write_text(record)
-    if settled is not None:
-        (path / power_up.SETTLED_FILE).write_text(settled)
     (path / power_up.RUN_LOG).write_text(log)
     return path
 
@@ -63,7 +56,7 @@ def run_main(folder, monkeypatch, capsys):
 
 
 def test_good_record_settles_at_known_time(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path / "good", record_text(), settled_text())
+    folder = run_folder(tmp_path / "good", record_text())
     status, figures = run_main(folder, monkeypatch, capsys)
     expected_ms = TAU * math.log(abs(START_ERROR) * 1e3 / power_up.TOLERANCE_MV) * 1e3
     assert status == 0
@@ -71,13 +64,14 @@ def test_good_record_settles_at_known_time(tmp_path, monkeypatch, capsys):
     assert figures["vref_settle_ms"] == pytest.approx(expected_ms, abs=0.02)
     assert figures["hold_settle_ms"] == pytest.approx(expected_ms, abs=0.02)
     assert figures["settled_gain"] == pytest.approx(VREF / SENSE, rel=1e-5)
+    assert abs(figures["hold_end_drift_mv"]) < 1e-6
     assert figures["clear_release_us"] == pytest.approx(105.0, abs=0.01)
     assert figures["hold_settle_clocks"] == pytest.approx(expected_ms * 4000, abs=100)
 
 
 def test_clear_never_high_fails(tmp_path, monkeypatch, capsys):
     print("a record without the clamp pulse cannot be judged")
-    folder = run_folder(tmp_path / "no_clear", record_text(release=-1.0), settled_text())
+    folder = run_folder(tmp_path / "no_clear", record_text(release=-1.0))
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 1
     assert not figures
@@ -85,17 +79,44 @@ def test_clear_never_high_fails(tmp_path, monkeypatch, capsys):
 
 def test_clear_stuck_high_fails(tmp_path, monkeypatch, capsys):
     print("a clamp that is never released cannot be judged")
-    folder = run_folder(tmp_path / "stuck", record_text(release=1.0), settled_text())
+    folder = run_folder(tmp_path / "stuck", record_text(release=1.0))
     status, _ = run_main(folder, monkeypatch, capsys)
     assert status == 1
 
 
 def test_unsettled_record_prints_the_sentinel(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path / "slow", record_text(tau=50e-3), settled_text())
+    # 30 mV below with a 50 ms time constant keeps VREF/SENSE near 10 at the end
+    folder = run_folder(tmp_path / "slow", record_text(tau=50e-3, start_error=-0.03))
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 0
     assert figures["vref_settle_ms"] == power_up.NEVER_MS
-    assert figures["vref_error_end_mv"] == pytest.approx(START_ERROR * 1e3 * math.exp(-0.5), rel=1e-3)
+    # The slope over the last 12 ms is close to the exponential's at 54 ms
+    expected_slope = 30.0 / 50.0 * math.exp(-54.0 / 50.0)
+    assert figures["vref_end_slope_mv_per_ms"] == pytest.approx(expected_slope, rel=3e-3)
+    assert figures["vref_end_drift_mv"] == pytest.approx(12.0 * expected_slope, rel=3e-3)
+
+
+def test_both_directions_keep_their_sign(tmp_path, monkeypatch, capsys):
+    for start_error in (0.3, -0.2):
+        print(f"approach from {start_error * 1e3:+.0f} mV")
+        folder = run_folder(tmp_path / f"from_{start_error:+.1f}", record_text(start_error=start_error))
+        status, figures = run_main(folder, monkeypatch, capsys)
+        expected_ms = TAU * math.log(abs(start_error) * 1e3 / power_up.TOLERANCE_MV) * 1e3
+        assert status == 0
+        assert figures["hold_error_mv"] == pytest.approx(start_error * 1e3 * math.exp(-0.512), rel=1e-3)
+        assert figures["hold_settle_ms"] == pytest.approx(expected_ms, abs=0.02)
+
+
+def test_creeping_end_is_unsettled(tmp_path, monkeypatch, capsys):
+    # 6 uV/ms of creep stays within tolerance of the final value over the last 33 ms but drifts
+    # by 0.072 mV over the last 12 ms
+    folder = run_folder(tmp_path / "creep", record_text(creep=0.006e-3 / 1e-3))
+    status, figures = run_main(folder, monkeypatch, capsys)
+    assert status == 0
+    assert figures["vref_end_drift_mv"] == pytest.approx(0.072, rel=1e-3)
+    assert figures["vref_settle_ms"] == power_up.NEVER_MS
+    assert figures["hold_settle_ms"] == power_up.NEVER_MS
+    assert "hold_settle_clocks" not in figures
 
 
 def test_late_entry_counts_as_unsettled():
@@ -106,16 +127,10 @@ def test_late_entry_counts_as_unsettled():
 
 
 def test_missing_record_fails(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path / "missing", None, settled_text())
+    folder = run_folder(tmp_path / "missing", None)
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 1
     assert not figures
-
-
-def test_missing_operating_point_fails(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path / "no_op", record_text(), None)
-    status, _ = run_main(folder, monkeypatch, capsys)
-    assert status == 1
 
 
 def test_garbled_record_fails(tmp_path):
@@ -137,27 +152,22 @@ def test_cut_record_fails(tmp_path):
 
 def test_short_transient_fails(tmp_path):
     path = tmp_path / "short.txt"
-    path.write_text(record_text(end=15e-3))
+    path.write_text(record_text(end=0.6 * power_up.RECORD_S))
     with pytest.raises(MeasureError, match="ends at"):
         power_up.read_record(path)
 
 
 def test_transient_operating_point_fails(tmp_path, monkeypatch, capsys):
     log = "Doing analysis at TEMP = 0.000000\nNote: Transient op started\n"
-    folder = run_folder(tmp_path / "fallback", record_text(), settled_text(), log=log)
+    folder = run_folder(tmp_path / "fallback", record_text(), log=log)
     status, _ = run_main(folder, monkeypatch, capsys)
     assert status == 1
 
 
 def test_other_bias_state_fails(tmp_path, monkeypatch, capsys):
-    # An operating point in another state of the beta multiplier is no reference
-    folder = run_folder(tmp_path / "state", record_text(), settled_text(sense=0.0461))
+    # A record that ends in another state of the beta multiplier is no reference
+    folder = run_folder(tmp_path / "state", record_text(sense=0.0461))
     status, _ = run_main(folder, monkeypatch, capsys)
     assert status == 1
 
 
-def test_garbled_operating_point_fails(tmp_path):
-    path = tmp_path / "settled.txt"
-    path.write_text(settled_text().replace("settled_tap = ", "settled_tap = nan"))
-    with pytest.raises(MeasureError):
-        power_up.read_settled(path)
