@@ -388,3 +388,17 @@ The extracted divider of the five-device string coupled non-adjacent nodes by 20
 Each position is now ten 3u/1u devices and the current return 24 units and a 1.5u/1u fine step. With the extracted core V_th settles to 0.2 mV after 0.71 and 0.63 ms at tt (1M and 50k) and 0.64 and 0.14 ms at fast_hot, and is 4.8 mV and 0.9 mV low at 1M at the end of WAKE (``power_up`` bench, tt and fast_hot, extracted). VREF/V(SENSE) at fast_hot reads 10.035 at 1M and 10.022 at 50k, from the same runs' operating points.
 
 At slow_cold the operating point at abstol 1e-16 is still not robust. With reltol 3e-3 the 1M point fell back to a transient one; with reltol 1e-2 the 1M point converges and the 50k point falls back. In the 50k run at 3e-3, V_th was 10.8 mV high at 512 us and within 0.07 mV at 10 ms, but then wandered up to 0.24 mV at 25 ms. In the 1M run at 1e-2, V_th was 9.2 mV low at 512 us, crossed zero at 2.5 ms, came back down to 1.2 mV low at 6 ms and was still 0.39 mV low at 25 ms. It is not yet known whether that tail is a slow mode of the string or the looser operating point (``power_up`` bench, slow_cold, extracted, trtol 1 in the transient).
+
+Settled reference of the power-up bench
+---------------------------------------
+
+With a reference taken from the transient, the slow_cold tail of the last entry is small enough to meet the 20 ms target. The ``power_up`` bench no longer solves an operating point for its reference. It takes the settled VREF, C_h and tap from the end of a 60 ms record, and it prints the slope of VREF and C_h over the last 12 ms, so that a record still moving by more than 0.05 mV there counts as unsettled. The earlier reference was an operating point at reltol 1e-2, good to a few millivolts, and this run did not solve it again.
+
+Part of the tail is real. V_th at slow_cold and 1M falls from 0.76 mV high at 2 ms to 0.83 mV low near 6 ms and comes back with a time constant of about 6 ms, the string's slowest mode. A scratch run of the same deck at reltol 1e-6 and vntol 1e-10 follows the reltol 1e-5 record within 0.02 mV up to 25 ms (slow_cold, 1M, extracted). Between 30 and 45 ms V_th moves by up to 0.16 mV about its final value and then stays within 0.005 mV to 60 ms. That later motion was not checked at the tighter tolerance. It stays inside the 0.2 mV window, so no circuit change was made.
+
+With the new reference, V_th stays within 0.2 mV of its settled value after 0.70 and 0.64 ms at tt (1M and 50k), 15.1 and 12.5 ms at slow_cold and 0.65 and 0.14 ms at fast_hot. The worst case is 60561 clocks of 250 ns. The end slopes are 4.0 uV over the last 12 ms or less, and no operating point fell back (``make power-up``, gain core extracted).
+
+Well leakage bench from a supply ramp
+-------------------------------------
+
+The ``wells`` bench's operating points at gmin 1e-20 fell back to transient ones at 70 C, slow_cold and fast_hot, and those that converged read V_th/V_R near 2.6 to 3, which is no state of the gain stage. The bench now ramps the supply under CLEAR for both copies, with and without the kit's n-well diodes, and compares V_th/V_R at the end of a 12 ms record at gmin 1e-20, where the transient's own settling error is common to both copies. It also prints the shift 2 ms before the end and runs at 1M, 200k and 50k, so that the 200k/50k ratio can be read. The first recorded attempt (``make wells``) was stopped at tt and 0 C after 4.7 minutes on the first two points without a figure, so no well shift is known yet. A shorter record, or gmin 1e-18, may be needed to bring the run time down.
