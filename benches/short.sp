@@ -2,7 +2,7 @@
 
 * front end
 .include $ROOT/spice/beard_afe.sp
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive t0 t1 t2 t3 t4 t5 comp beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp beard_afe
 
 * supply ramp through the source resistance
 VSUPPLY supply 0 PWL(0 0 10u {vdd})
@@ -21,6 +21,12 @@ CSENSE sense 0 20p
 VSHORT shortcontrol 0 PWL(0 1.2 1m 1.2 1.001m 0)
 SSHORT sense shorted shortcontrol 0 contact
 RSHORT shorted 0 {rshort}
+
+* divider clamp
+* The controller holds CLEAR high for 100 us from reset and then low.
+VCLEAR_WINDOW clear_window 0 DC 0 PWL(0 1 100u 1 100.002u 0)
+BCLEAR clear_drive 0 V = v(vdda) * v(clear_window)
+RCLEAR clear_drive clear 1k
 
 * switches in TRACK
 * The hold, ramp reset and C_s reset switches are closed and the ramp current goes to the dump.
@@ -45,10 +51,10 @@ set num_threads=1
 set numdgt=15
 
 * ramp the supply, hold the short until 1 ms, then release it
-* The step is held to 0.5 us, because with a 2 us step the run at slow_cold and 1 kOhm stopped
-* on NG with a timestep too small during the supply ramp.
+* The step is held to 0.2 us, because with longer steps the runs in the short stopped on NG with
+* a timestep too small just after the supply ramp.
 save v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol) i(vsupply)
-tran 0.1u 1.4m 0 0.5u
+tran 0.1u 1.4m 0 0.2u
 let supply = -i(vsupply)
 let current = v(sense)/@rsense[resistance]
 wrdata short.txt supply current v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol)
