@@ -51,10 +51,10 @@ set num_threads=1
 set numdgt=15
 
 * ramp the supply, hold the short until 1 ms, then release it
-* The step is held to 0.2 us, because with longer steps the runs in the short stopped on NG with
-* a timestep too small just after the supply ramp.
+* The step is held to 0.5 us, because with a 2 us step the run at slow_cold and 1 kOhm stopped
+* on NG with a timestep too small during the supply ramp.
 save v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol) i(vsupply)
-tran 0.1u 1.4m 0 0.2u
+tran 0.1u 1.4m 0 0.5u
 let supply = -i(vsupply)
 let current = v(sense)/@rsense[resistance]
 wrdata short.txt supply current v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol)

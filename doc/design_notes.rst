@@ -374,8 +374,23 @@ With the sensor shorted the beta multiplier has no degeneration, so its loop gai
 No limit is in the circuit yet. A limit has to hold the gate voltage of every copy, and it must stay out of the way at 50k while it stops the current below twice the 50k figure, a window of less than 2 in current at each corner. Two ways were weighed on paper, not simulated. A resistor in the 4x drain cannot do it alone, since the headroom it works against moves with the supply from 1.08 to 1.32 V. An on-chip resistor in series with the 4x source keeps V(SENSE)/I equal to R, but it lowers V(SENSE) by R/(R + R_int), so a gain-stage offset would then bend the transfer, by about 0.4 % from 50k to 200k at 0.3 mV for R_int = 30 kOhm. A short detector that compares a 1x replica of the pair, with its source on SENSE, against a half-unit copy of I, and switches an on-chip resistor into the source only while V(SENSE) is under about U_T·ln 2, would keep the normal range untouched. Any limit also lengthens pulse 1 in the short, so UNDR then depends on V_th staying high there.
 
 The ``short`` bench first stopped at slow_cold and 1 kOhm with a timestep too small on NG during the supply ramp. A maximum step of 0.5 us instead of 2 us runs every case.
-=======
+
 Power-up settling of the divider string
 ---------------------------------------
 
 After a supply ramp the tail's rise kicks the tap through the input gate, and the string's capacitors then relax through the diodes' own picoamperes. CLEAR now holds TAP and TOP at VSS until 100 us into WAKE (400 clocks), and each string position is five 3u/1u devices instead of one 3u/3u, which carries 13 times the current at every corner. At tt and fast_hot V_th is then within 0.2 mV after 0.16 to 1.43 ms at 50k and 1M (``make power-up``, gain core extracted). At slow_cold the string still relaxes with a time constant of about 5 ms, and the extracted core leaves V_th 68 mV low at 512 us and 1.15 mV low at 20 ms at 1M, where the schematic gives -8 mV and +0.39 mV, because the wiring of the drawn string loads its nodes unequally and the capacitive share at release is further from the diodes' share. At abstol 1e-16 the operating point at slow_cold needs reltol 3e-3 and still falls back to a transient one in some runs, which voids them. The stronger string draws 2.9 nA at fast_hot and 1M, and each 3u/1u return unit in gain_ota moves V_th/V_R there by 0.88 %, so twelve units and a 1u/1u fine step keep V_th/V_R at 1M within 0.05 % of 50k (power_up bench, fast_hot, extracted).
+
+Short limit attempts
+--------------------
+
+The ``short`` bench now drives the gain stage's CLEAR input as the controller does, high for the first 100 us. With the circuit unchanged, the analog supply in TRACK then reads 51.0, 33.2 and 74.2 uA with a 1 ohm short at tt, slow_cold and fast_hot, against twice the 50k figure of 9.98, 8.83 and 11.70 uA, and V_th sits at 901, 821 and 983 mV (``make short``, gain core extracted and the other blocks schematic).
+
+Three ways of limiting the bias current into a shorted electrode were simulated, and none is in the circuit. Each put an rppd resistor of about 33k in series with the 4x source, bypassed by a 40u thick-oxide switch in normal operation, and opened the bypass from a detector: a series stack of 1u/1u hv NMOS with their gates on NG and the stack's source on SENSE, a replica of the pair, pulling a detect node down against a small PMOS copy of I. Four in series take about I/400 from SENSE in normal operation, which lowers IRAMP/I by 0.3 %. The figures come from a scratch deck of the beta multiplier with the converter's bias load (schematic) unless a bench is named.
+
+The replica carries more than its share of width. Two 1u/1u devices in series carry 1.54 to 1.71 times their share over the corners, and four carry about I/100 with SENSE at VSS. The first two references were set by the width share and missed. Nine lv PMOS of 1u/32u in series left the detector set at 50k after power-up, with V(SENSE) at 22.3 mV and the bias limited. Six of them outran the replica even with SENSE at VSS (12.9 nA against 11.4 nA at the limited short's bias, tt), so a short applied at 50k in normal operation ran away to 79.8 uA. An NMOS from the detect node to VBP, meant to catch that runaway, conducted from VBP into the detect node whenever the node was low, and was removed.
+
+Six lv PMOS of 1u/64u in series put the trip at 17.4, 16.7 and 18.9 mV (tt, slow_cold, fast_hot, DC scratch deck at 0.75 uA), and this version limits the short. With a 1 ohm and a 1 kOhm short the analog supply in TRACK reads 7.49 and 7.27 uA at tt, 6.03 and 5.87 uA at slow_cold and 9.68 and 9.37 uA at fast_hot, against twice the 50k figure of 9.92, 8.77 and 11.62 uA (``short`` bench, gain core extracted and the other blocks schematic, maximum step 0.2 us, since at 0.5 us the short cases stopped on NG with a timestep too small at 12.3 us). V_th sits at 154, 118 and 229 mV in the short and IRAMP at 0.18 to 0.29 uA, so pulse 1 would last about 3.3 to 4.0 us, under the 6.25 us of UNDR (estimate from the two figures, no conversion run). When the short goes, the reference current is back within 1 % after 4.5 to 4.8 us at 50k and 119 to 128 us at 1M. The start-up, however, slowed to 88.0 and 159.7 us at tt and 105.0 and 175.8 us at slow_cold (50k and 1M, ``startup`` bench, schematic), from 11 to 13 and about 67 us. The 320 um of channel in the reference stack take tens of microseconds to charge after each start, the fast replica sets the detector meanwhile, and the bias starts in the limit until the reference has caught up.
+
+Holding the detect node high from the start-up node, with five devices in the reference, brought the start-up to 52 to 66 us at tt and slow_cold, but the ``startup`` bench at fast_hot and the ``rearm`` bench at every corner stopped with a timestep too small on VDDA where the inverters snapped the bypass switch. With the switch's gate on the detect node itself and the hold taken from the reference stack, the start-up read 19.1 and 53.1 us at tt, 38.1 and 191.9 us at slow_cold and 15.0 and 55.2 us at fast_hot, but the ``short`` bench stopped in 10 of 18 cases with the same fault, the limit did not engage at fast_hot with 50k and a 1 ohm short (73.8 uA), and ``rearm`` stopped at tt 8 us after the late contact. Narrow references, which would charge faster, were no way out: 0.3u and 0.5u lv PMOS ran far over their share of width, so the replica tripped at 2 mV or not at all, and a single 0.15u/45u device tripped at 5.8 mV at tt, 11.2 mV at slow_cold and not at all at fast_hot.
+
+A detector of this kind needs a reference of about I/150 that settles within microseconds and tracks the replica over the corners, for example a fraction taken from wide devices through a mirror. The remedy the review named for the controller, powering the bias down after UNDR until the next START, would avoid the detector altogether.

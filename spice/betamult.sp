@@ -12,37 +12,10 @@ XCORE VDDA VSS SENSE IRAMP VBP VBPC NG NG betamult_core
 * its drain sits close to the 4x drain (VBP). The thin-oxide pair at L = 1 um had NG at
 * 30 to 100 mV and lost about 15 mV of V_R to DIBL.
 XN1 NGD NG VSS VSS sg13_hv_nmos w=40u l=1u $ weak inversion up to 0.75 uA, NG above 0.33 V at 1M and 70 C
-XN2A VBP NG source VSS sg13_hv_nmos w=40u l=1u $ copy of XN1, four make the 4x device
-XN2B VBP NG source VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
-XN2C VBP NG source VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
-XN2D VBP NG source VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
-
-* short limit
-* The bypass switch joins the 4x source to SENSE in normal operation. With the sensor
-* shorted the detector opens it, and XRD then degenerates the loop on its own.
-XSW source bypass SENSE VSS sg13_hv_nmos w=40u l=0.45u $ thick oxide, since a thin gate would leak nanoamperes into SENSE
-XRD source SENSE VSS rppd w=0.5u l=66u $ about 33k, the short's bias current 1.5 times the 50k current
-
-* short detector
-* The replica runs at the 4x device's density while the bypass is closed, so it takes about
-* I/400 from SENSE at every sensor. It outruns the reference and pulls the detect node low
-* once V(SENSE) falls under about 17 mV.
-XDA detect NG replica1 VSS sg13_hv_nmos w=1u l=1u $ replica of XN1, 1u wide devices carry 1.6 times their share
-XDB replica1 NG replica2 VSS sg13_hv_nmos w=1u l=1u $ series, four make about I/100 with SENSE at VSS
-XDC replica2 NG replica3 VSS sg13_hv_nmos w=1u l=1u $ series
-XDD replica3 NG SENSE VSS sg13_hv_nmos w=1u l=1u $ series
-XF1 reference1 VBP VDDA VDDA sg13_lv_pmos w=1u l=64u $ about a thirtieth of a bias unit
-XF2 reference2 VBP reference1 VDDA sg13_lv_pmos w=1u l=64u $ series, six make about I/190
-XF3 reference3 VBP reference2 VDDA sg13_lv_pmos w=1u l=64u $ series
-XF4 reference4 VBP reference3 VDDA sg13_lv_pmos w=1u l=64u $ series
-XF5 reference5 VBP reference4 VDDA sg13_lv_pmos w=1u l=64u $ series
-XF6 detect VBP reference5 VDDA sg13_lv_pmos w=1u l=64u $ series
-
-* bypass driver
-XIAP detectb detect VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ thick oxide, no gate leak onto the detect node
-XIAN detectb detect VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ thick oxide
-XIBP bypass detectb VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ thick oxide
-XIBN bypass detectb VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ thick oxide
+XN2A VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1, four make the 4x device
+XN2B VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
+XN2C VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
+XN2D VBP NG SENSE VSS sg13_hv_nmos w=40u l=1u $ copy of XN1
 
 * PMOS mirror
 * The 4x branch's diode is the five reference strings after the output stack.
@@ -111,13 +84,6 @@ XR55 mirror2 VBP ref5_4 VDDA sg13_lv_pmos w=2u l=4u $ bias unit
 
 * wire load
 CNG NG VSS 5f
-Csource source VSS 10f
-Cbypass bypass VSS 3f
-Cdetectb detectb VSS 1f
-Cdetect detect VSS 2f
-Creplica1 replica1 VSS 1f
-Creplica2 replica2 VSS 1f
-Creplica3 replica3 VSS 1f
 Cmirror1 mirror1 VSS 2f
 Cmirror2 mirror2 VSS 2f
 Cstartup startup VSS 2f
@@ -150,9 +116,4 @@ Cref5_1 ref5_1 VSS 1f
 Cref5_2 ref5_2 VSS 1f
 Cref5_3 ref5_3 VSS 1f
 Cref5_4 ref5_4 VSS 1f
-Creference1 reference1 VSS 1f
-Creference2 reference2 VSS 1f
-Creference3 reference3 VSS 1f
-Creference4 reference4 VSS 1f
-Creference5 reference5 VSS 1f
 .ends betamult_core
