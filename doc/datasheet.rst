@@ -17,12 +17,12 @@ VSS        supply    common ground
 SENSE      analog    sensor pin; the electrode goes from SENSE to VSS, with up to 20 pF of pad and cable
 CLK        input     4 MHz conversion clock
 RST_N      input     asynchronous reset, active low, safe in every state
-START      input     a rising edge starts a conversion; ignored until DONE
+START      input     a rising edge starts a conversion; synchronised to CLK by two flops; ignored until DONE
 TRIM[5:0]  input     gain-stage offset trim, offset binary, 32 is mid-scale, about 0.5 mV a step
-CODE[11:0] output    N1 - N2, valid while DONE is high
+CODE[11:0] output    N1 - N2, valid while DONE is high; changes on the same clock edge as DONE
 DONE       output    high from the end of a conversion to the next START
-OVR        output    pulse 1 reached 4095 counts (open sensor)
-UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k, or shorted)
+OVR        output    pulse 1 reached 4095 counts (open sensor, or a sensor shorted below about 1 kOhm)
+UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k)
 ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE clocks, RAMP2 timed out
                      at 511 clocks, or N2 lies more than 4 counts plus 50 % away from N1/9.93
 ========== ========= ============================================================================
@@ -30,7 +30,7 @@ ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE cl
 Conversion sequence
 -------------------
 
-After RST_N is released the controller spends WAKE_CLOCKS (2048 clocks, 512 us) in WAKE while the bias and the gain stage settle. It then runs a first conversion and waits in DONE for START. A conversion runs these states:
+After RST_N is released the controller spends WAKE_CLOCKS (80000 clocks, 20 ms) in WAKE while the bias and the gain stage settle. For the first 400 clocks (100 us) of WAKE it drives CLEAR, which clamps the gain divider's tap and top to VSS, so that the string starts from its own share when the clamp lets go and does not keep the charge that the OTA's tail couples into the tap as the supply rises. The controller then runs a first conversion and waits in DONE for START. A START that follows a conversion flagged OVR or UNDR runs WAKE again, with CLEAR, before TRACK, because after an open or shorted electrode the threshold settles as after power-up. A conversion runs these states:
 
 ========== ========================== ====================================================================
 State      Length                     Action
@@ -47,7 +47,7 @@ RAMP2      until the comparator rises I/5 charges C_r from 0.899 of the threshol
 DONE       until START                CODE, OVR, UNDR and ERR are valid; C_h tracks again
 ========== ========================== ====================================================================
 
-Ramps start on a clock edge, and the comparator reaches the counter through a two-flop synchroniser whose latency is the same for both pulses. A conversion takes about 2200 clocks (550 us) at 50k and 3250 clocks (810 us) at 1M, most of it TRACK. TRACK is this long because the gain loop, whose load is C_h and whose feedback factor is 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M and 70 C. With 256 TRACK clocks the threshold was still 2.4 mV low when pulse 1 started, which read as a gain error of 0.56 % at 1M and bent the transfer.
+Ramps start on a clock edge, and the comparator reaches the counter through a two-flop synchroniser whose latency is the same for both pulses. Every switch control and DONE leaves a flop, so none of them glitches at a state change. CODE and DONE change on the same clock edge, so take CODE on a clock edge while DONE is high, not on the edge of DONE itself. A conversion takes about 2200 clocks (550 us) at 50k and 3250 clocks (810 us) at 1M, most of it TRACK. TRACK is this long because the gain loop, whose load is C_h and whose feedback factor is 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M and 70 C. With 256 TRACK clocks the threshold was still 2.4 mV low when pulse 1 started, which read as a gain error of 0.56 % at 1M and bent the transfer.
 
 Operating conditions
 --------------------
@@ -62,7 +62,7 @@ clock                            4 MHz
 trim                             set once at 27 C to the code whose offset is nearest zero
 ================================ ==================================================
 
-Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts and OVR an open sensor.
+Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts and OVR an open sensor or a hard short.
 
 Performance
 -----------
@@ -136,19 +136,28 @@ Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparator's input noise is an estimate from ``.noise`` at its trip point. It is 134 to 219 uV rms over the corners and both sensor ends, mostly flicker noise of the input pair. Divided by the ramp slope at each crossing and taken twice, it adds 0.063 to 0.079 % of the width rms, about 0.65 to 0.69 counts rms at 1M (noise bench, schematic, ``doc/runs/noise.txt``). Flicker noise slower than the time between the two crossings is common to both and cancels, so the figure is probably high. The noise of the ramp current is not included, and the threshold sampled on C_h is the same for both crossings.
 
+Power-up and the electrode
+--------------------------
+
+After a supply ramp the threshold is within 0.2 mV of its settled value after 0.70 ms (1M) and 0.64 ms (50k) at tt, 0.65 and 0.14 ms at fast_hot, and 15.1 and 12.5 ms at slow_cold (``make power-up``, gain core extracted, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 4.9 ms to spare. @FIRSTCONV_DS@
+
+When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 4.2 to 12.3 us at 50k and 71.7 to 90.2 us at 1M over the three corners (``rearm`` bench, schematic). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
+
+A shorted electrode is not limited. With the sensor under 1 kOhm the analog supply draws 51 uA at tt, 33 uA at slow_cold and 74 uA at fast_hot, against about 5 uA during a 50k conversion (``make short``, gain core extracted). UNDR is not raised in such a short. The gain stage's output rises to 0.90 V and RAMP stops at 0.70 V below it, so the conversion runs on to OVR as for an open sensor (scratch run of the conversion deck at tt). The bias is back within 5 us at 50k and 91 us at 1M when the short goes.
+
 Open items
 ----------
 
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
 - Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Power-up settling of the gain stage: 512 us after the supply ramp VREF is still 246 to 290 mV low at tt and slow_cold, because the OTA's tail kicks the divider tap, which only the string's picoamps discharge. It settles within 0.2 mV after 10.3 ms at tt and within WAKE at fast_hot, and at slow_cold it is still 226 to 259 mV low 20 ms after the ramp (``make power-up``, gain core extracted). Conversions in the benches start from the settled gain stage.
-- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
-- With every analog error at zero the model's INL is 0.074 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
-
-The model differs from the transistors in a few known ways. It leaves out the charge that the share switch puts on C_r, about 0.57 mV at 50k and tt, which accounts for about half of its 0.3 to 0.4 % longer 50k width. At slow_cold the gain stage's operating point needs relaxed tolerances, and its VREF/TAP scatters between 9.976 and 10.021 over the five sensors, which both the model and the transistors' conversions inherit.
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by @TDRIFT@ at 100k. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- Short limit: the supply current into a shorted electrode, above.
+- The divider's n-well junctions to the substrate are not in the benches yet. @WELLS_DS@
+- With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
+- Only the gain core is drawn. The beta multiplier, the buffer, the comparator, the switches and the capacitors are simulated from their schematics with estimated wire loads.
 
 Use
 ---
 
-You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE. The codes of the first conversions after power-up are low, because the gain stage settles far more slowly than WAKE (see Open items). Discard every code for at least 11 ms after the supply ramp at 27 C, and longer when cold, since at 0 C and 1.08 V the threshold was still 226 mV low after 20 ms (``make power-up``, gain core extracted). A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.
+You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE, which rises about 20.8 ms later with the first valid conversion. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.

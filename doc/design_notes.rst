@@ -433,3 +433,8 @@ Six lv PMOS of 1u/64u in series put the trip at 17.4, 16.7 and 18.9 mV (tt, slow
 Holding the detect node high from the start-up node, with five devices in the reference, brought the start-up to 52 to 66 us at tt and slow_cold, but the ``startup`` bench at fast_hot and the ``rearm`` bench at every corner stopped with a timestep too small on VDDA where the inverters snapped the bypass switch. With the switch's gate on the detect node itself and the hold taken from the reference stack, the start-up read 19.1 and 53.1 us at tt, 38.1 and 191.9 us at slow_cold and 15.0 and 55.2 us at fast_hot, but the ``short`` bench stopped in 10 of 18 cases with the same fault, the limit did not engage at fast_hot with 50k and a 1 ohm short (73.8 uA), and ``rearm`` stopped at tt 8 us after the late contact. Narrow references, which would charge faster, were no way out: 0.3u and 0.5u lv PMOS ran far over their share of width, so the replica tripped at 2 mV or not at all, and a single 0.15u/45u device tripped at 5.8 mV at tt, 11.2 mV at slow_cold and not at all at fast_hot.
 
 A detector of this kind needs a reference of about I/150 that settles within microseconds and tracks the replica over the corners, for example a fraction taken from wide devices through a mirror. The remedy the review named for the controller, powering the bias down after UNDR until the next START, would avoid the detector altogether.
+
+A shorted electrode reads as an open one
+----------------------------------------
+
+With a 1 ohm sensor the whole converter does not raise UNDR. In the short the gain stage's output sits at 0.90 V at tt, far above ten times V(SENSE), and RAMP stops at 0.70 V, where the ramp mirror's output stack runs out of headroom. The comparator therefore never trips, pulse 1 runs on, and the conversion would end with OVR after 4095 clocks, as for an open sensor (scratch run of the conversion deck from a supply ramp at tt with the bench's 64 WAKE clocks, gain core extracted and the other blocks schematic, stopped at 700 us with RAMP1 still running). The model's V_th follows ten times V(SENSE) into the short, so the ``logic`` bench's shorted sensor raises UNDR there but not on transistors. No repair has been made. A limit on the bias current in the short would lower V_th only if the gain stage then follows its input near VSS, which has not been shown.

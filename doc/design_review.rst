@@ -84,10 +84,9 @@ C1   Divider tap lags VREF by milliseconds, so every  serious   0.3 pF across ea
 C2   Gain-stage operating point fails at 0 C, so the  serious   stability deck without rshunt, switch gates tied  ``stability`` bench at slow_cold; ``convert``
      slow_cold conversion and stability runs stop               through 1 Tohm, looser solve that fails on a      bench at slow_cold (ratio 3.9971)
                                                                 fallback; conversions hold the string's nodes
-C3   VREF 300 mV low 512 us after power-up at tt and  serious   none found; four repairs tried and recorded in    ``make power-up`` at the three corners, 50k
-     slow_cold (1M): the OTA tail kicks the tap                 the design notes; listed in ``signoff/pending``;  and 1M: 246 to 290 mV low at 512 us, 10.3 ms
-                                                                the datasheet tells the user to discard codes     to settle at tt, not settled in 20 ms at
-                                                                                                                  slow_cold
+C3   VREF 300 mV low 512 us after power-up at tt and  serious   four repairs failed (design notes); then the      ``make power-up`` at the three corners, 50k
+     slow_cold (1M): the OTA tail kicks the tap                 CLEAR clamp, a faster string and balance          and 1M: settled within 15.14 ms at worst
+                                                                capacitors, with a WAKE of 20 ms (see G1)         (slow_cold, 1M), see G1
 C4   Ramp switch starves the mirror near V_th at      serious   ramp switch widened from 0.5 to 4 um              scratch deck with a kit buffer on EN at three
      slow_cold and 50k (slope of pulse 2 15 % low)                                                                corners; ``leakage`` bench (1.81 pA at fast_hot)
 C5   Hold capacitor droops 0.08 % of V_th over a 1M   minor     C_h of eight units (4.5 pF), 0.04 %               ``leakage`` bench (``make leakage``);
@@ -126,6 +125,10 @@ L1   The clock root drove 16 leaf buffers against     minor     CTS_BUF_DISTANCE
      the Liberty's fanout limit of 8                                                                              fanout violation
 L2   The comparator input was left untimed            minor     zero input delay, 25 ns maximum delay, no hold    ``flow`` bench, check_setup clean at both
                                                                 check on the asynchronous input                   Liberty corners
+L3   The switch controls and DONE were decoded from   serious   every switch control and DONE computed from the   ``logic`` bench: every one of the nine ports
+     the state and the timer, and the zero-delay                next state and registered, with reset values      traced back to a flop's output through at most
+     netlist glitched RESET_SW, HOLD_SW and DONE as             equal to WAKE's, so the sequence keeps its        one buffer, no pulse of no width on them, and
+     SHARE gave way to RAMP2                                    timing                                            the model driven by the netlist directly
 ==== ================================================ ========= ================================================= ============================================
 
 Review of the signed-off converter
@@ -134,17 +137,24 @@ Review of the signed-off converter
 ==== ================================================ ========= ================================================= ============================================
 #    Failing case                                     Severity  Fix                                               Test or run
 ==== ================================================ ========= ================================================= ============================================
-G1   After a supply ramp VREF is 250 to 300 mV low at serious   @G1FIX@                                           @G1RUN@
-     the end of WAKE and settles only after about
-     10 ms (tt) to 0.3 s (slow_cold)
+G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP and TOP to VSS for the first 400 ``make power-up`` (gain core extracted): within
+     the end of WAKE and settles only after about               WAKE clocks; ten 3u/1u devices a position cut     0.2 mV after 0.70 / 0.64 ms at tt, 15.14 /
+     10 ms (tt) to 0.3 s (slow_cold)                            r·C to about 2.5 ms at slow_cold; capacitors from 12.53 ms at slow_cold and 0.65 / 0.14 ms at
+                                                                each node to TOP balance the extracted loads, so  fast_hot (1M / 50k), reference from the end of
+                                                                every node starts at its diode share; WAKE of     a 60 ms record; ``make first-conversion``:
+                                                                80000 clocks (20 ms)                              @FIRSTCONV@
 G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
      after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 5.6 / 12.3 / 5.0 us at 50k
      28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 75.0 / 90.2 / 71.7 us at 1M after a 50 ms
      low again                                                  runs; the controller wakes again after OVR        open (tt / slow_cold / fast_hot, schematic);
                                                                                                                   ``logic`` bench: OVR through the open, CLEAR
                                                                                                                   and the full WAKE before the next conversion
-G3   A shorted electrode draws 51 to 75 uA with       serious   @G3FIX@                                           @G3RUN@
-     nothing to limit it
+G3   A shorted electrode draws 51 to 75 uA with       serious   none in the circuit: three short detectors that   ``make short``: 51.0 / 33.2 / 74.2 uA with a
+     nothing to limit it                                        switch a resistor into the 4x source were         1 ohm short against twice the 50k figure of
+                                                                simulated, and each broke the start-up or the     9.98 / 8.83 / 11.70 uA, bias back within 5 us
+                                                                re-arm (design notes); listed in                  (50k) and 91 us (1M) after the short; UNDR
+                                                                ``signoff/pending``                               is not raised on transistors (V_th 0.90 V,
+                                                                                                                  RAMP stops at 0.70 V), listed
 G4   START reaches the state flops unsynchronised,    serious   two-flop synchroniser and edge detect on START;   ``logic`` bench: START in every state, held
      and the one-hot state register has no way out              binary state register kept by                     through DONE, and state 7 forced on the
      of an illegal state                                        ``fsm_encoding = "none"``, state 7 decodes to     Yosys netlist with the kit's cell models;

@@ -58,26 +58,26 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the 
 
 | block | circuit | view in the benches |
 |---|---|---|
-| betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector, five series unit pairs for I/5 | schematic |
+| betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector with a gate-leakage pull-down that arms it again whenever the current stops, five series unit pairs for I/5 | schematic |
 | steer | two sg13_hv_nmos switches (4 um to RAMP, 0.5 um to the dump), I/5 to RAMP or to an lv NMOS diode | schematic |
-| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes, three V_SG = 0 lv PMOS that return the divider's own current into OUT | extracted layout |
-| gain_divider | ten source-tied lv PMOS diodes, each in its own n-well, with a 0.3 pF capacitor across each | extracted layout |
+| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes, 24 3u/1u and one 1.5u/1u V_SG = 0 lv PMOS that return the divider's own current into OUT | extracted layout |
+| gain_divider | ten positions of ten source-tied 3u/1u lv PMOS diodes, each in its own n-well, a 0.3 pF capacitor across each position, balance capacitors to TOP, and a thick-oxide clamp of TAP and TOP driven by CLEAR | extracted layout |
 | trim_dac | 6-bit current DAC of hv NMOS units (I/320) steered into the folding nodes | extracted layout |
 | comparator | two stages, PMOS input, I/2 second stage, thick-oxide output inverter | schematic |
 | buffer | two stages, class-A output cascoded to the mirror's V_DS, Miller capacitor switched by DRIVE, triode load from d2 to d1 | schematic |
 | bootswitch | bootstrapped sg13_hv_nmos switch with a 0.1 pF boost capacitor, all thick-oxide | schematic |
 
-The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/gain_core.py`, a gdstk script that `make layout` runs into `build/layout/`. The ten divider devices sit interdigitated in one row, each in its own n-well tied to its source, the OTA's input pair is common-centroid with dummies, and the DAC's 84 units form a common-centroid array. `signoff/gain_core.toml` signs the drawn core off on its own (DRC, LVS and the gain loop on the extracted netlist), and every bench of `signoff/beard.toml` simulates the extracted core. `make layout-png` renders `doc/gain_core.png`.
+The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/gain_core.py`, a gdstk script that `make layout` runs into `build/layout/`. The hundred divider devices sit interdigitated in four rows, each in its own n-well tied to its source, the routing channels carry the string's nodes in string order, the OTA's input pair is common-centroid with dummies, and the DAC's 84 units form a common-centroid array. `signoff/gain_core.toml` signs the drawn core off on its own (DRC, LVS and the gain loop on the extracted netlist), and every bench of `signoff/beard.toml` simulates the extracted core. `make layout-png` renders `doc/gain_core.png`.
 
 ![gain core layout](doc/gain_core.png)
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE, TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks (16 us) instead of 2048. They start from an operating point in which the bias is already settled, so WAKE does not have to cover the start-up there. From a supply ramp the reference current needs up to 13.2 us at 50k and 80.3 us at 1M over the corners and crossings (startup bench in CI and `make crossings`, schematic; the bench holds no part of the gain core).
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE (80000 clocks, 20 ms, whose first 400 drive CLEAR), TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. CLEAR clamps the divider's tap and top to VSS while the bias starts, so that the string starts from its own share and not from the kick of the OTA's tail. A START after a conversion that ended with OVR or UNDR runs WAKE again, because the threshold settles as after power-up once the electrode is back. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. START passes a two-flop synchroniser with an edge detect, the state register keeps its binary encoding and decodes its one illegal value back to WAKE, and every switch control and DONE is the output of a flop, so none of them can glitch. In the transistor benches the controller runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks and 16 CLEAR clocks, start from an operating point in which the bias and the divider string are already settled, and hold CLEAR low so that the clamp does not undo that start. The `first_conversion` bench (`make first-conversion`) runs the product's WAKE and CLEAR from a supply ramp instead.
 
-TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors, START during a conversion and RST_N in every state. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
+TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors with the WAKE that follows them, CLEAR, START in every state and held through DONE, and RST_N in every state. On the Yosys netlist with the kit's cell models it forces the illegal state and checks the return to WAKE, and it traces every switch control and DONE back to a flop. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
 
 ![routed controller](doc/beard_ctrl_layout.png)
 
-The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels found by bisection and the 50k width against the transistors.
+The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels and the 50k width against the transistors, and it fails on any conversion that raises a flag. Each transition level is the first crossing of its code, found by bisection and then a scan back over one code's width in steps of an eighth, because pulse 2 is rounded on its own clock grid and CODE can step back by one as R rises. The bench counts those steps back on an even sweep a quarter of a code apart. V(SENSE) and the mirror ratio come from one front-end solve, so V(SENSE) cancels in the model as in the circuit.
 
 The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (`make power-up`, `signoff/pending` and the design notes).
 
