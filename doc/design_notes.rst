@@ -240,7 +240,6 @@ Buffer supply current
 
 The buffer draws 1.330 uA at tt and 50k in both modes, 1.76 I, within its 1.5 uA share (scratch supply deck, transient, schematic). An earlier estimate of 2.25 I from the stage currents counted the replica branch at I instead of I/4.
 
-
 Comparator crowbar at the threshold
 -----------------------------------
 
@@ -417,7 +416,9 @@ With the new reference, V_th stays within 0.2 mV of its settled value after 0.70
 Well leakage bench from a supply ramp
 -------------------------------------
 
-The ``wells`` bench's operating points at gmin 1e-20 fell back to transient ones at 70 C, slow_cold and fast_hot, and those that converged read V_th/V_R near 2.6 to 3, which is no state of the gain stage. The bench now ramps the supply under CLEAR for both copies, with and without the kit's n-well diodes, and compares V_th/V_R at the end of a 12 ms record at gmin 1e-20, where the transient's own settling error is common to both copies. It also prints the shift 2 ms before the end and runs at 1M, 200k and 50k, so that the 200k/50k ratio can be read. The first recorded attempt (``make wells``) was stopped at tt and 0 C after 4.7 minutes on the first two points without a figure, so no well shift is known yet. A shorter record, or gmin 1e-18, may be needed to bring the run time down.
+The ``wells`` bench first held the whole front end twice, with and without the divider's well diodes, and compared them 12 ms after a supply ramp at gmin 1e-20. One corner's three sensors had not finished after 17 CPU minutes each, so the run was stopped. The bench now holds the divider alone, twice, with TOP forced to ten times V_R at the corner's temperature. The OTA's input draws no current from TAP, so TOP/TAP is the stage's gain as the string sets it. The kit's n-well diode on each node, ten wells of 3.14 by 3.62 um, raises V_th/V_R by 2854 ppm at tt and 70 C and by 727 ppm at fast_hot, against 90 ppm at 27 C. At 0 C the figure is 230 ppm, but the copy without diodes itself reads 10.003 there, so that is the solver's floor and not leakage. The 70 C share alone moves the 100k drift at tt by about 37 to 41 ppm/C, which is more than a tenth of the drift row's 100 ppm/C. The slow_cold operating point fell back to a transient one (``make wells``, divider extracted).
+
+No repair has been made. Each device keeps its own source-tied well, so the wells cannot be merged, and more devices a position would raise the string's current at fast_hot that the OTA's return must carry. The diodes are in no bench of the converter yet.
 
 Short limit attempts
 --------------------

@@ -166,8 +166,10 @@ G5   CODE steps back by one about once in ten codes,  minor     each transition 
                                                                 often CODE steps back
 G6   The model bench signs off an INL from            serious   the bench fails on any sweep or bisection         ``model`` bench; ``tests/test_model.py`` with
      conversions that the controller flagged                    conversion that raises a flag                     flagged points and a flagged count
-G7   The divider's n-wells have no junction to the    minor     @G7FIX@                                           @G7RUN@
-     substrate in any netlist
+G7   The divider's n-wells have no junction to the    serious   none yet: the 70 C share moves the drift by about ``make wells`` (divider extracted, gmin 1e-20):
+     substrate in any netlist                                   37 to 41 ppm/C at tt, over a tenth of the drift   V_th/V_R +2854 ppm at tt and 70 C, +727 ppm
+                                                                row's limit; listed in ``signoff/pending``        at fast_hot, +90 ppm at tt and 27 C; the
+                                                                                                                  slow_cold solve fell back and gave no figure
 G8   Trimmed mismatch samples drift by up to 667      serious   none yet; the chopped pair of the modes is the    ``make trimmed-drift`` (listed in
      ppm/C at 100k                                              planned repair                                    ``signoff/pending``)
 G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own 38 unit     ``startup`` bench: 11.3 / 12.1 / 10.9 us at 50k

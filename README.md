@@ -79,7 +79,7 @@ TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback f
 
 The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels and the 50k width against the transistors, and it fails on any conversion that raises a flag. Each transition level is the first crossing of its code, found by bisection and then a scan back over one code's width in steps of an eighth, because pulse 2 is rounded on its own clock grid and CODE can step back by one as R rises. The bench counts those steps back on an even sweep a quarter of a code apart. V(SENSE) and the mirror ratio come from one front-end solve, so V(SENSE) cancels in the model as in the circuit.
 
-The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage does not settle within the product's WAKE at tt and slow_cold (`make power-up`, `signoff/pending` and the design notes).
+The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (1M, the slower end), inside the product's 20 ms WAKE (`make power-up`, gain core extracted). @FIRSTCONV_README@
 
 Design failures met on the way are in `doc/design_notes.rst`, and the findings of the reviews with the runs that cover them in `doc/design_review.rst`.
 
@@ -89,7 +89,7 @@ You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-script
 
 ## Use
 
-Run the main job, a set of conversions at 50k, 100k and 200k at typical, which prints each width and CODE:
+Run the main job, a set of conversions at 50k, 100k and 200k at typical, which prints each width and CODE. Like `make test`, it first installs Icarus and the Python packages it needs where they are missing, and builds the controller and the gain core's layout:
 
 ```
 make convert
@@ -117,4 +117,8 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 | `make start-states` | 100k conversions entered with every boost capacitor drained during WAKE or with C_h 50 mV high, against a settled one | `doc/runs/start_states.txt` |
 | `make noise` | comparator input noise at 50k and 1M at each corner, an estimate from `.noise` | `doc/runs/noise.txt` |
 | `make residue` | the buffer's precharge residue on C_r at 50k and 1M at each corner, schematic with an ideal V_th | `doc/runs/residue.txt` |
-| `make power-up` | VREF against its settled level over 20 ms from a supply ramp, 50k and 1M at each corner | `doc/runs/power_up.txt` |
+| `make power-up` | V_th against its settled level over 60 ms from a supply ramp with CLEAR, 50k and 1M at each corner | `doc/runs/power_up.txt` |
+| `make first-conversion` | the whole converter from a supply ramp at 100k and tt with the product's WAKE and CLEAR, against a conversion from the settled gain stage | `doc/runs/first_conversion.txt` |
+| `make short` | analog supply current with the sensor shorted by 1 ohm and 1 kOhm in TRACK, and the bias after the short goes, at each corner | `doc/runs/short.txt` |
+| `make wells` | V_th/V_R with and without the kit's n-well diodes on the divider nodes, 0 to 70 C | `doc/runs/wells.txt` |
+| `make trim-unit` | a trim DAC unit against a V_GS = 0 copy at 1M and fast_hot | `doc/runs/trim_unit.txt` |
