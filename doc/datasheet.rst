@@ -139,7 +139,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 Power-up and the electrode
 --------------------------
 
-After a supply ramp the threshold is within 0.2 mV of its settled value after 0.70 ms (1M) and 0.64 ms (50k) at tt, 0.65 and 0.14 ms at fast_hot, and 15.1 and 12.5 ms at slow_cold (``make power-up``, gain core extracted, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 4.9 ms to spare. @FIRSTCONV_DS@
+After a supply ramp the threshold is within 0.2 mV of its settled value after 0.70 ms (1M) and 0.64 ms (50k) at tt, 0.65 and 0.14 ms at fast_hot, and 15.1 and 12.5 ms at slow_cold (``make power-up``, gain core extracted, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 4.9 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.4 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
 
 When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 4.2 to 12.3 us at 50k and 71.7 to 90.2 us at 1M over the three corners (``rearm`` bench, schematic). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
 
@@ -153,7 +153,7 @@ These items are not met and stay listed in ``signoff/pending`` with the attempts
 - Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
 - Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - Short limit: the supply current into a shorted electrode, above.
-- The divider's n-well junctions to the substrate are not in the benches yet. @WELLS_DS@
+- The divider's n-well junctions to the substrate are not in the benches yet. With the kit's n-well diodes on the divider's nodes, V_th/V_R rises by 0.29 % at tt and 70 C, which would add about 40 ppm/C to the drift (``make wells``, divider extracted).
 - With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
 - Only the gain core is drawn. The beta multiplier, the buffer, the comparator, the switches and the capacitors are simulated from their schematics with estimated wire loads.
 

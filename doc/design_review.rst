@@ -142,7 +142,7 @@ G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP
      10 ms (tt) to 0.3 s (slow_cold)                            r·C to about 2.5 ms at slow_cold; capacitors from 12.53 ms at slow_cold and 0.65 / 0.14 ms at
                                                                 each node to TOP balance the extracted loads, so  fast_hot (1M / 50k), reference from the end of
                                                                 every node starts at its diode share; WAKE of     a 60 ms record; ``make first-conversion``:
-                                                                80000 clocks (20 ms)                              @FIRSTCONV@
+                                                                80000 clocks (20 ms)                              CODE 91 at 100k and tt
 G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
      after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 5.6 / 12.3 / 5.0 us at 50k
      28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 75.0 / 90.2 / 71.7 us at 1M after a 50 ms

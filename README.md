@@ -50,7 +50,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use), all made after the last circuit change except the beta multiplier's operating point, whose block did not change. At 1M the transistors give CODE 912, 1003 and 824 at tt, slow_cold and fast_hot without ERR, within 0.4 % of the model, and the comparator falls 218 to 240 ns after SHARE starts. Every transistor row also holds at the crossing corners (ff at 1.08 V, and passives against transistors), where the linearity error reaches 0.090 % and the smallest margin is 56.3 degrees. The comparator's input noise is 134 to 219 uV rms, an estimate from `.noise`, which adds about 0.7 counts rms at 1M. Five mismatch samples trimmed at 27 C drift by -667 to +408 ppm/C at 100k, three of them over 100 ppm/C. After a supply ramp VREF is 246 to 290 mV low at the end of WAKE at tt and slow_cold, settles within 0.2 mV after 10.3 ms at tt, and is still 226 mV or more low after 20 ms at slow_cold (`make power-up`, gain core extracted). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These three and the missed stretch INL stand in `signoff/pending` with the other open items.
+Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 912, 1004 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (`make power-up`, 1M, the slower end), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does (`make first-conversion`). A shorted electrode draws 51 uA at tt, 33 uA at slow_cold and 74 uA at fast_hot, against twice the 50k figure of 10.0, 8.8 and 11.7 uA, and a hard short ends in OVR, not UNDR (`make short` and a scratch conversion, design notes). With the kit's n-well diodes on the divider's nodes, V_th/V_R rises by 0.29 % at tt and 70 C, which would add about 40 ppm/C to the drift (`make wells`, divider extracted). Five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The crossings, noise and residue records were made before the divider's and the beta multiplier's changes of this release and were not run again.
 
 ## Design
 
@@ -79,13 +79,13 @@ TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback f
 
 The real-number model `model/beard_afe.sv` stands in for the analog in Icarus. It reads like the converter's equations: I = V_R/R, a ramp current of I/5 times the mirror ratio's error at that R, V_th = G·(V_R + offset), C_r, C_s and C_h, the leakage on RAMP and C_h, the buffer's offset, and the comparator's offset, delay and recovery. Each crossing time comes from the ramp equation. The `model` bench (`beard/model.py`) makes block runs at five sensors from 50k to 1M at the corner, writes the model's figures, runs the transistors' 50k conversion, and then runs the controller around the model. It prints the INL from 64 code transition levels and the 50k width against the transistors, and it fails on any conversion that raises a flag. Each transition level is the first crossing of its code, found by bisection and then a scan back over one code's width in steps of an eighth, because pulse 2 is rounded on its own clock grid and CODE can step back by one as R rises. The bench counts those steps back on an even sweep a quarter of a code apart. V(SENSE) and the mirror ratio come from one front-end solve, so V(SENSE) cancels in the model as in the circuit.
 
-The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (1M, the slower end), inside the product's 20 ms WAKE (`make power-up`, gain core extracted). @FIRSTCONV_README@
+The convert and drift benches start each conversion with C_h at the settled output of the gain stage, found by an operating point of the gain stage alone at the same sensor, code and temperature. From power-up the gain stage settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (1M, the slower end), inside the product's 20 ms WAKE (`make power-up`, gain core extracted). From a supply ramp at 100k and tt, with no settled start and the product's WAKE, the whole converter's first conversion gives CODE 91 with a width of 22.7786 us, against CODE 91 and 22.7782 us from the settled gain stage, and its threshold lies 0.005 mV from the settled one (`make first-conversion`, gain core extracted).
 
 Design failures met on the way are in `doc/design_notes.rst`, and the findings of the reviews with the runs that cover them in `doc/design_review.rst`.
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the power-up settling, the drift after a trim, and one test case that is a listed miss), which no locked row judges.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the drift after a trim, the current into a shorted electrode, the divider's well leakage, one test case that is a listed miss, and the beta multiplier, buffer and ramp path that are not drawn yet), which no locked row judges.
 
 ## Use
 
