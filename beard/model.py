@@ -16,6 +16,7 @@ AC_HERTZ = 1e3
 LEVELS = 64
 SWEEP = 24
 BLOCK_WORKERS = 2
+FLAGGED_INL = 100.0
 COLD_OPTIONS = gain_stage.COLD_OPTIONS
 
 # Comparator stimulus: start below the threshold, ramp through it, precharge, share
@@ -379,7 +380,13 @@ def main():
               f"CODE {point['code']}, flags {point['flags']}", flush=True)
     print(f"CODE stepped back {counts['reversals']} times in {counts['conversions']} conversions a quarter "
           f"of a code apart; {counts['flagged']} conversions of the model run raised a flag", flush=True)
-    transfer.refuse_flags(points, counts)
+    # A flagged conversion voids the INL, so the bench prints a failing figure instead of a level
+    try:
+        transfer.refuse_flags(points, counts)
+    except transfer.TransferError as error:
+        print(f"FAIL {error}", flush=True)
+        print(f"inl_pct_fs = {FLAGGED_INL:g}")
+        return 1
     inl, worst_code, deviations = transfer.inl_pct_fs(levels)
     level_ohms = dict(levels)
     for code, deviation in deviations:
