@@ -67,6 +67,8 @@ Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 
 Performance
 -----------
 
+The tables below come from the sign-off run made before this release's power-up, electrode and controller changes, and have not been taken again on the present circuit. The figures named with their make targets elsewhere in this document are the present ones.
+
 Every figure below comes from one ``signoff run signoff/beard.toml`` of the project at its present state, at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, resistors and capacitors bcs). In the transistor benches the gain core (gain_ota, gain_divider, trim_dac) is its extracted layout and every other block its schematic with estimated wire loads. The model's figures come from block runs made in the same way at the same corner. An empty cell is a corner that the row does not name.
 
 ====================================== =============================== ================ ========== ========== ========================================

@@ -15,6 +15,8 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Results
 
+The tables below come from the sign-off run made before this release's power-up, electrode and controller changes, and have not been taken again on the present circuit. The figures named with their make targets elsewhere in this document are the present ones.
+
 Every figure in the first table comes from one `signoff run signoff/beard.toml`, whole, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). The transistor benches simulate the gain core (gain_ota, gain_divider, trim_dac) from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from block runs made the same way at the same corner. The run ends in SIGNOFF PASS, and so does `signoff run signoff/gain_core.toml`. An empty cell is a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | bench, view |
