@@ -32,13 +32,14 @@ Rreset reset_source reset_in 200
 Xresetbuf reset_n reset_in vddd 0 sg13g2_buf_1
 Rstart start 0 1k
 
-* comparator into the controller
+* comparator and short detector into the controller
 Xcompbuf comp comp_raw vddd 0 sg13g2_buf_1
-acontrol_in [reset_n start comp] [reset_d start_d comp_d] bridge_in
+Rshort short 0 1k
+acontrol_in [reset_n start comp short] [reset_d start_d comp_d short_d] bridge_in
 .model bridge_in adc_bridge in_low={half_vdd} in_high={half_vdd}
 
 * controller in Icarus
-acontrol [clock_d reset_d start_d comp_d]
+acontrol [clock_d reset_d start_d comp_d short_d]
 + [ramp_d resetsw_d share_d sharereset_d hold_d precharge_d drive_d clear_d
 + code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + done_d ovr_d undr_d err_d] controller

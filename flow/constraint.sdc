@@ -24,9 +24,10 @@ set_input_delay {*}$outside -min 0 [get_ports rst_n]
 set_output_delay {*}$outside -max 50 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# The comparator output and START are asynchronous to clk and enter only their two-flop synchronisers
-# (sync[0] and start_sync[0]). They get a zero input delay only to be clocked at all, their wires are
-# bounded by a maximum delay, and their hold checks are removed because no clock launches them.
-set_input_delay {*}$outside 0 [get_ports {comp start}]
-set_max_delay 25 -ignore_clock_latency -from [get_ports {comp start}]
-set_false_path -hold -from [get_ports {comp start}]
+# The comparator output, the short detector and START are asynchronous to clk and enter only their
+# two-flop synchronisers (sync[0], shorted_sync[0] and start_sync[0]). They get a zero input delay
+# only to be clocked at all, their wires are bounded by a maximum delay, and their hold checks are
+# removed because no clock launches them.
+set_input_delay {*}$outside 0 [get_ports {comp shorted start}]
+set_max_delay 25 -ignore_clock_latency -from [get_ports {comp shorted start}]
+set_false_path -hold -from [get_ports {comp shorted start}]

@@ -9,7 +9,8 @@ module beard_afe (
   input  logic hold_sw,
   input  logic precharge_sw,
   input  logic buffer_drive,
-  output logic comp
+  output logic comp,
+  output logic shorted
 );
   localparam int POINTS = 5;
 
@@ -35,6 +36,13 @@ module beard_afe (
   real ramp_leakage_amps = 0.0;
   real hold_leakage_amps = 0.0;
 
+  // Shorted sensor
+  // Under short_ohms the beta multiplier runs away, V_th rises to short_threshold_volts, RAMP stops at
+  // ramp_ceiling_volts, and the short detector's output is high.
+  real short_ohms = 10e3;
+  real short_threshold_volts = 0.90;
+  real ramp_ceiling_volts = 0.70;
+
   // State, each voltage valid at its reference time
   real ramp_volts = 0.0, ramp_slope = 0.0, ramp_time = 0.0;
   real hold_volts = 0.0, hold_slope = 0.0, hold_time = 0.0;
@@ -46,6 +54,7 @@ module beard_afe (
   int crossing_serial = 0, output_serial = 0;
 
   initial comp = 1'b0;
+  assign shorted = sense_ohms < short_ohms;
 
   // Interpolate a table in ln R, held flat outside it
   function automatic real at_sensor(input int figure, input real ohms);
@@ -72,6 +81,7 @@ module beard_afe (
   endfunction
 
   function automatic real threshold_volts();
+    if (shorted) return short_threshold_volts;
     return at_sensor(DIVIDER_GAIN, sense_ohms) *
            (at_sensor(SENSE_VOLTS, sense_ohms) + at_sensor(GAIN_OFFSET_VOLTS, sense_ohms));
   endfunction
@@ -137,6 +147,7 @@ module beard_afe (
     real now;
     now = now_s();
     ramp_volts += ramp_slope * (now - ramp_time);
+    if (shorted && ramp_volts > ramp_ceiling_volts) ramp_volts = ramp_ceiling_volts;
     ramp_time = now;
     hold_volts += hold_slope * (now - hold_time);
     hold_time = now;
@@ -182,6 +193,8 @@ module beard_afe (
     if ((difference > 0.0) != ramp_above) flip(difference > 0.0);
     closing = ramp_above ? hold_slope - ramp_slope : ramp_slope - hold_slope;
     disable crossing_timer;
+    if (shorted && !ramp_above && hold_volts + at_sensor(COMPARATOR_OFFSET_VOLTS, sense_ohms) >= ramp_ceiling_volts)
+      closing = 0.0;
     if (closing > 0.0) begin
       crossing_at_ns = $realtime + (ramp_above ? difference : -difference) / closing * 1e9;
       crossing_serial++;

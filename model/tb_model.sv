@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module tb_model;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  logic comp, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
+  logic comp, shorted, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
   real sense_ohms = 50e3;

@@ -16,6 +16,7 @@ module beard_ctrl #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        comp,
+  input  logic        shorted,
   output logic        ramp_en,
   output logic        reset_sw,
   output logic        share_sw,
@@ -59,6 +60,8 @@ module beard_ctrl #(
   logic start_last;
   logic start_edge;
   logic comp_sync;
+  logic [1:0] shorted_sync;
+  logic short_seen;
   switches_t switches_next;
 
   // Refuse a CLEAR longer than WAKE
@@ -69,6 +72,12 @@ module beard_ctrl #(
     if (!rst_n) sync <= 2'b00;
     else sync <= {sync[0], comp};
   assign comp_sync = sync[1];
+
+  // Synchronise the short detector
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) shorted_sync <= 2'b00;
+    else shorted_sync <= {shorted_sync[0], shorted};
+  assign short_seen = shorted_sync[1];
 
   // Synchronise START and find its rising edge
   always_ff @(posedge clk or negedge rst_n)
@@ -106,9 +115,18 @@ module beard_ctrl #(
           undr_next = 1'b0;
           err_next = 1'b0;
         end
+      // End at once with UNDR when the detector sees a shorted sensor
+      // A short lifts V_th above the ramp's reach, so the comparator alone would end it with OVR.
       RAMP1: begin
         count_next = count + 12'd1;
-        if (comp_sync || count == 12'(RAMP1_TIMEOUT)) begin
+        if (short_seen) begin
+          n1_next = count;
+          undr_next = 1'b1;
+          state_next = DONE;
+          code_next = 12'd0;
+          count_next = count;
+          timer_next = '0;
+        end else if (comp_sync || count == 12'(RAMP1_TIMEOUT)) begin
           n1_next = count;
           ovr_next = !comp_sync;
           undr_next = comp_sync && count < 12'(UNDER_COUNT);

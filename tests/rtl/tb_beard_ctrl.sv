@@ -1,7 +1,7 @@
 // Controller sequence test
 `timescale 1ns/1ps
 module tb_beard_ctrl;
-  logic clk = 0, rst_n = 0, start = 0, comp = 0;
+  logic clk = 0, rst_n = 0, start = 0, comp = 0, shorted = 0;
   logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;

@@ -8,7 +8,7 @@ module tb_logic;
   localparam int CONVERSION_LIMIT = 8000;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-  logic comp, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
+  logic comp, shorted, ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
   real sense_ohms = 200e3;
@@ -280,6 +280,8 @@ module tb_logic;
     check(reached && ovr && !undr, $sformatf("open sensor: %s", outcome()));
     convert(1.0, reached);
     check(reached && undr && !ovr, $sformatf("shorted sensor: %s", outcome()));
+    convert(1e3, reached);
+    check(reached && undr && !ovr && code == 12'd0, $sformatf("1k sensor, under the short detector's trip: %s", outcome()));
     convert(20e3, reached);
     check(reached && undr && !ovr, $sformatf("20k sensor, under the 25-count limit: %s", outcome()));
 

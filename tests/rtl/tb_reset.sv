@@ -5,7 +5,7 @@ module tb_reset;
   localparam int OUTPUTS = 24;
   localparam int RUN_CLOCKS = 100000;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, comp = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, comp = 1'b0, shorted = 1'b0;
   logic ramp_en, reset_sw, share_sw, share_reset_sw, hold_sw, precharge_sw, buffer_drive, clear_sw;
   logic [11:0] code;
   logic done, ovr, undr, err;
@@ -79,6 +79,7 @@ module tb_reset;
       @(negedge clk);
       sample();
       comp = ($random(seed) & 7) == 0 ? !comp : comp;
+      shorted = ($random(seed) & 255) == 0 ? !shorted : shorted;
       start = ($random(seed) & 15) == 0;
       if (done === 1'b1 && !was_done) conversions++;
       was_done = done === 1'b1;
