@@ -278,7 +278,7 @@ def illegal_test(folder, models, netlist):
     nets = state_flops(netlist.read_text())
     (folder / "state_force.svh").write_text(state_force(nets))
     print(f"logic: the netlist holds the state in {len(nets)} flops with D on {', '.join(nets)}", flush=True)
-    run(["iverilog", "-g2012", "-I", folder, "-o", "tb_illegal.vvp", *models, netlist, MODEL, ILLEGAL_TEST],
+    run(["iverilog", "-g2012", "-I", folder, "-I", BENCH.parent, "-o", "tb_illegal.vvp", *models, netlist, MODEL, ILLEGAL_TEST],
         folder, "iverilog_illegal.log")
     lines = run(["vvp", "-n", "tb_illegal.vvp"], folder, "tb_illegal.log", echo_prefix="gates: ")
     failures, checks = parse_bench(lines)
@@ -303,7 +303,7 @@ def main(argv=None):
 
     # Run the self-checking bench around the model
     try:
-        run(["iverilog", "-g2012", "-o", "tb_logic.vvp", CONTROLLER, MODEL, BENCH], folder, "iverilog_logic.log")
+        run(["iverilog", "-g2012", "-I", BENCH.parent, "-o", "tb_logic.vvp", CONTROLLER, MODEL, BENCH], folder, "iverilog_logic.log")
         lines = run(["vvp", "-n", "tb_logic.vvp"], folder, "tb_logic.log", echo_prefix="")
         failures["rtl"], checks = parse_bench(lines)
         print(f"logic: bench {failures['rtl']} failures in {checks} checks", flush=True)

@@ -1,5 +1,4 @@
 """Bias recovery after electrode contact."""
-import os
 import pathlib
 import sys
 
@@ -58,15 +57,10 @@ def judge(times, currents, voltages, controls, temperature_c):
 
 
 def main():
-    directory = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if temperature is None:
-        print("rearm: SIGNOFF_TEMP is not set, so the dead-bias rule cannot be applied")
-        for name, _ in CASES:
-            print(f"rearm_{name}_us = {FAILED_US:g}")
+    context = startup.run_context("rearm", [f"rearm_{name}_us" for name, _ in CASES])
+    if context is None:
         return 1
-    temperature_c = float(temperature)
-    print(f"rearm: reading {directory} at {temperature_c:g} C")
+    directory, temperature_c = context
 
     # Judge each case from its contact
     status = 0

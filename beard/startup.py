@@ -61,16 +61,24 @@ def judge(times, currents, voltages, temperature_c):
     return (settled - RAMP_START_S) * 1e6, None
 
 
-def main():
+def run_context(bench, figures):
+    """The run folder and temperature, or None once each figure is printed as failed."""
     directory = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
-        print("startup: SIGNOFF_TEMP is not set, so the dead-bias rule cannot be applied")
-        for name, _ in SENSORS:
-            print(f"settle_{name}_us = {FAILED_US:g}")
+        print(f"{bench}: SIGNOFF_TEMP is not set, so the dead-bias rule cannot be applied")
+        for figure in figures:
+            print(f"{figure} = {FAILED_US:g}")
+        return None
+    print(f"{bench}: reading {directory} at {float(temperature):g} C")
+    return directory, float(temperature)
+
+
+def main():
+    context = run_context("startup", [f"settle_{name}_us" for name, _ in SENSORS])
+    if context is None:
         return 1
-    temperature_c = float(temperature)
-    print(f"startup: reading {directory} at {temperature_c:g} C")
+    directory, temperature_c = context
 
     # A record that cannot be read voids the run; a bias judged dead prints a failing figure
     status = 0

@@ -41,26 +41,10 @@ module tb_illegal;
 
   always #(PERIOD / 2) clk = !clk;
 
-  task automatic check(input logic ok, input string what);
-    checks++;
-    if (ok) $display("ok   %s", what);
-    else begin
-      failures++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "bench_checks.svh"
 
   function automatic real expected_code();
     return 44.96 * RAMP_FARADS * SENSE_OHMS * CLOCK_HZ;
-  endfunction
-
-  function automatic string outcome();
-    string text;
-    text = $sformatf("code %0d", code);
-    if (ovr) text = {text, " OVR"};
-    if (undr) text = {text, " UNDR"};
-    if (err) text = {text, " ERR"};
-    return text;
   endfunction
 
   function automatic logic good_code();

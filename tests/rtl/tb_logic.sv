@@ -65,15 +65,7 @@ module tb_logic;
     end
   end
 
-  // Record one check
-  task automatic check(input logic ok, input string what);
-    checks++;
-    if (ok) $display("ok   %s", what);
-    else begin
-      failures++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "bench_checks.svh"
 
   function automatic real expected_code(input real ohms);
     return 44.96 * RAMP_FARADS * ohms * CLOCK_HZ;
@@ -81,15 +73,6 @@ module tb_logic;
 
   function automatic logic near(input logic [11:0] result, input real target);
     return $abs(real'(result) - target) <= 1.0;
-  endfunction
-
-  function automatic string outcome();
-    string text;
-    text = $sformatf("code %0d", code);
-    if (ovr) text = {text, " OVR"};
-    if (undr) text = {text, " UNDR"};
-    if (err) text = {text, " ERR"};
-    return text;
   endfunction
 
   // Wait for DONE to rise, counting clocks against a limit
