@@ -2,6 +2,7 @@
 
 * bias block
 .include $ROOT/spice/betamult.sp
+.include $ROOT/spice/divider_wells.sp
 
 * supply
 VSUP vsup 0 {vdd}
@@ -18,7 +19,8 @@ RSENSE_50k sense_50k 0 50k
 CSENSE_50k sense_50k 0 20p
 VIRAMP_50k iramp_50k 0 0.2
 XOTA_50k vdda_50k 0 sense_50k probe_gain_50k vref_50k foldp_50k foldn_50k vbp_50k vbpc_50k gain_ota
-XDIV_50k vref_50k tap_50k 0 0 gain_divider
+XDIV_50k vref_50k tap_50k 0 0 div2_50k div3_50k div4_50k div5_50k div6_50k div7_50k div8_50k div9_50k gain_divider
+XWELLS_50k tap_50k div2_50k div3_50k div4_50k div5_50k div6_50k div7_50k div8_50k div9_50k 0 divider_wells
 XTRIM_50k vdda_50k 0 low low low low low vdda_50k foldp_50k foldn_50k vbp_50k vbpc_50k trim_dac
 XHOLD_50k vref_50k hold_gate_50k vth_50k 0 sg13_hv_nmos w=1u l=0.45u
 BHOLD_50k hold_gate_50k 0 V = v(vref_50k) + 0.93 * v(vdda_50k)
@@ -41,7 +43,8 @@ RSENSE_1m sense_1m 0 1meg
 CSENSE_1m sense_1m 0 20p
 VIRAMP_1m iramp_1m 0 0.2
 XOTA_1m vdda_1m 0 sense_1m probe_gain_1m vref_1m foldp_1m foldn_1m vbp_1m vbpc_1m gain_ota
-XDIV_1m vref_1m tap_1m 0 0 gain_divider
+XDIV_1m vref_1m tap_1m 0 0 div2_1m div3_1m div4_1m div5_1m div6_1m div7_1m div8_1m div9_1m gain_divider
+XWELLS_1m tap_1m div2_1m div3_1m div4_1m div5_1m div6_1m div7_1m div8_1m div9_1m 0 divider_wells
 XTRIM_1m vdda_1m 0 low low low low low vdda_1m foldp_1m foldn_1m vbp_1m vbpc_1m trim_dac
 XHOLD_1m vref_1m hold_gate_1m vth_1m 0 sg13_hv_nmos w=1u l=0.45u
 BHOLD_1m hold_gate_1m 0 V = v(vref_1m) + 0.93 * v(vdda_1m)

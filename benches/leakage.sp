@@ -1,5 +1,7 @@
 * BEARD leakage on the high-impedance nodes at 1M
 
+.include $ROOT/spice/divider_wells.sp
+
 * supply through the source resistance
 * The transient starts from the operating point, because the divider string takes
 * milliseconds to settle from a supply ramp. The ramp current is printed, so a start on
@@ -21,7 +23,8 @@ VOUTSTEER ramp steer_out 0
 VINP sense ota_inp 0
 XOTA vdda vss ota_inp ota_inn vref foldp_ota foldn_ota vbp vbpc gain_ota
 VTOP vref divider_top 0
-XDIV divider_top divider_tap vss vss gain_divider
+XDIV divider_top divider_tap vss vss div2 div3 div4 div5 div6 div7 div8 div9 gain_divider
+XWELLS divider_tap div2 div3 div4 div5 div6 div7 div8 div9 vss divider_wells
 VINN divider_tap ota_inn 0
 VFOLDP foldp_ota foldp_dac 0
 VFOLDN foldn_ota foldn_dac 0

@@ -1,5 +1,7 @@
 * BEARD loop stability, Tian probe
 
+.include $ROOT/spice/divider_wells.sp
+
 * supply
 VSUP vsup 0 {vdd}
 VLOW low 0 0
@@ -11,7 +13,8 @@ RSENSE_gain_50k sense_gain_50k 0 50k
 CSENSE_gain_50k sense_gain_50k 0 20p
 VIRAMP_gain_50k iramp_gain_50k 0 0.2
 XOTA_gain_50k vdda_gain_50k 0 sense_gain_50k probe_gain_50k vref_gain_50k foldp_gain_50k foldn_gain_50k vbp_gain_50k vbpc_gain_50k gain_ota
-XDIV_gain_50k vref_gain_50k tap_gain_50k 0 0 gain_divider
+XDIV_gain_50k vref_gain_50k tap_gain_50k 0 0 div2_gain_50k div3_gain_50k div4_gain_50k div5_gain_50k div6_gain_50k div7_gain_50k div8_gain_50k div9_gain_50k gain_divider
+XWELLS_gain_50k tap_gain_50k div2_gain_50k div3_gain_50k div4_gain_50k div5_gain_50k div6_gain_50k div7_gain_50k div8_gain_50k div9_gain_50k 0 divider_wells
 XTRIM_gain_50k vdda_gain_50k 0 low low low low low vdda_gain_50k foldp_gain_50k foldn_gain_50k vbp_gain_50k vbpc_gain_50k trim_dac
 XHOLD_gain_50k vdda_gain_50k 0 vdda_gain_50k vref_gain_50k vth_gain_50k bootswitch
 XCH1_gain_50k vth_gain_50k 0 cap_cmim w=19.3u l=19.3u
@@ -33,7 +36,8 @@ RSENSE_gain_1m sense_gain_1m 0 1meg
 CSENSE_gain_1m sense_gain_1m 0 20p
 VIRAMP_gain_1m iramp_gain_1m 0 0.2
 XOTA_gain_1m vdda_gain_1m 0 sense_gain_1m probe_gain_1m vref_gain_1m foldp_gain_1m foldn_gain_1m vbp_gain_1m vbpc_gain_1m gain_ota
-XDIV_gain_1m vref_gain_1m tap_gain_1m 0 0 gain_divider
+XDIV_gain_1m vref_gain_1m tap_gain_1m 0 0 div2_gain_1m div3_gain_1m div4_gain_1m div5_gain_1m div6_gain_1m div7_gain_1m div8_gain_1m div9_gain_1m gain_divider
+XWELLS_gain_1m tap_gain_1m div2_gain_1m div3_gain_1m div4_gain_1m div5_gain_1m div6_gain_1m div7_gain_1m div8_gain_1m div9_gain_1m 0 divider_wells
 XTRIM_gain_1m vdda_gain_1m 0 low low low low low vdda_gain_1m foldp_gain_1m foldn_gain_1m vbp_gain_1m vbpc_gain_1m trim_dac
 XHOLD_gain_1m vdda_gain_1m 0 vdda_gain_1m vref_gain_1m vth_gain_1m bootswitch
 XCH1_gain_1m vth_gain_1m 0 cap_cmim w=19.3u l=19.3u

@@ -1,28 +1,18 @@
 * BEARD divider n-well leakage
 
+.include $ROOT/spice/divider_wells.sp
+
 * divider with the well diodes of its nodes, and a reference copy without them
 * TOP is forced to ten times V_R at the corner's temperature, and the OTA's input takes no current
 * from TAP, so TOP/TAP is the stage's gain as the string sets it. The sensor does not reach the
 * string, so the share is the same at every sensor.
-BTOP top_source 0 V = 0.3747 * (temper + 273.15) / 300.15
-VTOP top_source top 0
+BTOP top 0 V = 0.3747 * (temper + 273.15) / 300.15
+VTOP top top_wells 0
+VREFERENCE top top_reference 0
 VCLEAR clear 0 0
-Xwells top tap 0 clear gain_divider
-Xreference top tap_reference 0 clear gain_divider
-
-* well diodes of the divider
-* Each string device has its own drawn n-well of 3.14 by 3.62 um, tied to its source, and each node
-* carries the ten wells of the position above it. The kit's n-well to substrate diode stands for them.
-* The wells on TOP are fed by the OTA's output and leave the share alone.
-XWTAP tap 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN2 xwells.n2 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN3 xwells.n3 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN4 xwells.n4 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN5 xwells.n5 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN6 xwells.n6 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN7 xwells.n7 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN8 xwells.n8 0 ddnwpsub w=3.14u l=3.62u mf=10
-XWN9 xwells.n9 0 ddnwpsub w=3.14u l=3.62u mf=10
+Xwells top_wells tap 0 clear w2 w3 w4 w5 w6 w7 w8 w9 gain_divider
+XWELLS tap w2 w3 w4 w5 w6 w7 w8 w9 0 divider_wells
+Xreference top_reference tap_reference 0 clear r2 r3 r4 r5 r6 r7 r8 r9 gain_divider
 
 .control
 set num_threads=1
@@ -36,11 +26,29 @@ op
 let gain_wells = v(top)/v(tap)
 let gain_reference = v(top)/v(tap_reference)
 let shift_ppm = (gain_wells/gain_reference - 1)*1e6
-let string_pa = i(vtop)*1e12
+let string_pa = i(vreference)*1e12
+let wells_pa = (i(vtop) - i(vreference))*1e12
 echo "gain_wells = $&gain_wells"
 echo "gain_reference = $&gain_reference"
 echo "shift_ppm = $&shift_ppm"
 echo "string_pa = $&string_pa"
+echo "wells_pa = $&wells_pa"
+
+* solve again at the other benches' gmin
+* The gain-stage solves run at gmin 1e-14 and the conversions at ngspice's default of 1e-12, and
+* each puts that conductance across the diodes' junctions.
+option gmin=1e-14
+op
+let shift_gmin14_ppm = (v(tap_reference)/v(tap) - 1)*1e6
+let wells_gmin14_pa = (i(vtop) - i(vreference))*1e12
+echo "shift_gmin14_ppm = $&shift_gmin14_ppm"
+echo "wells_gmin14_pa = $&wells_gmin14_pa"
+option gmin=1e-12
+op
+let shift_gmin12_ppm = (v(tap_reference)/v(tap) - 1)*1e6
+let wells_gmin12_pa = (i(vtop) - i(vreference))*1e12
+echo "shift_gmin12_ppm = $&shift_gmin12_ppm"
+echo "wells_gmin12_pa = $&wells_gmin12_pa"
 rusage time
 .endc
 .end

@@ -324,18 +324,55 @@ def next_row(layout):
 # ---------------------------------------------------------------------------------------------
 # gain divider
 
+def diode_well(cell, part, x, y, lower, upper, fingers=5, w=3.0, l=0.5):
+    """Parallel string devices on shared diffusion in one n-well tied to their source. Returns the well's right edge."""
+    well_tap_column(cell, part, x, y, y + w, upper)
+    device_x = x + 0.36 + 0.55
+    pitch = l + 0.38
+    end = device_x + 0.68 + fingers * l + (fingers - 1) * 0.38
+    box(cell, "activ", device_x, y, end, y + w)
+    box(cell, "psd", device_x - 0.3, y - 0.3, end + 0.3, y + w + 0.3)
+
+    # gates joined by a poly bar above the channel
+    bar_y = y + w + 0.3
+    for finger in range(fingers):
+        left = device_x + 0.34 + finger * pitch
+        box(cell, "gatpoly", left, y - 0.18, left + l, bar_y)
+
+    # Source columns fall to a strap below the channel, drain columns rise over the bar to a strap above
+    strap_low, strap_high = y - 0.55, y + w + 0.72
+    columns = [device_x + 0.34 + index * pitch - 0.19 for index in range(fingers + 1)]
+    sources, drains = columns[0::2], columns[1::2]
+    box(cell, "gatpoly", device_x + 0.34, bar_y - 0.15, max(device_x + 0.34 + fingers * pitch - 0.38, drains[-1] + 0.15),
+        bar_y + 0.15)
+    for index, column in enumerate(columns):
+        top = contact_column(cell, column, y, y + w)
+        if index % 2 == 0:
+            box(cell, "metal1", column - METAL1_WIDTH / 2, strap_low, column + METAL1_WIDTH / 2, y + 0.3)
+        else:
+            square(cell, "cont", column, bar_y, CONTACT)
+            box(cell, "metal1", column - METAL1_WIDTH / 2, top - 0.3, column + METAL1_WIDTH / 2, strap_high + 0.26)
+    # Extend both straps past their end columns, so that each via has its Metal1 endcap
+    box(cell, "metal1", sources[0] - 0.2, strap_low, sources[-1] + 0.2, strap_low + 0.26)
+    box(cell, "metal1", drains[0] - 0.2, strap_high, drains[-1] + 0.2, strap_high + 0.26)
+    via1(cell, sources[0], strap_low + 0.13)
+    part.stubs.append((upper, sources[0], strap_low + 0.13))
+    middle = drains[len(drains) // 2]
+    via1(cell, middle, strap_high + 0.13)
+    part.stubs.append((lower, middle, strap_high + 0.13))
+
+    box(cell, "nwell", x - 0.24, y - 0.31, end + 0.31, y + w + 0.31)
+    part.grow(x - 0.24, strap_low, end + 0.31, strap_high + 0.26)
+    return end + 0.31
+
+
 def diode_row(cell, y, positions, nodes):
-    """One row of string devices, each in its own n-well tied to its source. Returns the row's part."""
+    """One row of string wells, one a position in the order given. Returns the row's part."""
     part = Part()
-    x, w, l = 0.0, 3.0, 1.0
+    x = 0.0
     for number in positions:
-        lower, upper = nodes[number - 1], nodes[number]
-        well_tap_column(cell, part, x, y, y + w, upper)
-        device_x = x + 0.36 + 0.55
-        end = mos(cell, part, device_x, y, w, l, (lower, lower, upper), pmos=True)
-        box(cell, "nwell", x - 0.24, y - 0.31, end + 0.31, y + w + 0.31)
-        part.grow(x - 0.24, y - 0.31, end + 0.31, y + w + 0.31)
-        x = end + 0.31 + 2.0 + 0.24
+        right = diode_well(cell, part, x, y, nodes[number - 1], nodes[number])
+        x = right + 2.0 + 0.24
 
     # Tie the substrate under the row to VSS, so that the wells' junctions see a driven node
     substrate_tap(cell, part, -1.5, x - 2.0, y - 1.3, "VSS")
@@ -345,7 +382,8 @@ def diode_row(cell, y, positions, nodes):
 def gain_divider():
     nodes = ["VSS", "TAP"] + [f"n{index}" for index in range(2, 10)] + ["TOP"]
     # Keep every channel's tracks in string order, so that wiring couples neighbouring nodes only
-    layout = Layout("gain_divider", ["TOP", "TAP", "VSS", "CLEAR"], order=nodes + ["CLEAR"])
+    ports = ["TOP", "TAP", "VSS", "CLEAR"] + nodes[2:10]
+    layout = Layout("gain_divider", ports, order=nodes + ["CLEAR"])
     cell = layout.cell
 
     # clamp switches
@@ -353,14 +391,10 @@ def gain_divider():
     clamps = [(0.3, 1.0, ("TAP", "CLEAR", "VSS")), (1.0, 1.0, ("TOP", "CLEAR", "VSS"))]
     layout.channel(row(layout, 0.0, clamps, "nmos", "VSS", thick=True), order=["TAP", "VSS", "CLEAR", "TOP"])
 
-    # Interleave the ten devices of each position over four rows, so that every position spans the string
+    # two wells a position, mirrored about the row's centre
     base = [9, 7, 5, 3, 1, 2, 4, 6, 8, 10]
-    shifted = base[5:] + base[:5]
-    channel = None
-    for pattern in (base, shifted, base[::-1], shifted[::-1]):
-        positions = (pattern * 3)[:25]
-        y = next_row(layout) + 1.3 + 0.6
-        channel = layout.channel(diode_row(cell, y, positions, nodes))
+    y = next_row(layout) + 1.3 + 0.6
+    channel = layout.channel(diode_row(cell, y, base + base[::-1], nodes))
 
     # one compensation capacitor across each position, in string order
     caps = Part()
@@ -409,7 +443,7 @@ def gain_ota():
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
 
     # divider current return at V_SG = 0
-    sources += [(3.0, 1.0, ("OUT", "VDDA", "VDDA")) for _ in range(24)] + [(1.5, 1.0, ("OUT", "VDDA", "VDDA"))]
+    sources += [(3.0, 0.5, ("OUT", "VDDA", "VDDA")) for _ in range(23)] + [(1.5, 0.5, ("OUT", "VDDA", "VDDA"))]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

@@ -25,36 +25,35 @@ XSb3 src_b3 VBP src_b2 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 
 * divider current return
-* The divider draws its own subthreshold current from OUT, a few picoamperes cold and about 6 nA at
+* The divider draws its own subthreshold current from OUT, a few picoamperes cold and about 9 nA at
 * fast_hot and 1M, and the pair would supply it as an offset that grows with R. These devices put it
-* back into OUT at V_SG = 0. One 3u/1u unit moves V_th/V_R at 1M and fast_hot by about 0.9 %, so
-* 24 units and a narrower fine step come closest to the ten-device string. Cold, where the ratio
-* to the string rises to 2, both currents are picoamperes.
-XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same size as a divider device, so it tracks process and temperature
-XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR4 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR5 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR6 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR7 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR8 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR9 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR10 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR11 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR12 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR14 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR15 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR16 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR17 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR18 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR19 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR20 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR21 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR22 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR23 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR24 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=1u $ same as XR1
-XR25 OUT VDDA VDDA VDDA sg13_lv_pmos w=1.5u l=1u $ fine step, about half a unit
+* back into OUT at V_SG = 0. Each 3u/0.5u unit returns about a 23rd of the string's current at
+* fast_hot, so 23 units and a half unit keep the share the 3u/1u string had with its 24.5 units.
+* Cold, where the ratio to the string rises to 2, both currents are picoamperes.
+XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same size as a divider device, so it tracks process and temperature
+XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR4 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR5 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR6 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR7 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR8 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR9 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR10 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR11 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR12 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR13 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR14 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR15 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR16 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR17 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR18 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR19 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR20 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR21 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR22 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR23 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
+XR24 OUT VDDA VDDA VDDA sg13_lv_pmos w=1.5u l=0.5u $ fine step, about half a unit
 
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
