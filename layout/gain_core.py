@@ -22,10 +22,10 @@ ROW_GAP = 0.6
 TAP_GAP = 0.8
 
 # Sides of the divider's capacitors in um, position 1 (TAP to VSS) first
-# Each side is matched to the extracted wiring, so that the capacitive share of every node at
-# release equals its diode share.
-CAPACITOR_SIDES = (14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 19.09)
-BALANCE_SIDES = {"n3": 1.53, "n4": 2.34, "n5": 3.26, "n6": 4.31, "n7": 5.7, "n8": 7.89}
+# Each side is matched to the extracted wiring and the wells' junction capacitance, so that the capacitive
+# share of every node at release equals its diode share.
+CAPACITOR_SIDES = (14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 14.0, 21.57)
+BALANCE_SIDES = {"n2": 2.24, "n3": 3.11, "n4": 3.97, "n5": 4.94, "n6": 6.15, "n7": 7.74, "n8": 10.43}
 
 
 def snap(value):
@@ -177,6 +177,9 @@ def cap_cmim(cell, part, x, y, w, l, top_net, bottom_net):
     if plate_x1 - plate_x0 < 2.6 or plate_y1 - plate_y0 < 2.6:
         plate_x0, plate_x1 = min(plate_x0, strap_x), max(plate_x1, strap_x + 1.64)
         plate_y0, plate_y1 = min(plate_y0, y), max(plate_y1, plate_y0 + 1.64)
+
+    # Cover the strap's whole width where it passes the Vmim array's edge, so that no notch is left
+    plate_x1 = max(plate_x1, strap_x + 1.64)
     box(cell, "topmetal1", plate_x0, plate_y0, plate_x1, plate_y1)
 
     # top plate strap out to its own Metal5 island

@@ -133,20 +133,21 @@ XCC6 n6 n5 cap_cmim w=14u l=14u $ same as XCC1
 XCC7 n7 n6 cap_cmim w=14u l=14u $ same as XCC1
 XCC8 n8 n7 cap_cmim w=14u l=14u $ same as XCC1
 XCC9 n9 n8 cap_cmim w=14u l=14u $ same as XCC1
-XCC10 TOP n9 cap_cmim w=19.09u l=19.09u $ 0.3 pF and the balance of n9, 0.25 pF
+XCC10 TOP n9 cap_cmim w=21.57u l=21.57u $ 0.3 pF and the balance of n9, 0.4 pF
 
 * balance capacitors
-* Each node's n-wells and wiring load it to VSS, so at CLEAR's release the capacitors alone would
-* put the string's middle about 35 % below its diode share, and it would then relax at the string's
-* own time constant. A capacitor from node k to TOP that carries k/(10 - k) times the node's
-* extracted load to VSS puts every node at its diode share from the start. n2 needs under 1 fF
-* and gets none.
-XCB3 TOP n3 cap_cmim w=1.53u l=1.53u $ 4 fF
-XCB4 TOP n4 cap_cmim w=2.34u l=2.34u $ 9 fF
-XCB5 TOP n5 cap_cmim w=3.26u l=3.26u $ 17 fF
-XCB6 TOP n6 cap_cmim w=4.31u l=4.31u $ 29 fF
-XCB7 TOP n7 cap_cmim w=5.7u l=5.7u $ 50 fF
-XCB8 TOP n8 cap_cmim w=7.89u l=7.89u $ 95 fF
+* Each node's two n-wells and its wiring load it to VSS, so at CLEAR's release the capacitors alone
+* would put the string's middle below its diode share, and it would then relax at the string's own
+* time constant. A capacitor from each node to TOP, sized from the extracted couplings and the wells'
+* junction capacitance, puts every node at its diode share from the start. The tap's 7 fF share is
+* left out because the OTA's input gate on it is not in that fit.
+XCB2 TOP n2 cap_cmim w=2.24u l=2.24u $ 8 fF
+XCB3 TOP n3 cap_cmim w=3.11u l=3.11u $ 15 fF
+XCB4 TOP n4 cap_cmim w=3.97u l=3.97u $ 24 fF
+XCB5 TOP n5 cap_cmim w=4.94u l=4.94u $ 37 fF
+XCB6 TOP n6 cap_cmim w=6.15u l=6.15u $ 58 fF
+XCB7 TOP n7 cap_cmim w=7.74u l=7.74u $ 91 fF
+XCB8 TOP n8 cap_cmim w=10.43u l=10.43u $ 164 fF
 
 * clamp for power-up
 * CLEAR holds TAP and TOP at VSS while the bias starts, so the kick that the tail's rise couples
