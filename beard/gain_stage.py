@@ -55,7 +55,6 @@ def stage_deck(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
     return f"""* gain stage offset
 .include {header}
 .include {netlist}
-.include {spice.ROOT / "spice/divider_wells.sp"}
 
 * supply and bias
 Vsupply supply 0 {vdd}
@@ -69,7 +68,6 @@ Vramp IRAMP 0 0.3
 Xota VDDA 0 SENSE TAP OUT FOLDP FOLDN VBP VBPC gain_ota
 Xdivider OUT TAP 0 0 D2 D3 D4 D5 D6 D7 D8 D9 gain_divider
 Xtrim VDDA 0 T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
-Xwells TAP D2 D3 D4 D5 D6 D7 D8 D9 0 divider_wells
 
 * hold switch closed onto C_h
 * The bootswitch's boost nodes float at DC and stopped the operating point from converging at 0 C,

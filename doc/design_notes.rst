@@ -439,3 +439,12 @@ A shorted electrode reads as an open one
 ----------------------------------------
 
 With a 1 ohm sensor the whole converter does not raise UNDR. In the short the gain stage's output sits at 0.90 V at tt, far above ten times V(SENSE), and RAMP stops at 0.70 V, where the ramp mirror's output stack runs out of headroom. The comparator therefore never trips, pulse 1 runs on, and the conversion would end with OVR after 4095 clocks, as for an open sensor (scratch run of the conversion deck from a supply ramp at tt with the bench's 64 WAKE clocks, gain core extracted and the other blocks schematic, stopped at 700 us with RAMP1 still running). The model's V_th follows ten times V(SENSE) into the short, so the ``logic`` bench's shorted sensor raises UNDR there but not on transistors. No repair has been made. A limit on the bias current in the short would lower V_th only if the gain stage then follows its input near VSS, which has not been shown.
+
+Shared divider wells
+--------------------
+
+Ten separate wells a position left the divider's well leakage at 2854 ppm of V_th/V_R at tt and 70 C. The devices of one position share their source, so they can share a well. Each position is now ten 3u/0.5u devices in two wells of five, 6.16 by 3.62 um each, with the two wells of a position mirrored about the row's centre. In scratch decks (schematic string with the kit's diode on each node, TOP forced to ten times V_R) one well of ten 3u/0.5u devices a position gave 414 ppm at tt and 70 C and 106 ppm at fast_hot, and the two mirrored wells 542 and 139 ppm. The mirrored pair was kept, because the string stays interdigitated and both meet a tenth of the drift row. With the drawn divider the wells raise V_th/V_R by 568 ppm at tt and 70 C, 144 ppm at fast_hot, 13 ppm at tt and 27 C and 42 ppm at tt and 0 C. The string draws 2.35 nA at tt and 70 C and 9.23 nA at fast_hot (``make wells``, divider extracted). The slow_cold operating point still falls back to a transient one and gives no figure. Neither a start from each node's share, vntol 1e-9 with itl1 5000, nor abstol 1e-16 made Newton, gmin or source stepping converge there (scratch runs of the same bench).
+
+The internal nodes are now ports of the divider, and the kit's n-well diode of each well sits on them in a separate subcircuit, because the extraction has no well junction. ngspice puts its gmin across each junction of these diodes. At tt and 0 C the diodes then draw 0.037 pA at gmin 1e-14 and 7.7 pA at the default 1e-12, against 0.005 pA at 1e-20 and a string of 44 pA, and the shift of V_th/V_R becomes 582 ppm and 6.6 % instead of 42 ppm. At tt and 27 C the default gmin still gives 1.3 % (``make wells``, divider extracted). The conversion decks run at the default gmin, so the diodes are only in the benches that solve at gmin 1e-14 or less without a conversion behind them: the stability and gain loop benches, the leakage bench and the wells bench. The gain-stage solves that start a conversion leave them out too, so that C_h starts where the conversion's own string settles.
+
+The balance capacitors were fitted again to the extracted couplings of the new drawing and to the wells' junction capacitance, about 29 fF a node from the kit's diode model. They now run from 8 fF on n2 to 164 fF on n8, and the capacitor from n9 to TOP grew to 21.57 um a side. The current return in the OTA is 23 units of 3u/0.5u and a 1.5u/0.5u fine step. At fast_hot and 70 C one 3u/0.5u unit carries 418 pA at V_SD = 0.89 V against 240 pA for a 3u/1u unit, and the string 9.23 nA against 5.53 nA, so that count keeps the return's share of the string where the 24.5 units of 3u/1u put it (scratch deck, schematic). V_th/V_R at 1M and fast_hot was not simulated again. The gain loop's margin is 86.4, 88.5 and 88.3 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, with the diodes).
