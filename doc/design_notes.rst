@@ -447,4 +447,4 @@ Ten separate wells a position left the divider's well leakage at 2854 ppm of V_t
 
 The internal nodes are now ports of the divider, and the kit's n-well diode of each well sits on them in a separate subcircuit, because the extraction has no well junction. ngspice puts its gmin across each junction of these diodes. At tt and 0 C the diodes then draw 0.037 pA at gmin 1e-14 and 7.7 pA at the default 1e-12, against 0.005 pA at 1e-20 and a string of 44 pA, and the shift of V_th/V_R becomes 582 ppm and 6.6 % instead of 42 ppm. At tt and 27 C the default gmin still gives 1.3 % (``make wells``, divider extracted). The conversion decks run at the default gmin, so the diodes are only in the benches that solve at gmin 1e-14 or less without a conversion behind them: the stability and gain loop benches, the leakage bench and the wells bench. The gain-stage solves that start a conversion leave them out too, so that C_h starts where the conversion's own string settles.
 
-The balance capacitors were fitted again to the extracted couplings of the new drawing and to the wells' junction capacitance, about 29 fF a node from the kit's diode model. They now run from 8 fF on n2 to 164 fF on n8, and the capacitor from n9 to TOP grew to 21.57 um a side. The current return in the OTA is 23 units of 3u/0.5u and a 1.5u/0.5u fine step. At fast_hot and 70 C one 3u/0.5u unit carries 418 pA at V_SD = 0.89 V against 240 pA for a 3u/1u unit, and the string 9.23 nA against 5.53 nA, so that count keeps the return's share of the string where the 24.5 units of 3u/1u put it (scratch deck, schematic). V_th/V_R at 1M and fast_hot was not simulated again. The gain loop's margin is 86.4, 88.5 and 88.3 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, with the diodes).
+The balance capacitors were fitted again to the extracted couplings of the new drawing and to the wells' junction capacitance, about 29 fF a node from the kit's diode model. They now run from 8 fF on n2 to 164 fF on n8, and the capacitor from n9 to TOP grew to 21.57 um a side. The current return in the OTA is 23 units of 3u/0.5u and a 1.5u/0.5u fine step. At fast_hot and 70 C one 3u/0.5u unit carries 418 pA at V_SD = 0.89 V against 240 pA for a 3u/1u unit, and the string 9.23 nA against 5.53 nA, so that count keeps the return's share of the string where the 24.5 units of 3u/1u put it (scratch deck, schematic). The stability bench's operating points give VREF/V(SENSE) of 10.0267 at 50k and 10.0628 at 1M at fast_hot, 0.36 % apart, where the 3u/1u string with its return gave 10.022 and 10.035, and 10.0192 and 10.0193 at tt (``stability`` bench, gain core extracted), so the return's fine step still has to be set again. The gain loop's margin is 86.4, 88.5 and 88.3 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, with the diodes).
