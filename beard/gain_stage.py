@@ -66,7 +66,7 @@ Vramp IRAMP 0 0.3
 
 * gain stage
 Xota VDDA 0 SENSE TAP OUT FOLDP FOLDN VBP VBPC gain_ota
-Xdivider OUT TAP 0 0 gain_divider
+Xdivider OUT TAP 0 0 D2 D3 D4 D5 D6 D7 D8 D9 gain_divider
 Xtrim VDDA 0 T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 
 * hold switch closed onto C_h

@@ -8,7 +8,7 @@ XSTEER VDDA VSS IRAMP RAMP RAMP_EN steer
 
 * gain of ten and its trim
 XOTA VDDA VSS SENSE TAP VREF FOLDP FOLDN VBP VBPC gain_ota
-XDIV VREF TAP VSS CLEAR gain_divider
+XDIV VREF TAP VSS CLEAR DIV2 DIV3 DIV4 DIV5 DIV6 DIV7 DIV8 DIV9 gain_divider
 XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
 
 * threshold hold
