@@ -111,7 +111,7 @@ def track_deck(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
 * front end
 * ngspice draws mismatch in netlist order, so Xafe must stay the first instance here and in the
 * conversion deck. Anything placed ahead of it gives the sample another circuit.
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw short beard_afe
 
 * supply and sensor as in the conversion deck
 Vsupply supply 0 {vdd}

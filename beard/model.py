@@ -74,7 +74,7 @@ def front_end_deck(resistance, vdd, threshold, nodes, relaxed, held):
 .include {spice.ROOT / "spice/beard_afe.sp"}
 
 * front end, first instance as in the conversion deck
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw short beard_afe
 
 * supply and sensor
 Vsupply supply 0 {vdd}

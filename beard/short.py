@@ -1,4 +1,4 @@
-"""Supply current into a shorted electrode, and the bias after the short goes."""
+"""Supply current into a shorted electrode, the detector's output, and the bias after the short goes."""
 import os
 import pathlib
 import re
@@ -10,11 +10,14 @@ from beard.measure import MeasureError, average, edges, finite_numbers, printed_
 RECORD_FILE = "short.txt"
 POST_LOG = "post.log"
 WINDOW_S = (0.79e-3, 0.99e-3)
+SETTLED_S = 0.2e-3
+CONTACT_LEVEL = 0.1
 RELEASE_LEVEL = 1.1
 RECORD_S = 1.4e-3
 FAILED = 1e9
-COLUMNS = ("supply", "current", "sense", "vth", "vbp", "control")
-FIGURES = ("supply_ua", "sense_mv", "vth_mv", "recovery_us")
+COLUMNS = ("supply", "current", "sense", "vth", "vbp", "control", "short", "vdda")
+FIGURES = ("supply_ua", "sense_mv", "vth_mv", "recovery_us", "short_before", "short_during", "short_after")
+EDGE_FIGURES = ("short_rise_us", "short_fall_us")
 REFERENCE_SENSOR = "50k"
 SENSORS = ("50k", "1meg")
 SHORTS = (1.0, 1e3, 1e15)
@@ -47,18 +50,56 @@ def read_record(path):
     return times, waves
 
 
+def detector(times, waves, contact_s, release_s):
+    """SHORT as a share of VDDA before, during and after the short, and its edge times in us.
+
+    The levels are the highest share from the settled bias to the contact, the share at the end of
+    the window, and the highest share from 0.2 ms after the release to the end. An edge that never
+    comes is left out, so that a run without a short gives levels alone.
+    """
+    # Take SHORT as a share of VDDA once the supply has settled
+    first = next((index for index, time in enumerate(times) if time >= SETTLED_S), None)
+    if first is None or not all(supply > 0.0 for supply in waves["vdda"][first:]):
+        raise MeasureError("VDDA is not up from the settled bias to the end of the record")
+    times = times[first:]
+    share = [level / supply for level, supply in zip(waves["short"][first:], waves["vdda"][first:])]
+
+    at_end = max(index for index, time in enumerate(times) if time <= WINDOW_S[1])
+    before = [value for time, value in zip(times, share) if time < contact_s]
+    after = [value for time, value in zip(times, share) if time >= release_s + SETTLED_S]
+    if not before or not after:
+        raise MeasureError("the record holds no settled SHORT before the contact or after the release")
+    figures = {"short_before": max(before), "short_during": share[at_end], "short_after": max(after)}
+
+    # Time each edge of SHORT at half of VDDA
+    rises = edges(times, share, 0.5, True)
+    rises = [time for time in rises if contact_s <= time < release_s]
+    if rises:
+        figures["short_rise_us"] = (rises[0] - contact_s) * 1e6
+        falls = [time for time in edges(times, share, 0.5, False) if time >= release_s]
+        if falls:
+            figures["short_fall_us"] = (falls[0] - release_s) * 1e6
+    return figures
+
+
 def judge(times, waves, temperature_c):
-    """Supply current, SENSE and V_th in the short, and the bias recovery after the release."""
+    """Supply current, SENSE and V_th in the short, the detector, and the bias recovery after the release."""
     supply = average(times, waves["supply"], *WINDOW_S)
     at_end = max(index for index, time in enumerate(times) if time <= WINDOW_S[1])
     figures = {"supply_ua": supply * 1e6,
                "sense_mv": waves["sense"][at_end] * 1e3,
                "vth_mv": waves["vth"][at_end] * 1e3}
 
-    # Time the recovery from the point where the short starts to open
+    # Find where the short starts to close and to open
+    contacts = edges(times, waves["control"], CONTACT_LEVEL, True)
     releases = edges(times, waves["control"], RELEASE_LEVEL, False)
+    if not contacts:
+        raise MeasureError("the short is never applied")
     if not releases:
         raise MeasureError("the short is never released")
+    figures.update(detector(times, waves, contacts[0], releases[0]))
+
+    # Time the recovery from the point where the short starts to open
     start = next(index for index, time in enumerate(times) if time >= releases[0])
     settled_us, reason = startup.judge(times[start:], waves["current"][start:], waves["sense"][start:],
                                        temperature_c)
@@ -84,7 +125,11 @@ def summary(folder):
         if found is None:
             raise MeasureError(f"{log.parent.name} names no corner, rsense and rshort")
         corner, rsense, rshort = found.groups()
-        runs[(corner, rsense, ohms(rshort))] = printed_once(log.read_text(), FIGURES, str(log))
+        text = log.read_text()
+        figures = printed_once(text, FIGURES, str(log))
+        if ohms(rshort) < OPEN_OHMS:
+            figures.update(printed_once(text, EDGE_FIGURES, str(log)))
+        runs[(corner, rsense, ohms(rshort))] = figures
     if not runs:
         raise MeasureError(f"{folder} holds no run")
 
@@ -98,16 +143,20 @@ def summary(folder):
     # Take each corner's reference from its 50k run without a short
     references = {corner: figures["supply_ua"] for (corner, rsense, rshort), figures in runs.items()
                   if rsense == REFERENCE_SENSOR and rshort >= OPEN_OHMS}
-    lines = ["| corner | sensor | short, ohm | supply, uA | twice 50k, uA | ratio to 50k | SENSE, mV | V_th, mV | recovery, us |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | sensor | short, ohm | supply, uA | twice 50k, uA | ratio to 50k | SENSE, mV | V_th, mV | recovery, us "
+             "| SHORT before, during, after, of VDDA | SHORT rise, fall, us |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, rsense, rshort), figures in sorted(runs.items()):
         if corner not in references:
             raise MeasureError(f"{corner} has no 50k reference run")
         reference = references[corner]
         short = "none" if rshort >= OPEN_OHMS else f"{rshort:g}"
+        levels = f"{figures['short_before']:.3f}, {figures['short_during']:.3f}, {figures['short_after']:.3f}"
+        timing = (f"{figures['short_rise_us']:.3f}, {figures['short_fall_us']:.3f}"
+                  if rshort < OPEN_OHMS else "none")
         lines.append(f"| {corner} | {rsense} | {short} | {figures['supply_ua']:.3f} | {2.0 * reference:.3f} | "
                      f"{figures['supply_ua'] / reference:.2f} | {figures['sense_mv']:.4g} | "
-                     f"{figures['vth_mv']:.4g} | {figures['recovery_us']:.1f} |")
+                     f"{figures['vth_mv']:.4g} | {figures['recovery_us']:.1f} | {levels} | {timing} |")
     return "\n".join(lines)
 
 
@@ -137,8 +186,11 @@ def main():
     if reason is not None:
         print(f"short: bias after the release FAILED: {reason}")
         figures["recovery_us"] = FAILED
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+    for name in FIGURES + EDGE_FIGURES:
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
+        else:
+            print(f"short: no {name}, SHORT has no such edge in this run")
     return 0
 
 

@@ -3,7 +3,7 @@
 * converter
 * ngspice draws mismatch in netlist order. Xafe stays the first instance, as in the threshold and trim
 * solves, so that a mismatch sample is the same circuit in all of them. The kit buffers draw after it.
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw short beard_afe
 
 * supplies through their source resistance
 Vsupply supply 0 {vdd}

@@ -2,7 +2,7 @@
 
 * front end
 .include $ROOT/spice/beard_afe.sp
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp short beard_afe
 
 * supply ramp through the source resistance
 .param rsense=1meg

@@ -2,7 +2,7 @@
 
 * front end
 .include $ROOT/spice/beard_afe.sp
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp short beard_afe
 
 * supply ramp through the source resistance
 VSUPPLY supply 0 PWL(0 0 10u {vdd})
@@ -15,10 +15,11 @@ CSENSE sense 0 20p
 
 * electrode short
 * The short is a test fixture outside the converter, so an ngspice switch models it: about
-* 1 ohm closed in series with rshort, 1e13 ohm open, and a smooth change over the 1 us edge
-* of its control at 1 ms. With rshort at 1e15 ohm there is no short, which gives the reference.
+* 1 ohm closed in series with rshort, 1e13 ohm open, and a smooth change over the 1 us edges
+* of its control at 0.4 ms and 1 ms. With rshort at 1e15 ohm there is no short, which gives
+* the reference.
 .model contact sw vt=0.6 vh=-0.5 ron=1 roff=1e13
-VSHORT shortcontrol 0 PWL(0 1.2 1m 1.2 1.001m 0)
+VSHORT shortcontrol 0 PWL(0 0 0.4m 0 0.401m 1.2 1m 1.2 1.001m 0)
 SSHORT sense shorted shortcontrol 0 contact
 RSHORT shorted 0 {rshort}
 
@@ -50,14 +51,14 @@ Rt5 vdda t5 1k
 set num_threads=1
 set numdgt=15
 
-* ramp the supply, hold the short until 1 ms, then release it
+* ramp the supply, short the electrode from 0.4 ms to 1 ms
 * The step is held to 0.5 us, because with a 2 us step the run at slow_cold and 1 kOhm stopped
 * on NG with a timestep too small during the supply ramp.
-save v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol) i(vsupply)
+save v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol) i(vsupply) v(short) v(vdda)
 tran 0.1u 1.4m 0 0.5u
 let supply = -i(vsupply)
 let current = v(sense)/@rsense[resistance]
-wrdata short.txt supply current v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol)
+wrdata short.txt supply current v(sense) v(xafe.vth) v(xafe.vbp) v(shortcontrol) v(short) v(vdda)
 rusage time
 .endc
 .end

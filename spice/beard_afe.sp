@@ -1,6 +1,6 @@
 * BEARD analog front end
 .subckt beard_afe VDDA VSS SENSE RAMP_EN RESET SHARE SHARE_RESET HOLD PRECHARGE DRIVE CLEAR
-+ T0 T1 T2 T3 T4 T5 COMP
++ T0 T1 T2 T3 T4 T5 COMP SHORT
 
 * bias and ramp current
 XBIAS VDDA VSS SENSE IRAMP VBP VBPC betamult
@@ -46,6 +46,9 @@ XPRE VDDA VSS PRECHARGE BUFOUT RAMP bootswitch
 
 * comparator
 XCMP VDDA VSS RAMP VTH COMP VBP VBPC comparator
+
+* shorted electrode
+XSHORT VDDA VSS VBP SHORT short_detect
 
 * wire load
 CWRAMP RAMP VSS 20f
