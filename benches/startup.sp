@@ -27,8 +27,8 @@ XLOAD1M vdda vss vbp1m vbpc1m biasload
 
 * bias load of the converter
 * The copies outside the beta multiplier, string by string: gain_ota 1, 4 and 4 units,
-* trim_dac 16, comparator 1 and 2, buffer 2, 2, 2 and 4, so 38 unit gates on VBP and 10
-* cascode gates on VBPC.
+* trim_dac 16, comparator 1 and 2, buffer 2, 2, 2 and 4, and the shorted-electrode detector
+* itself with 16, so 54 unit gates on VBP and 10 cascode gates on VBPC.
 .subckt biasload VDDA VSS VBP VBPC
 XOTATAIL VDDA VSS VBP VBPC string1
 XOTASOURCEA VDDA VSS VBP VBPC string4
@@ -40,6 +40,7 @@ XBUFTAIL VDDA VSS VBP VBPC string2
 XBUFOUTA VDDA VSS VBP VBPC string2
 XBUFOUTB VDDA VSS VBP VBPC string2
 XBUFREPLICA VDDA VSS VBP VBPC string4
+XSHORT VDDA VSS VBP short short_detect
 CVBP VBP VSS 20f
 CVBPC VBPC VSS 20f
 .ends biasload
