@@ -439,3 +439,12 @@ A shorted electrode reads as an open one
 ----------------------------------------
 
 With a 1 ohm sensor the whole converter does not raise UNDR. In the short the gain stage's output sits at 0.90 V at tt, far above ten times V(SENSE), and RAMP stops at 0.70 V, where the ramp mirror's output stack runs out of headroom. The comparator therefore never trips, pulse 1 runs on, and the conversion would end with OVR after 4095 clocks, as for an open sensor (scratch run of the conversion deck from a supply ramp at tt with the bench's 64 WAKE clocks, gain core extracted and the other blocks schematic, stopped at 700 us with RAMP1 still running). The model's V_th follows ten times V(SENSE) into the short, so the ``logic`` bench's shorted sensor raises UNDR there but not on transistors. No repair has been made. A limit on the bias current in the short would lower V_th only if the gain stage then follows its input near VSS, which has not been shown.
+
+Shorted-electrode detector
+--------------------------
+
+The front end now raises SHORT, for the controller's UNDR, when VBP collapses. A copy of I/16, sixteen bias units in series, works against an lv NMOS sink of 0.15u/80u with its gate on VDDA, and two thick-oxide inverters follow the node between them. The sink carries 0.22 to 0.27 uA at 0.6 V over tt, slow_cold, fast_hot and ff_low_supply, against 0.58 to 1.04 uA from the copy with VBP at 30 mV (scratch operating point of the devices alone). In a short VBP sits at 13 to 35 mV, so the copy outruns the sink at every corner.
+
+In the ``short`` bench, which now applies the short at 0.4 ms to a running bias and releases it at 1 ms, SHORT rises 0.64 to 0.90 us after the contact at 50k and 2.6 to 3.1 us at 1M, and falls 1.5 to 1.9 us after the release at both sensors, at tt, slow_cold and fast_hot with 1 ohm and 1 kOhm. Without a short SHORT stays under 1e-7 of VDDA at 50k and 1M from 0.2 ms to the end (``make short``, gain core extracted and the other blocks schematic). The ``short_trip`` bench gives SHORT high at 5k at every corner and at 10k at slow_cold and fast_hot, and low from 10k up at tt and from 20k up at every corner, where the detector's node sits under a quarter of VDDA (same view).
+
+The detector adds 54 nA to the 50k supply at tt, 41 nA at slow_cold and 116 nA at fast_hot, and 79 nA at fast_hot and 1M, where the sink's gate tunnelling of about 40 nA is the larger part. A thick-oxide sink would avoid that current, but its saturation current spreads by about four times over the corners (0.3u/40u, 49 to 191 nA), which would put the trip near 25k at slow_cold. The whole converter at tt gives CODE 46, 91 and 182 with the detector, as without it. The widths at 50k, 100k and 200k grow by 0.018, 0.025 and 0.032 %, the linearity error reads 0.068 % against 0.081 %, and the 50k power 6.071 uW against 6.006 uW (``convert`` bench on both circuits, gain core extracted and the other blocks schematic).

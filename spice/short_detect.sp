@@ -20,11 +20,14 @@ XC15 copy15 VBP copy14 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 XC16 detect VBP copy15 VDDA sg13_lv_pmos w=2u l=4u $ series unit
 
 * current limit
-XSINK detect VDDA VSS VSS sg13_lv_nmos w=0.15u l=80u $ 0.22 to 0.27 uA over the corners, between I/16 at 25k and the copy with VBP collapsed
+* The sink holds detect under a quarter of VDDA from 20k up. When a short pulls VBP down, the
+* copy outruns the sink and detect rises to VDDA. A thin-oxide sink is used for its narrow
+* spread over supply and corner, at the price of its gate current, about 40 nA at fast_hot.
+XSINK detect VDDA VSS VSS sg13_lv_nmos w=0.15u l=80u $ 0.22 to 0.27 uA over the corners, twice I/16 at 25k and under half the collapsed copy
 
 * output inverters
-XI1P detect_bar detect VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ thick oxide, no gate current from VDDA
-XI1N detect_bar detect VSS VSS sg13_hv_nmos w=0.3u l=1u $ thick oxide
+XI1P detect_bar detect VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ thick oxide, long to keep the crowbar small while detect passes mid-rail
+XI1N detect_bar detect VSS VSS sg13_hv_nmos w=0.3u l=1u $ thick oxide, threshold near 0.6 V
 XI2P SHORT detect_bar VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u $ drives the synchroniser flop
 XI2N SHORT detect_bar VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum
 
