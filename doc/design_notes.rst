@@ -448,3 +448,12 @@ Ten separate wells a position left the divider's well leakage at 2854 ppm of V_t
 The internal nodes are now ports of the divider, and the kit's n-well diode of each well sits on them in a separate subcircuit, because the extraction has no well junction. ngspice puts its gmin across each junction of these diodes. At tt and 0 C the diodes then draw 0.037 pA at gmin 1e-14 and 7.7 pA at the default 1e-12, against 0.005 pA at 1e-20 and a string of 44 pA, and the shift of V_th/V_R becomes 582 ppm and 6.6 % instead of 42 ppm. At tt and 27 C the default gmin still gives 1.3 % (``make wells``, divider extracted). The conversion decks run at the default gmin, so the diodes are only in the benches that solve at gmin 1e-14 or less without a conversion behind them: the stability and gain loop benches, the leakage bench and the wells bench. The gain-stage solves that start a conversion leave them out too, so that C_h starts where the conversion's own string settles.
 
 The balance capacitors were fitted again to the extracted couplings of the new drawing and to the wells' junction capacitance, about 29 fF a node from the kit's diode model. They now run from 8 fF on n2 to 164 fF on n8, and the capacitor from n9 to TOP grew to 21.57 um a side. The current return in the OTA is 23 units of 3u/0.5u and a 1.5u/0.5u fine step. At fast_hot and 70 C one 3u/0.5u unit carries 418 pA at V_SD = 0.89 V against 240 pA for a 3u/1u unit, and the string 9.23 nA against 5.53 nA, so that count keeps the return's share of the string where the 24.5 units of 3u/1u put it (scratch deck, schematic). The stability bench's operating points give VREF/V(SENSE) of 10.0267 at 50k and 10.0628 at 1M at fast_hot, 0.36 % apart, where the 3u/1u string with its return gave 10.022 and 10.035, and 10.0192 and 10.0193 at tt (``stability`` bench, gain core extracted), so the return's fine step still has to be set again. The gain loop's margin is 86.4, 88.5 and 88.3 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, with the diodes).
+
+Shorted-electrode detector
+--------------------------
+
+The front end now raises SHORT, for the controller's UNDR, when VBP collapses. A copy of I/16, sixteen bias units in series, works against an lv NMOS sink of 0.15u/80u with its gate on VDDA, and two thick-oxide inverters follow the node between them. The sink carries 0.22 to 0.27 uA at 0.6 V over tt, slow_cold, fast_hot and ff_low_supply, against 0.58 to 1.04 uA from the copy with VBP at 30 mV (scratch operating point of the devices alone). In a short VBP sits at 13 to 35 mV, so the copy outruns the sink at every corner.
+
+In the ``short`` bench, which now applies the short at 0.4 ms to a running bias and releases it at 1 ms, SHORT rises 0.64 to 0.90 us after the contact at 50k and 2.6 to 3.1 us at 1M, and falls 1.5 to 1.9 us after the release at both sensors, at tt, slow_cold and fast_hot with 1 ohm and 1 kOhm. Without a short SHORT stays under 1e-7 of VDDA at 50k and 1M from 0.2 ms to the end (``make short``, gain core extracted and the other blocks schematic). The ``short_trip`` bench gives SHORT high at 5k at every corner and at 10k at slow_cold and fast_hot, and low from 10k up at tt and from 20k up at every corner, where the detector's node sits under a quarter of VDDA (same view).
+
+The detector adds 54 nA to the 50k supply at tt, 41 nA at slow_cold and 116 nA at fast_hot, and 79 nA at fast_hot and 1M, where the sink's gate tunnelling of about 40 nA is the larger part. A thick-oxide sink would avoid that current, but its saturation current spreads by about four times over the corners (0.3u/40u, 49 to 191 nA), which would put the trip near 25k at slow_cold. The whole converter at tt gives CODE 46, 91 and 182 with the detector, as without it. The widths at 50k, 100k and 200k grow by 0.018, 0.025 and 0.032 %, the linearity error reads 0.068 % against 0.081 %, and the 50k power 6.071 uW against 6.006 uW (``convert`` bench on both circuits, gain core extracted and the other blocks schematic).
