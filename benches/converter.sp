@@ -3,7 +3,7 @@
 * converter
 * ngspice draws mismatch in netlist order. Xafe stays the first instance, as in the threshold and trim
 * solves, so that a mismatch sample is the same circuit in all of them. The kit buffers draw after it.
-Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw short beard_afe
+Xafe vdda 0 sense ramp_en resetsw share sharereset hold precharge drive clear t0 t1 t2 t3 t4 t5 comp_raw short_raw beard_afe
 
 * supplies through their source resistance
 Vsupply supply 0 {vdd}
@@ -34,7 +34,7 @@ Rstart start 0 1k
 
 * comparator and short detector into the controller
 Xcompbuf comp comp_raw vddd 0 sg13g2_buf_1
-Rshort short 0 1k
+Xshortbuf short short_raw vddd 0 sg13g2_buf_1
 acontrol_in [reset_n start comp short] [reset_d start_d comp_d short_d] bridge_in
 .model bridge_in adc_bridge in_low={half_vdd} in_high={half_vdd}
 
