@@ -25,15 +25,15 @@ def wake_clocks(path):
     return int(match.group(1), 2)
 
 
-def power_up_deck(vdd, temperature):
+def power_up_deck(vdd, temperature, resistance=RESISTANCE, build=None):
     """The conversion deck started from zero: both supplies ramp, no operating point, no held node."""
-    text = convert.conversion_deck(RESISTANCE, 32, vdd, temperature, {}, clear_joined=True)
+    text = convert.conversion_deck(resistance, 32, vdd, temperature, {}, clear_joined=True)
     replacements = {
         "Vsupply supply 0 {vdd}": f"Vsupply supply 0 PWL(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
         "Vdigital digital 0 {vdd}": f"Vdigital digital 0 PWL(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
         "Vreset reset_source 0 pwl(0 0 1u 0 1.002u {vdd})":
             f"Vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + 2e-9:.6g} {{vdd}})",
-        str(convert.controller()): str(controller()),
+        str(convert.controller()): str(build or controller()),
     }
     for old, new in replacements.items():
         if text.count(old) != 1:
