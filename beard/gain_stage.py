@@ -55,6 +55,7 @@ def stage_deck(header, netlist, vdd, code, control, sensor_ohms=SENSOR_OHMS):
     return f"""* gain stage offset
 .include {header}
 .include {netlist}
+.include {spice.ROOT / "spice/divider_wells.sp"}
 
 * supply and bias
 Vsupply supply 0 {vdd}
@@ -68,6 +69,7 @@ Vramp IRAMP 0 0.3
 Xota VDDA 0 SENSE TAP OUT FOLDP FOLDN VBP VBPC gain_ota
 Xdivider OUT TAP 0 0 D2 D3 D4 D5 D6 D7 D8 D9 gain_divider
 Xtrim VDDA 0 T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
+Xwells TAP D2 D3 D4 D5 D6 D7 D8 D9 0 divider_wells
 
 * hold switch closed onto C_h
 * The bootswitch's boost nodes float at DC and stopped the operating point from converging at 0 C,
@@ -79,9 +81,10 @@ XCh VTH 0 cap_cmim w={HOLD_CAPACITOR_UM}u l={HOLD_CAPACITOR_UM}u
 {pins}
 
 * start near the 50k operating point
-* The divider carries about 1 pA at 0 C, and the default gmin and abstol stopped the operating point
-* from converging there. A failed operating point falls back to a transient one that leaves the divider unsettled.
-.option gmin=1e-14 abstol=1e-14 itl1=500
+* The divider carries tens of picoamperes at 0 C. The default abstol stopped the operating point from
+* converging there, and the default gmin across the well diodes' junctions would load the string. A
+* failed operating point falls back to a transient one that leaves the divider unsettled.
+.option gmin=1e-16 abstol=1e-14 itl1=500
 .nodeset v(VBP)=0.68 v(VBPC)=0.36 v(SENSE)=0.036 v(OUT)=0.38 v(TAP)=0.038 v(VTH)=0.38
 .nodeset v(FOLDP)=0.16 v(FOLDN)=0.16 v(xota.mirror)=0.59 v(xota.tail)=0.63
 
@@ -131,7 +134,7 @@ Csense sense 0 20p
 {boosts}
 
 * start near the 50k operating point
-.option gmin=1e-14 abstol=1e-14 itl1=500
+.option gmin=1e-16 abstol=1e-14 itl1=500
 .nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(sense)=0.036 v(xafe.vref)=0.38 v(xafe.tap)=0.038 v(xafe.vth)=0.38
 .nodeset v(xafe.foldp)=0.16 v(xafe.foldn)=0.16 v(xafe.xota.mirror)=0.59 v(xafe.xota.tail)=0.63
 
@@ -163,6 +166,8 @@ def run_deck(directory, name, text, names):
 
 # Gain-stage nodes of a threshold solve and their names in the converter
 START_NODES = {"v(out)": "xafe.vref", "v(tap)": "xafe.tap", "v(xafe.vref)": "xafe.vref", "v(xafe.tap)": "xafe.tap"}
+START_NODES.update({f"v(d{step})": f"xafe.div{step}" for step in range(2, 10)})
+START_NODES.update({f"v(xafe.div{step})": f"xafe.div{step}" for step in range(2, 10)})
 START_PREFIXES = {"v(xdivider.": "xafe.xdiv.", "v(xafe.xdiv.": "xafe.xdiv."}
 
 # Newton tolerances of the cold retry

@@ -100,7 +100,7 @@ Rhold_force hold_force xafe.vth 1
 {boosts}
 
 * start from the gain stage's own solve
-.option gmin=1e-14 abstol=1e-14 itl1=500
+.option gmin=1e-16 abstol=1e-14 itl1=500
 {options}
 .nodeset v(xafe.vbp)=0.68 v(xafe.vbpc)=0.36 v(xafe.foldp)=0.16 v(xafe.foldn)=0.16
 {nodesets}

@@ -85,6 +85,11 @@ Vtrim5 trim5 0 {vdd*trim_bit5}
 {initial}
 
 .control
+* solve and run at low gmin
+* ngspice puts its gmin across each junction of the divider's well diodes. At the default 1e-12 S
+* they would draw picoamperes from a string that carries about 44 pA at 0 C.
+option gmin=1e-16
+
 save v(ramp_en) v(comp_raw) v(hold) v(done) i(Vsupply) v(vdda) v(sense) v(xafe.ramp) v(xafe.vth) v(xafe.vref)
 stop when v(done) > {half_vdd}
 tran 200n {tstop} 0 50n

@@ -60,8 +60,9 @@ CWIRE_1m vref_1m 0 10f
 VTIAN_gain_1m probe_gain_1m tap_1m DC 0 AC 1
 ITIAN_gain_1m 0 probe_gain_1m DC 0 AC 0
 * operating point aids
-* The divider carries under a picoampere at 0 C, which the default gmin and abstol swamp.
-.option gmin=1e-14 abstol=1e-14 itl1=500
+* The divider carries picoamperes at 0 C, which the default abstol swamps, and ngspice puts its gmin
+* across each junction of the well diodes.
+.option gmin=1e-16 abstol=1e-14 itl1=500
 .nodeset v(sense_50k)=0.036 v(vref_50k)=0.36 v(tap_50k)=0.036 v(vth_50k)=0.36 v(vbp_50k)=0.68 v(vbpc_50k)=0.36
 .nodeset v(foldp_50k)=0.16 v(foldn_50k)=0.16 v(xota_50k.mirror)=0.59 v(xota_50k.tail)=0.63
 .nodeset v(xdiv_50k.n2)=0.072 v(xdiv_50k.n3)=0.108 v(xdiv_50k.n4)=0.144 v(xdiv_50k.n5)=0.180 v(xdiv_50k.n6)=0.216 v(xdiv_50k.n7)=0.252 v(xdiv_50k.n8)=0.288 v(xdiv_50k.n9)=0.324
@@ -77,7 +78,7 @@ set wr_vecnames
 * find the operating point
 * At slow_cold Newton never meets reltol 1e-4 on the divider string, which carries about 0.2 pA,
 * and the transient fallback leaves the string unsettled. The post fails any run that falls back.
-option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
+option reltol=1e-3 vntol=1e-6 gmin=1e-16 abstol=1e-13 itl1=1000
 op
 let sense_50k_mv = 1000*v(sense_50k)
 let sense_1m_mv = 1000*v(sense_1m)

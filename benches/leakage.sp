@@ -81,7 +81,7 @@ save v(sense) v(vref) v(foldp_ota) v(xboosthigh.gate) v(xboostlow.gate) v(boost_
 + i(vreseta) i(vsharea) i(vpreb) i(vinsteer) i(voutsteer) i(eunitd) i(vwell)
 * At slow_cold Newton does not meet reltol 1e-4 on the divider string (0.2 pA), and a transient
 * fallback would leave the string unsettled, so the starting point is solved at reltol 1e-3.
-option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
+option reltol=1e-3 vntol=1e-6 gmin=1e-16 abstol=1e-13 itl1=1000
 tran 1u 2m
 rusage time
 

@@ -47,7 +47,7 @@ set numdgt=12
 * An operating point at abstol 1e-16 converges at slow_cold only to a few millivolts, so the reference
 * is the transient's own final state. The analysis judges the slope over the record's last fifth and
 * counts a record that still drifts as unsettled.
-option method=gear gmin=1e-14 abstol=1e-16 itl1=1000
+option method=gear gmin=1e-16 abstol=1e-16 itl1=1000
 
 * ramp the supply
 * The string's nodes must hold their charge to a few attocoulombs, which reltol 1e-4 does not

@@ -51,6 +51,11 @@ Rt5 vdda t5 1k
 set num_threads=1
 set numdgt=15
 
+* run at low gmin
+* ngspice puts its gmin across each junction of the divider's well diodes, which at the default
+* 1e-12 S would draw picoamperes from the string.
+option gmin=1e-16
+
 * ramp the supply, short the electrode from 0.4 ms to 1 ms
 * The step is held to 0.5 us, because with a 2 us step the run at slow_cold and 1 kOhm stopped
 * on NG with a timestep too small during the supply ramp.

@@ -40,6 +40,11 @@ Rt5 vdda t5 1k
 set num_threads=1
 set numdgt=15
 
+* run at low gmin
+* ngspice puts its gmin across each junction of the divider's well diodes, which at the default
+* 1e-12 S would draw picoamperes from the string.
+option gmin=1e-16
+
 * ramp the supply and let the bias settle
 save v(sense) v(short) v(vdda) v(xafe.vbp) v(xafe.xshort.detect)
 tran 0.1u 400u 0 0.5u

@@ -226,7 +226,7 @@ set wr_vecnames
 * At slow_cold Newton never meets reltol 1e-4 on the divider string, and the transient operating
 * point that ngspice falls back to leaves the string unsettled, so Newton stops at looser tolerances.
 * The post fails if any operating point of this run falls back.
-option reltol=1e-3 vntol=1e-6 gmin=1e-14 abstol=1e-13 itl1=1000
+option reltol=1e-3 vntol=1e-6 gmin=1e-16 abstol=1e-13 itl1=1000
 op
 
 * print it

@@ -1,4 +1,6 @@
 * BEARD analog front end
+.include divider_wells.sp
+
 .subckt beard_afe VDDA VSS SENSE RAMP_EN RESET SHARE SHARE_RESET HOLD PRECHARGE DRIVE CLEAR
 + T0 T1 T2 T3 T4 T5 COMP SHORT
 
@@ -10,6 +12,9 @@ XSTEER VDDA VSS IRAMP RAMP RAMP_EN steer
 XOTA VDDA VSS SENSE TAP VREF FOLDP FOLDN VBP VBPC gain_ota
 XDIV VREF TAP VSS CLEAR DIV2 DIV3 DIV4 DIV5 DIV6 DIV7 DIV8 DIV9 gain_divider
 XTRIM VDDA VSS T0 T1 T2 T3 T4 T5 FOLDP FOLDN VBP VBPC trim_dac
+
+* divider wells to the substrate
+XWELLS TAP DIV2 DIV3 DIV4 DIV5 DIV6 DIV7 DIV8 DIV9 VSS divider_wells
 
 * threshold hold
 XHOLD VDDA VSS HOLD VREF VTH bootswitch

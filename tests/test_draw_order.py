@@ -59,6 +59,22 @@ def test_start_voltages_from_the_front_end():
     assert not any("#" in name for name in start)
 
 
+def test_start_voltages_hold_the_string_ports():
+    print("the string's port nodes of the gain-stage and front-end solves map onto the converter's")
+    stage = {"v(out)": 0.38, "v(tap)": 0.038}
+    stage.update({f"v(d{step})": 0.038 * step for step in range(2, 10)})
+    start = gain_stage.start_voltages(0.3801, stage)
+    assert start["xafe.div2"] == pytest.approx(0.076)
+    assert start["xafe.div9"] == pytest.approx(0.342)
+    front = {"v(xafe.vref)": 0.38, "v(xafe.tap)": 0.038}
+    front.update({f"v(xafe.div{step})": 0.038 * step for step in range(2, 10)})
+    start = gain_stage.start_voltages(0.3801, front)
+    assert start["xafe.div5"] == pytest.approx(0.19)
+    assert start["xafe.div7"] == pytest.approx(0.266)
+    with pytest.raises(spice.SimulationError):
+        gain_stage.start_voltages(0.38, {"v(out)": 0.38, "v(tap)": 0.038})
+
+
 def test_value_at_interpolates():
     print("a wave read between two points is interpolated, and outside the record it fails")
     times = [0.0, 1e-6, 3e-6]
