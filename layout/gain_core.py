@@ -446,7 +446,7 @@ def gain_ota():
         sources.append((2.0, 1.0, (end, "VBPC", previous)))
 
     # divider current return at V_SG = 0
-    sources += [(3.0, 0.5, ("OUT", "VDDA", "VDDA")) for _ in range(23)] + [(1.5, 0.5, ("OUT", "VDDA", "VDDA"))]
+    sources += [(3.0, 0.5, ("OUT", "VDDA", "VDDA")) for _ in range(23)] + [(0.4, 0.5, ("OUT", "VDDA", "VDDA"))]
     layout.channel(row(layout, y, sources, "pmos", "VDDA"))
     return layout.finish()
 

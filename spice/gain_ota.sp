@@ -28,8 +28,9 @@ XSbc OUT VBPC src_b3 VDDA sg13_lv_pmos w=2u l=1u $ frozen unit cascode
 * The divider draws its own subthreshold current from OUT, a few picoamperes cold and about 9 nA at
 * fast_hot and 1M, and the pair would supply it as an offset that grows with R. These devices put it
 * back into OUT at V_SG = 0. Each 3u/0.5u unit returns about a 23rd of the string's current at
-* fast_hot, so 23 units and a half unit keep the share the 3u/1u string had with its 24.5 units.
-* Cold, where the ratio to the string rises to 2, both currents are picoamperes.
+* fast_hot, and one unit moves VREF/V(SENSE) at 1M there by about 1 %. The count and the fine step
+* are set so that 1M and 50k read alike at fast_hot. Cold, where the ratio to the string rises to 2,
+* both currents are picoamperes.
 XR1 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same size as a divider device, so it tracks process and temperature
 XR2 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
 XR3 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
@@ -53,7 +54,7 @@ XR20 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
 XR21 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
 XR22 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
 XR23 OUT VDDA VDDA VDDA sg13_lv_pmos w=3u l=0.5u $ same as XR1
-XR24 OUT VDDA VDDA VDDA sg13_lv_pmos w=1.5u l=0.5u $ fine step, about half a unit
+XR24 OUT VDDA VDDA VDDA sg13_lv_pmos w=0.4u l=0.5u $ fine step of about a seventh of a unit, which puts 1M within 0.03 % of 50k at fast_hot
 
 * self-biased cascodes
 * The cascodes share the sinks' gate, so the folding nodes sit at V_GS(sink) - V_GS(cascode) with no bias branch.
