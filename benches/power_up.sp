@@ -55,7 +55,7 @@ option method=gear gmin=1e-16 abstol=1e-16 itl1=1000
 * still wandered by 0.24 mV at slow_cold and 50k, so the step follows the truncation error more closely.
 option reltol=1e-5 vntol=1e-9 chgtol=1e-19 trtol=1
 save v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)
-tran 1u 60m 0 10u
+tran 1u 120m 0 10u
 wrdata record.txt v(vdda) v(sense) v(xafe.vref) v(xafe.vth) v(xafe.tap) v(clear)
 rusage time
 .endc

@@ -21,8 +21,9 @@ START      input     a rising edge starts a conversion; synchronised to CLK by t
 TRIM[5:0]  input     gain-stage offset trim, offset binary, 32 is mid-scale, about 0.5 mV a step
 CODE[11:0] output    N1 - N2, valid while DONE is high; changes on the same clock edge as DONE
 DONE       output    high from the end of a conversion to the next START
-OVR        output    pulse 1 reached 4095 counts (open sensor, or a sensor shorted below about 1 kOhm)
-UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k)
+OVR        output    pulse 1 reached 4095 counts (open sensor)
+UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k), or the short detector saw a
+                     shorted electrode (trips between 5k and 15k over the corners)
 ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE clocks, RAMP2 timed out
                      at 511 clocks, or N2 lies more than 4 counts plus 50 % away from N1/9.93
 ========== ========= ============================================================================
@@ -62,7 +63,7 @@ clock                            4 MHz
 trim                             set once at 27 C to the code whose offset is nearest zero
 ================================ ==================================================
 
-Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts and OVR an open sensor or a hard short.
+Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts or a shorted electrode, and OVR an open sensor.
 
 Performance
 -----------
@@ -125,11 +126,11 @@ The reference current settles within 1 % in 13 us at 50k and 80 us at 1M, well i
 Layout
 ------
 
-The gain core (OTA, divider string and trim DAC) is drawn by a gdstk script and signed off on its own, with DRC, LVS and its gain loop on the extracted netlist. The ten divider devices sit interdigitated in one row, each in its own n-well tied to its source.
+The gain core (OTA, divider string and trim DAC) is drawn by a gdstk script and signed off on its own, with DRC, LVS and its gain loop on the extracted netlist. The divider's hundred devices sit in one row of twenty n-wells, two wells of five devices a position in mirrored order about the row's centre, each well tied to its position's source.
 
 .. image:: gain_core.png
 
-The controller goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 1468 cells on 48303 um² of core.
+The controller goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 1581 cells on 53900 um² of core.
 
 .. image:: beard_ctrl_layout.png
 
@@ -145,7 +146,9 @@ After a supply ramp the threshold is within 0.2 mV of its settled value after 0.
 
 When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 4.2 to 12.3 us at 50k and 71.7 to 90.2 us at 1M over the three corners (``rearm`` bench, schematic). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
 
-A shorted electrode is not limited. With the sensor under 1 kOhm the analog supply draws 51 uA at tt, 33 uA at slow_cold and 74 uA at fast_hot, against about 5 uA during a 50k conversion (``make short``, gain core extracted). UNDR is not raised in such a short. The gain stage's output rises to 0.90 V and RAMP stops at 0.70 V below it, so the conversion runs on to OVR as for an open sensor (scratch run of the conversion deck at tt). The bias is back within 5 us at 50k and 91 us at 1M when the short goes.
+A shorted electrode raises UNDR. In a short the beta multiplier runs away, the gain stage's output rises to 0.90 V and RAMP stops at 0.70 V below it, so the comparator alone would let the conversion run on to OVR. The short detector compares a sixteenth of the bias current with a fixed sink and raises SHORT once VBP collapses, within 3.1 us of the short and low again within 1.9 us of its release, and the controller then ends pulse 1 at once with UNDR and CODE 0. The detector trips between 5k and 10k at tt and between 10k and 15k at slow_cold and fast_hot, and stays low from 15k up at every corner. Whole conversions from a supply ramp with a 1 ohm and a 1 kOhm sensor end with UNDR and CODE 0 at every corner. It adds 54 nA to the 50k supply at tt and 116 nA at fast_hot (``make short``, gain core extracted and the other blocks schematic).
+
+A shorted electrode is not limited. With the sensor under 1 kOhm the analog supply draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against about 5 uA during a 50k conversion (``make short``). The bias is back within 5 us at 50k and about 95 us at 1M when the short goes.
 
 Open items
 ----------
@@ -153,9 +156,9 @@ Open items
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
 - Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C, on the divider before its change to shared wells (not run again). The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - Short limit: the supply current into a shorted electrode, above.
-- The divider's n-well junctions to the substrate are not in the benches yet. With the kit's n-well diodes on the divider's nodes, V_th/V_R rises by 0.29 % at tt and 70 C, which would add about 40 ppm/C to the drift (``make wells``, divider extracted).
+- The divider's well leakage at slow_cold has no figure, because the operating point of the ``wells`` bench falls back to a transient one there. The kit's n-well diode of each drawn divider well is in every bench that holds the divider, solved at gmin 1e-16. With them V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (``make wells``, divider extracted).
 - With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.
 - Only the gain core is drawn. The beta multiplier, the buffer, the comparator, the switches and the capacitors are simulated from their schematics with estimated wire loads.
 

@@ -149,12 +149,14 @@ G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxid
      low again                                                  runs; the controller wakes again after OVR        open (tt / slow_cold / fast_hot, schematic);
                                                                                                                   ``logic`` bench: OVR through the open, CLEAR
                                                                                                                   and the full WAKE before the next conversion
-G3   A shorted electrode draws 51 to 75 uA with       serious   none in the circuit: three short detectors that   ``make short``: 51.0 / 33.2 / 74.2 uA with a
-     nothing to limit it                                        switch a resistor into the 4x source were         1 ohm short against twice the 50k figure of
-                                                                simulated, and each broke the start-up or the     9.98 / 8.83 / 11.70 uA, bias back within 5 us
-                                                                re-arm (design notes); listed in                  (50k) and 91 us (1M) after the short; UNDR
-                                                                ``signoff/pending``                               is not raised on transistors (V_th 0.90 V,
-                                                                                                                  RAMP stops at 0.70 V), listed
+G3   A shorted electrode draws 51 to 75 uA with       serious   a short detector (short_detect: an I/16 bias copy ``make short``: SHORT within 3.1 us of the
+     nothing to limit it, and reads as an open one:             against a long lv NMOS sink, two thick-oxide      short and low within 1.9 us of its release,
+     V_th rises to 0.90 V above the ramp's reach, so            inverters) raises SHORT when VBP collapses, and   trip between 5k and 15k; short_conversion:
+     the conversion ends with OVR                               the controller ends pulse 1 with UNDR on it; the  UNDR, code 0, at 1 ohm and 1 kOhm; ``logic``
+                                                                current limit is not built: three detectors that  bench with a 1 ohm and a 1 kOhm sensor;
+                                                                switch a resistor into the 4x source each broke   fault short_detector_ignored; supply 51.3 /
+                                                                the start-up or the re-arm (design notes), listed 33.4 / 75.0 uA in the short, listed
+                                                                in ``signoff/pending``
 G4   START reaches the state flops unsynchronised,    serious   two-flop synchroniser and edge detect on START;   ``logic`` bench: START in every state, held
      and the one-hot state register has no way out              binary state register kept by                     through DONE, and state 7 forced on the
      of an illegal state                                        ``fsm_encoding = "none"``, state 7 decodes to     Yosys netlist with the kit's cell models;
@@ -166,14 +168,18 @@ G5   CODE steps back by one about once in ten codes,  minor     each transition 
                                                                 often CODE steps back
 G6   The model bench signs off an INL from            serious   the bench fails on any sweep or bisection         ``model`` bench; ``tests/test_model.py`` with
      conversions that the controller flagged                    conversion that raises a flag                     flagged points and a flagged count
-G7   The divider's n-wells have no junction to the    serious   none yet: the 70 C share moves the drift by about ``make wells`` (divider extracted, gmin 1e-20):
-     substrate in any netlist                                   37 to 41 ppm/C at tt, over a tenth of the drift   V_th/V_R +2854 ppm at tt and 70 C, +727 ppm
-                                                                row's limit; listed in ``signoff/pending``        at fast_hot, +90 ppm at tt and 27 C; the
-                                                                                                                  slow_cold solve fell back and gave no figure
+G7   The divider's n-wells have no junction to the    serious   the devices of a position share two source-tied   ``make wells`` (divider extracted, gmin
+     substrate in any netlist                                   wells and are 3u/0.5u, so the wells leak a fifth  1e-20): V_th/V_R +568 ppm at tt and 70 C
+                                                                as much for 1.7 times the string's current; the   (about 8 ppm/C of drift), +144 ppm at
+                                                                kit's n-well diode of each drawn well             fast_hot, +13 ppm at tt and 27 C; slow_cold
+                                                                (spice/divider_wells.sp) sits in beard_afe and in gives no figure, listed
+                                                                every bench that holds the divider, solved at
+                                                                gmin 1e-16
 G8   Trimmed mismatch samples drift by up to 667      serious   none yet; the chopped pair of the modes is the    ``make trimmed-drift`` (listed in
      ppm/C at 100k                                              planned repair                                    ``signoff/pending``)
-G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own 38 unit     ``startup`` bench: 11.3 / 12.1 / 10.9 us at 50k
-     gates and VBPC with 3 against 38 and 10                    gates on VBP and 10 on VBPC                       and 67.1 / 66.9 / 66.7 us at 1M (schematic)
+G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own unit gates, ``startup`` bench at tt: 11.7 us at 50k and
+     gates and VBPC with 3 against 38 and 10                    38 on VBP and 10 on VBPC, and the short           52.9 us at 1M (schematic);
+                                                                detector's sixteen                                ``signoff/beard.toml`` at every corner
 ==== ================================================ ========= ================================================= ============================================
 
 Smaller points of the same review, each fixed: the ngspice runs print their own user and system time instead of ngspice's elapsed analysis time; the model's fallback front-end solve says in its figure line that VREF is held by an ideal source; the model takes V(SENSE) for both the ramp current and the threshold from the front-end solve; the comments of the buffer's XM3/XM4 and of the trim DAC's units give their measured margin over their own off current; the gain-stage solves live in ``beard/gain_stage.py``; ``make convert`` and ``make test`` build the layout, the controller and the Python packages they need.

@@ -90,10 +90,12 @@ def test_unsettled_record_prints_the_sentinel(tmp_path, monkeypatch, capsys):
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 0
     assert figures["vref_settle_ms"] == power_up.NEVER_MS
-    # The slope over the last 12 ms is close to the exponential's at 54 ms
-    expected_slope = 30.0 / 50.0 * math.exp(-54.0 / 50.0)
-    assert figures["vref_end_slope_mv_per_ms"] == pytest.approx(expected_slope, rel=3e-3)
-    assert figures["vref_end_drift_mv"] == pytest.approx(12.0 * expected_slope, rel=3e-3)
+    # The slope over the record's last fifth is close to the exponential's at that window's middle
+    window_ms = power_up.END_FRACTION * power_up.RECORD_S * 1e3
+    middle_ms = power_up.RECORD_S * 1e3 - window_ms / 2
+    expected_slope = 30.0 / 50.0 * math.exp(-middle_ms / 50.0)
+    assert figures["vref_end_slope_mv_per_ms"] == pytest.approx(expected_slope, rel=1e-2)
+    assert figures["vref_end_drift_mv"] == pytest.approx(window_ms * expected_slope, rel=1e-2)
 
 
 def test_both_directions_keep_their_sign(tmp_path, monkeypatch, capsys):
@@ -109,11 +111,12 @@ def test_both_directions_keep_their_sign(tmp_path, monkeypatch, capsys):
 
 def test_creeping_end_is_unsettled(tmp_path, monkeypatch, capsys):
     # 6 uV/ms of creep stays within tolerance of the final value over the last 33 ms but drifts
-    # by 0.072 mV over the last 12 ms
+    # by 6 uV a millisecond of the record's last fifth
     folder = run_folder(tmp_path / "creep", record_text(creep=0.006e-3 / 1e-3))
     status, figures = run_main(folder, monkeypatch, capsys)
     assert status == 0
-    assert figures["vref_end_drift_mv"] == pytest.approx(0.072, rel=1e-3)
+    window_ms = power_up.END_FRACTION * power_up.RECORD_S * 1e3
+    assert figures["vref_end_drift_mv"] == pytest.approx(0.006 * window_ms, rel=1e-3)
     assert figures["vref_settle_ms"] == power_up.NEVER_MS
     assert figures["hold_settle_ms"] == power_up.NEVER_MS
     assert "hold_settle_clocks" not in figures

@@ -62,20 +62,22 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the 
 |---|---|---|
 | betamult | sg13_hv_nmos 1:4 pair, cascoded lv PMOS mirror, thick-oxide start-up injector with a gate-leakage pull-down that arms it again whenever the current stops, five series unit pairs for I/5 | schematic |
 | steer | two sg13_hv_nmos switches (4 um to RAMP, 0.5 um to the dump), I/5 to RAMP or to an lv NMOS diode | schematic |
-| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes, 24 3u/1u and one 1.5u/1u V_SG = 0 lv PMOS that return the divider's own current into OUT | extracted layout |
-| gain_divider | ten positions of ten source-tied 3u/1u lv PMOS diodes, each in its own n-well, a 0.3 pF capacitor across each position, balance capacitors to TOP, and a thick-oxide clamp of TAP and TOP driven by CLEAR | extracted layout |
+| gain_ota | folded cascode, sg13_hv_pmos input pair, hv NMOS folding sinks, self-biased cascodes, 23 3u/0.5u and one 0.4u/0.5u V_SG = 0 lv PMOS that return the divider's own current into OUT | extracted layout |
+| gain_divider | ten positions of ten source-tied 3u/0.5u lv PMOS diodes, two n-wells of five a position tied to its source, a 0.3 pF capacitor across each position, balance capacitors to TOP, and a thick-oxide clamp of TAP and TOP driven by CLEAR | extracted layout |
 | trim_dac | 6-bit current DAC of hv NMOS units (I/320) steered into the folding nodes | extracted layout |
+| divider_wells | the kit's n-well diode to the substrate of each drawn divider well, on TAP and the string's inner nodes | the drawn wells' sizes |
+| short_detect | I/16 bias copy against a 0.15u/80u lv NMOS sink, two thick-oxide inverters; SHORT rises when a shorted electrode collapses VBP | schematic |
 | comparator | two stages, PMOS input, I/2 second stage, thick-oxide output inverter | schematic |
 | buffer | two stages, class-A output cascoded to the mirror's V_DS, Miller capacitor switched by DRIVE, triode load from d2 to d1 | schematic |
 | bootswitch | bootstrapped sg13_hv_nmos switch with a 0.1 pF boost capacitor, all thick-oxide | schematic |
 
-The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/gain_core.py`, a gdstk script that `make layout` runs into `build/layout/`. The hundred divider devices sit interdigitated in four rows, each in its own n-well tied to its source, the routing channels carry the string's nodes in string order, the OTA's input pair is common-centroid with dummies, and the DAC's 84 units form a common-centroid array. `signoff/gain_core.toml` signs the drawn core off on its own (DRC, LVS and the gain loop on the extracted netlist), and every bench of `signoff/beard.toml` simulates the extracted core. `make layout-png` renders `doc/gain_core.png`.
+The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/gain_core.py`, a gdstk script that `make layout` runs into `build/layout/`. The hundred divider devices sit in one row of twenty n-wells, two of five devices a position in mirrored order about the row's centre, each well tied to its position's source, the routing channels carry the string's nodes in string order, the OTA's input pair is common-centroid with dummies, and the DAC's 84 units form a common-centroid array. `signoff/gain_core.toml` signs the drawn core off on its own (DRC, LVS and the gain loop on the extracted netlist), and every bench of `signoff/beard.toml` simulates the extracted core. `make layout-png` renders `doc/gain_core.png`.
 
 ![gain core layout](doc/gain_core.png)
 
-The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE (80000 clocks, 20 ms, whose first 400 drive CLEAR), TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. CLEAR clamps the divider's tap and top to VSS while the bias starts, so that the string starts from its own share and not from the kick of the OTA's tail. A START after a conversion that ended with OVR or UNDR runs WAKE again, because the threshold settles as after power-up once the electrode is back. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. START passes a two-flop synchroniser with an edge detect, the state register keeps its binary encoding and decodes its one illegal value back to WAKE, and every switch control and DONE is the output of a flop, so none of them can glitch. In the transistor benches the controller runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks and 16 CLEAR clocks, start from an operating point in which the bias and the divider string are already settled, and hold CLEAR low so that the clamp does not undo that start. The `first_conversion` bench (`make first-conversion`) runs the product's WAKE and CLEAR from a supply ramp instead.
+The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE (80000 clocks, 20 ms, whose first 400 drive CLEAR), TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. CLEAR clamps the divider's tap and top to VSS while the bias starts, so that the string starts from its own share and not from the kick of the OTA's tail. The short detector's SHORT passes a two-flop synchroniser too, and a high SHORT in RAMP1 ends the conversion at once with UNDR and CODE 0, because a shorted electrode lifts the threshold above the ramp's reach. A START after a conversion that ended with OVR or UNDR runs WAKE again, because the threshold settles as after power-up once the electrode is back. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. START passes a two-flop synchroniser with an edge detect, the state register keeps its binary encoding and decodes its one illegal value back to WAKE, and every switch control and DONE is the output of a flop, so none of them can glitch. In the transistor benches the controller runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks and 16 CLEAR clocks, start from an operating point in which the bias and the divider string are already settled, and hold CLEAR low so that the clamp does not undo that start. The `first_conversion` bench (`make first-conversion`) runs the product's WAKE and CLEAR from a supply ramp instead.
 
-TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors with the WAKE that follows them, CLEAR, START in every state and held through DONE, and RST_N in every state. On the Yosys netlist with the kit's cell models it forces the illegal state and checks the return to WAKE, and it traces every switch control and DONE back to a flop. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
+TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors (the model's short raises SHORT, lifts V_th to 0.90 V and stops RAMP at 0.70 V, as the transistors do) with the WAKE that follows them, a 1 kOhm sensor, CLEAR, START in every state and held through DONE, and RST_N in every state. On the Yosys netlist with the kit's cell models it forces the illegal state and checks the return to WAKE, and it traces every switch control and DONE back to a flop. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
 
 ![routed controller](doc/beard_ctrl_layout.png)
 
@@ -119,7 +121,7 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 | `make start-states` | 100k conversions entered with every boost capacitor drained during WAKE or with C_h 50 mV high, against a settled one | `doc/runs/start_states.txt` |
 | `make noise` | comparator input noise at 50k and 1M at each corner, an estimate from `.noise` | `doc/runs/noise.txt` |
 | `make residue` | the buffer's precharge residue on C_r at 50k and 1M at each corner, schematic with an ideal V_th | `doc/runs/residue.txt` |
-| `make power-up` | V_th against its settled level over 60 ms from a supply ramp with CLEAR, 50k and 1M at each corner | `doc/runs/power_up.txt` |
+| `make power-up` | V_th against its settled level over 120 ms from a supply ramp with CLEAR, 50k and 1M at each corner | `doc/runs/power_up.txt` |
 | `make first-conversion` | the whole converter from a supply ramp at 100k and tt with the product's WAKE and CLEAR, against a conversion from the settled gain stage | `doc/runs/first_conversion.txt` |
 | `make short` | analog supply current with the sensor shorted by 1 ohm and 1 kOhm in TRACK, and the bias after the short goes, at each corner | `doc/runs/short.txt` |
 | `make wells` | V_th/V_R with and without the kit's n-well diodes on the divider nodes, 0 to 70 C | `doc/runs/wells.txt` |
