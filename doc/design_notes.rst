@@ -457,3 +457,13 @@ The front end now raises SHORT, for the controller's UNDR, when VBP collapses. A
 In the ``short`` bench, which now applies the short at 0.4 ms to a running bias and releases it at 1 ms, SHORT rises 0.64 to 0.90 us after the contact at 50k and 2.6 to 3.1 us at 1M, and falls 1.5 to 1.9 us after the release at both sensors, at tt, slow_cold and fast_hot with 1 ohm and 1 kOhm. Without a short SHORT stays under 1e-7 of VDDA at 50k and 1M from 0.2 ms to the end (``make short``, gain core extracted and the other blocks schematic). The ``short_trip`` bench gives SHORT high at 5k at every corner and at 10k at slow_cold and fast_hot, and low from 10k up at tt and from 20k up at every corner, where the detector's node sits under a quarter of VDDA (same view).
 
 The detector adds 54 nA to the 50k supply at tt, 41 nA at slow_cold and 116 nA at fast_hot, and 79 nA at fast_hot and 1M, where the sink's gate tunnelling of about 40 nA is the larger part. A thick-oxide sink would avoid that current, but its saturation current spreads by about four times over the corners (0.3u/40u, 49 to 191 nA), which would put the trip near 25k at slow_cold. The whole converter at tt gives CODE 46, 91 and 182 with the detector, as without it. The widths at 50k, 100k and 200k grow by 0.018, 0.025 and 0.032 %, the linearity error reads 0.068 % against 0.081 %, and the 50k power 6.071 uW against 6.006 uW (``convert`` bench on both circuits, gain core extracted and the other blocks schematic).
+
+Well diodes in every bench
+--------------------------
+
+The divider's well diodes are now in the front end itself and in the gain-stage solve that starts each conversion, and every deck that holds them solves and runs at gmin 1e-16. At gmin 1e-14 the diodes' gmin alone moved V_th/V_R at tt and 0 C by 540 ppm over their own leakage, and the gmin current scales with gmin, so 1e-16 should leave about 5 ppm (estimate, the wells bench was not run at 1e-16). The solve's string nodes are now held by name in the conversion's initial state. With the diodes, the short detector and the return of the next entry, the convert bench gives a linearity of 0.0666 %, a ratio of 3.9973 and 6.071 uW at tt, and 142 to 158 CPU seconds a conversion. Before the detector and with the earlier return it gave 0.0745 %, 3.997 and 6.006 uW, as without the diodes. The stability bench's operating points converge at tt, slow_cold and fast_hot at the lower gmin, and so do the model bench's block runs at slow_cold (model INL 0.073 % FS, agreement with the transistors 0.32 %). These runs used the gain core extracted and the other blocks schematic.
+
+Current return's fine step
+--------------------------
+
+With the 3u/0.5u divider the return of 23 units and a 1.5u/0.5u fine step over-returned at fast_hot, and VREF/V(SENSE) read 10.0267 at 50k and 10.0628 at 1M, 0.36 % apart. One whole unit less (22 units and 1.5u) moved the 1M figure by 1.0 % to 9.947, 0.65 % under 50k. A 0.75u fine step left 1M 0.135 % over 50k. A 0.4u/0.5u fine step with 23 units gives 10.0219 and 10.0242, 0.023 % apart. At tt the two sensors now read 10.0176 and 10.0155, and at slow_cold 10.0271 and 10.0100, where the 1.5u step gave 10.0179 and 10.0179 at tt and 10.0301 and 10.0072 at slow_cold (``stability`` bench at each corner, gain core extracted). The gain loop's own figures at fast_hot are 10.0218 at 50k and 10.0249 at 1M, and its margin is 86.44, 88.55 and 88.30 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, SIGNOFF PASS).
