@@ -467,3 +467,8 @@ Current return's fine step
 --------------------------
 
 With the 3u/0.5u divider the return of 23 units and a 1.5u/0.5u fine step over-returned at fast_hot, and VREF/V(SENSE) read 10.0267 at 50k and 10.0628 at 1M, 0.36 % apart. One whole unit less (22 units and 1.5u) moved the 1M figure by 1.0 % to 9.947, 0.65 % under 50k. A 0.75u fine step left 1M 0.135 % over 50k. A 0.4u/0.5u fine step with 23 units gives 10.0219 and 10.0242, 0.023 % apart. At tt the two sensors now read 10.0176 and 10.0155, and at slow_cold 10.0271 and 10.0100, where the 1.5u step gave 10.0179 and 10.0179 at tt and 10.0301 and 10.0072 at slow_cold (``stability`` bench at each corner, gain core extracted). The gain loop's own figures at fast_hot are 10.0218 at 50k and 10.0249 at 1M, and its margin is 86.44, 88.55 and 88.30 deg at tt, slow_cold and fast_hot (``signoff run signoff/gain_core.toml``, extracted, SIGNOFF PASS).
+
+Power-up record at slow_cold
+----------------------------
+
+With the shared divider wells and every deck at gmin 1e-16, the 60 ms ``power_up`` record at slow_cold and 1M still moved by 0.070 mV over its last 12 ms, so its end was no settled reference and the bench printed no settle time. V_th was 0.18 mV below the record's end at 20 ms. The record now runs 120 ms, and its last 24 ms serve as the reference. In that record VREF moves by 0.003 mV over the last fifth and is within 0.2 mV of its end after 18.8 ms, inside the 20 ms WAKE (``power_up`` bench, slow_cold and 1M, gain core extracted and the other blocks schematic). At gmin 1e-14 the same corner had settled after 15.1 ms, partly because gmin across the string's picoampere nodes sped its slowest mode. The margin to WAKE is now 1.2 ms, so the datasheet's first-conversion time still holds, with little to spare.
