@@ -461,7 +461,7 @@ The detector adds 54 nA to the 50k supply at tt, 41 nA at slow_cold and 116 nA a
 Well diodes in every bench
 --------------------------
 
-The divider's well diodes are now in the front end itself and in the gain-stage solve that starts each conversion, and every deck that holds them solves and runs at gmin 1e-16. At gmin 1e-14 the diodes' gmin alone moved V_th/V_R at tt and 0 C by 540 ppm over their own leakage, and the gmin current scales with gmin, so 1e-16 should leave about 5 ppm (estimate, the wells bench was not run at 1e-16). The solve's string nodes are now held by name in the conversion's initial state. With the diodes, the short detector and the return of the next entry, the convert bench gives a linearity of 0.0666 %, a ratio of 3.9973 and 6.071 uW at tt, and 142 to 158 CPU seconds a conversion. Before the detector and with the earlier return it gave 0.0745 %, 3.997 and 6.006 uW, as without the diodes. The stability bench's operating points converge at tt, slow_cold and fast_hot at the lower gmin, and so do the model bench's block runs at slow_cold (model INL 0.073 % FS, agreement with the transistors 0.32 %). These runs used the gain core extracted and the other blocks schematic.
+The divider's well diodes are now in the front end itself and in the gain-stage solve that starts each conversion, and every deck that holds them solves and runs at gmin 1e-16. At gmin 1e-14 the diodes' gmin alone moved V_th/V_R at tt and 0 C by 540 ppm over their own leakage, and the gmin current scales with gmin, so 1e-16 should leave about 5 ppm (estimate, the wells bench was not run at 1e-16). The solve's string nodes are now held by name in the conversion's initial state. With the diodes, the short detector and the return of the next entry, the convert bench gives a linearity of 0.0666 %, a ratio of 3.9973 and 6.071 uW at tt, and 142 to 158 CPU seconds a conversion. At slow_cold and fast_hot the ratio is 3.9930 and 4.0042 and the 50k power 4.83 and 7.90 uW, and no operating point fell back. Before the detector and with the earlier return it gave 0.0745 %, 3.997 and 6.006 uW, as without the diodes. The stability bench's operating points converge at tt, slow_cold and fast_hot at the lower gmin, and so do the model bench's block runs at slow_cold (model INL 0.073 % FS, agreement with the transistors 0.32 %). These runs used the gain core extracted and the other blocks schematic.
 
 Current return's fine step
 --------------------------
