@@ -16,7 +16,7 @@ AC_HERTZ = 1e3
 LEVELS = 64
 SWEEP = 24
 BLOCK_WORKERS = 2
-FLAGGED_INL = 100.0
+VOID_INL = 100.0
 COLD_OPTIONS = gain_stage.COLD_OPTIONS
 
 # Comparator stimulus: start below the threshold, ramp through it, precharge, share
@@ -356,14 +356,20 @@ def main():
     conversion = convert.start_conversion(folder / "conversion_50k", 50e3, TRIM_CODE, vdd, temperature)
 
     # Block runs at each sensor of the table, two sensors at a time beside the conversion
-    with spice.stop_on_failure({"50k": conversion}):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-            runs = {resistance: pool.submit(block_figures, folder / f"blocks_{resistance / 1e3:.0f}k", resistance,
-                                            vdd, temperature) for resistance in TABLE_OHMS}
-            results = {resistance: run.result() for resistance, run in runs.items()}
-        tables = {resistance: result[0] for resistance, result in results.items()}
-        corners = {resistance: result[1] for resistance, result in results.items()}
-        log = spice.finish(folder / "conversion_50k", conversion)
+    # A circuit whose blocks cannot be solved leaves no model, so the bench prints a failing figure.
+    try:
+        with spice.stop_on_failure({"50k": conversion}):
+            with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+                runs = {resistance: pool.submit(block_figures, folder / f"blocks_{resistance / 1e3:.0f}k",
+                                                resistance, vdd, temperature) for resistance in TABLE_OHMS}
+                results = {resistance: run.result() for resistance, run in runs.items()}
+            tables = {resistance: result[0] for resistance, result in results.items()}
+            corners = {resistance: result[1] for resistance, result in results.items()}
+            log = spice.finish(folder / "conversion_50k", conversion)
+    except (ModelError, spice.SimulationError, gain_stage.SolveError) as error:
+        print(f"FAIL no model: the block runs or the 50k conversion could not be simulated: {error}", flush=True)
+        print(f"inl_pct_fs = {VOID_INL:g}")
+        return 0
 
     # The capacitors from the 50k run, the leakages where they matter most, at 1M
     corner = {"ramp_farads": corners[50e3]["ramp_farads"], "share_farads": corners[50e3]["share_farads"],
@@ -385,7 +391,7 @@ def main():
         transfer.refuse_flags(points, counts)
     except transfer.TransferError as error:
         print(f"FAIL {error}", flush=True)
-        print(f"inl_pct_fs = {FLAGGED_INL:g}")
+        print(f"inl_pct_fs = {VOID_INL:g}")
         return 0
     inl, worst_code, deviations = transfer.inl_pct_fs(levels)
     level_ohms = dict(levels)

@@ -34,15 +34,15 @@ echo "shift_ppm = $&shift_ppm"
 echo "string_pa = $&string_pa"
 echo "wells_pa = $&wells_pa"
 
-* solve again at the other benches' gmin
-* The gain-stage solves run at gmin 1e-14 and the conversions at ngspice's default of 1e-12, and
-* each puts that conductance across the diodes' junctions.
-option gmin=1e-14
+* solve again at the benches' gmin and at ngspice's default
+* Every deck that holds the diodes runs at gmin 1e-16, and each puts that conductance across the
+* diodes' junctions. The default of 1e-12 shows why they must.
+option gmin=1e-16
 op
-let shift_gmin14_ppm = (v(tap_reference)/v(tap) - 1)*1e6
-let wells_gmin14_pa = (i(vtop) - i(vreference))*1e12
-echo "shift_gmin14_ppm = $&shift_gmin14_ppm"
-echo "wells_gmin14_pa = $&wells_gmin14_pa"
+let shift_gmin16_ppm = (v(tap_reference)/v(tap) - 1)*1e6
+let wells_gmin16_pa = (i(vtop) - i(vreference))*1e12
+echo "shift_gmin16_ppm = $&shift_gmin16_ppm"
+echo "wells_gmin16_pa = $&wells_gmin16_pa"
 option gmin=1e-12
 op
 let shift_gmin12_ppm = (v(tap_reference)/v(tap) - 1)*1e6

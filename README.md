@@ -40,7 +40,7 @@ Every figure in the first table comes from one `signoff run signoff/beard.toml`,
 | flow hold slack, slow / fast | 0 ns | 0.338 / 0.113 ns | | | flow, routed layout, 5 % derate |
 | pm_gain_core (drawn core alone) | 55 deg | 87.4 deg | 89.4 deg | 82.7 deg | gain_loop, extracted, `signoff/gain_core.toml` |
 
-The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The three planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.5 % FS; at tt and slow_cold the same fault leaves the INL at 0.18 and 0.08 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 3335 um² (gain_ota), 5030 um² (gain_divider) and 18441 um² (trim_dac).
+The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The three planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.5 % FS; at tt and slow_cold the same fault leaves the INL at 0.18 and 0.08 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
 
 The convert bench gives these edge-timed widths and codes (same run):
 
@@ -52,7 +52,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 912, 1004 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (`make power-up`, 1M, the slower end), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does (`make first-conversion`). A shorted electrode draws 51 uA at tt, 33 uA at slow_cold and 74 uA at fast_hot, against twice the 50k figure of 10.0, 8.8 and 11.7 uA, and a hard short ends in OVR, not UNDR (`make short` and a scratch conversion, design notes). With the kit's n-well diodes on the divider's nodes, V_th/V_R rises by 0.29 % at tt and 70 C, which would add about 40 ppm/C to the drift (`make wells`, divider extracted). Five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The crossings, noise and residue records were made before the divider's and the beta multiplier's changes of this release and were not run again.
+Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 912, 1004 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (`make power-up`, 1M, the slower end), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The crossings, noise and residue records were made before the divider's and the beta multiplier's changes of this release and were not run again.
 
 ## Design
 
