@@ -68,60 +68,58 @@ Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 
 Performance
 -----------
 
-The tables below come from the sign-off run made before this release's power-up, electrode and controller changes, and have not been taken again on the present circuit. The figures named with their make targets elsewhere in this document are the present ones.
-
-Every figure below comes from one ``signoff run signoff/beard.toml`` of the project at its present state, at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, resistors and capacitors bcs). In the transistor benches the gain core (gain_ota, gain_divider, trim_dac) is its extracted layout and every other block its schematic with estimated wire loads. The model's figures come from block runs made in the same way at the same corner. An empty cell is a corner that the row does not name.
+Every figure below comes from one ``signoff run signoff/beard.toml`` of the project at its present state, at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, resistors and capacitors bcs). The run is the one that ``.ci/run`` made on a fresh clone of this release. In the transistor benches the gain core (gain_ota, gain_divider, trim_dac) is its extracted layout with the kit's n-well diode on each drawn divider well, and every other block its schematic with estimated wire loads. The model's figures come from block runs made in the same way at the same corner. An empty cell is a corner that the row does not name.
 
 ====================================== =============================== ================ ========== ========== ========================================
 Row                                    Limit                           tt               slow_cold  fast_hot   Bench and view
 ====================================== =============================== ================ ========== ========== ========================================
-linearity, 50k to 200k                 at most 0.5 %                   0.099 %                                convert, transistors
-ratio 200k/50k                         3.96 to 4.04                    3.9958           3.9971     3.9973     convert, transistors
-power at 50k                           at most 10 uW                   6.00 uW                                convert, transistors
-drift at 100k                          at most 100 ppm/C (stretch 40)  4.9 ppm/C                              drift, transistors
-offset after trim, worst of 30 samples at most 0.4 mV                  0.314 mV                               offset, transistors, 30 mismatch samples
-gain-loop margin                       at least 55 deg                 87.4 deg         89.4 deg   83.0 deg   stability, transistors
+linearity, 50k to 200k                 at most 0.5 %                   0.067 %                                convert, transistors
+ratio 200k/50k                         3.96 to 4.04                    3.9973           3.9930     4.0042     convert, transistors
+power at 50k                           at most 10 uW                   6.07 uW                                convert, transistors
+drift at 100k                          at most 100 ppm/C (stretch 40)  20.2 ppm/C                              drift, transistors
+offset after trim, worst of 30 samples at most 0.4 mV                  0.293 mV                               offset, transistors, 30 mismatch samples
+gain-loop margin                       at least 55 deg                 86.5 deg         88.6 deg   88.6 deg   stability, transistors
 buffer margin, idle                    at least 55 deg                 59.5 deg         60.7 deg   58.3 deg   stability, transistors
 buffer margin, precharge               at least 55 deg                 61.0 deg         60.9 deg   72.2 deg   stability, transistors
-start-up at 50k                        at most 200 us                  11.2 us          13.0 us    11.0 us    startup, transistors (no gain core)
-start-up at 1M                         at most 200 us                  80.0 us          71.6 us    78.6 us    startup, transistors (no gain core)
-INL, 50k to 1M                         at most 0.25 % FS (stretch 0.1) 0.097 % FS       0.080 % FS 0.104 % FS model
-50k width, model against transistors   at most 0.5 %                   0.42 %           0.30 %     0.34 %     model and transistors
+start-up at 50k                        at most 200 us                  11.7 us          14.1 us    9.7 us     startup, transistors (no gain core)
+start-up at 1M                         at most 200 us                  52.9 us          50.7 us    69.5 us    startup, transistors (no gain core)
+INL, 50k to 1M                         at most 0.25 % FS (stretch 0.1) 0.121 % FS       0.073 % FS 0.099 % FS model
+50k width, model against transistors   at most 0.5 %                   0.43 %           0.32 %     0.34 %     model and transistors
 controller bench                       0 failures                      0                                      logic, RTL around the model
 reset test                             0 unknown outputs               0                                      logic, RTL and Yosys netlist
 routing                                0 violations                    0                                      flow, routed layout
-setup slack, slow / fast Liberty       at least 0 ns                   24.19 / 24.65 ns                       flow, routed layout, 5 % derate
-hold slack, slow / fast Liberty        at least 0 ns                   0.338 / 0.113 ns                       flow, routed layout, 5 % derate
-gain-loop margin, drawn core alone     at least 55 deg                 87.4 deg         89.4 deg   82.7 deg   gain_loop, extracted core alone
+setup slack, slow / fast Liberty       at least 0 ns                   24.17 / 24.65 ns                       flow, routed layout, 5 % derate
+hold slack, slow / fast Liberty        at least 0 ns                   0.304 / 0.098 ns                       flow, routed layout, 5 % derate
+gain-loop margin, drawn core alone     at least 55 deg                 86.4 deg         88.6 deg   88.3 deg   gain_loop, extracted core alone
 ====================================== =============================== ================ ========== ========== ========================================
 
-Every row is met. The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
+Every row is met. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
 
 The edge-timed widths and codes of the convert bench in the same run:
 
 ====== ==================== ==================== ====================
 Sensor tt                   slow_cold            fast_hot
 ====== ==================== ==================== ====================
-50k    11.399 us, CODE 46   12.559 us, CODE 50   10.275 us, CODE 41
-100k   22.773 us, CODE 91   25.097 us, CODE 100  20.525 us, CODE 82
-200k   45.547 us, CODE 182  50.198 us, CODE 201  41.071 us, CODE 164
+50k    11.401 us, CODE 46   12.554 us, CODE 50   10.280 us, CODE 41
+100k   22.783 us, CODE 91   25.073 us, CODE 100  20.553 us, CODE 82
+200k   45.573 us, CODE 182  50.129 us, CODE 201  41.162 us, CODE 165
 ====== ==================== ==================== ====================
 
 .. image:: transfer.png
 
-The model's CODE at 1M is 916, 1006 and 827 at tt, slow_cold and fast_hot. The scale of the result follows C_r at each corner, because the code counts 44.96·C_r·R in clock periods.
+The model's CODE at 1M is 918, 1007 and 827 at tt, slow_cold and fast_hot. The scale of the result follows C_r at each corner, because the code counts 44.96·C_r·R in clock periods.
 
 .. image:: inl.png
 
-The model's INL is a sawtooth of about 0.07 % FS with a small bow. The sawtooth is the rounding of pulse 2, which is counted on its own clock grid, so it remains in every code transition level even with every analog error at zero. The bow is what is left of the analog errors that grow with R.
+The model's INL is a sawtooth of about 0.07 % FS with a small bow. The sawtooth is the rounding of pulse 2, which is counted on its own clock grid, so it remains in every code transition level even with every analog error at zero. The bow is what is left of the analog errors that grow with R. The same rounding lets CODE step back by one as R rises. On an even sweep a quarter of a code apart the model's CODE stepped back 78 times in 3489 conversions at tt, 86 times in 3829 at slow_cold and 66 times in 3145 at fast_hot, about once in every eleven codes (``model`` bench, same run).
 
 .. image:: drift.png
 
-The 100k width moves by 4.9 ppm/C from 0 to 70 C on nominal devices. After a trim at 27 C, mismatch samples drift by far more, and that is listed below.
+The 100k width moves by 20.2 ppm/C from 0 to 70 C on nominal devices, with the divider's well diodes in the benches. After a trim at 27 C, mismatch samples drift by far more, and that is listed below.
 
 .. image:: startup.png
 
-The reference current settles within 1 % in 13 us at 50k and 80 us at 1M, well inside WAKE.
+The reference current settles within 1 % in 14 us at 50k and 70 us at 1M at the slowest corner, well inside WAKE.
 
 Layout
 ------
@@ -142,9 +140,9 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 Power-up and the electrode
 --------------------------
 
-After a supply ramp the threshold is within 0.2 mV of its settled value after 0.70 ms (1M) and 0.64 ms (50k) at tt, 0.65 and 0.14 ms at fast_hot, and 15.1 and 12.5 ms at slow_cold (``make power-up``, gain core extracted, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 4.9 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.4 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
+After a supply ramp the threshold is within 0.2 mV of its settled value after 0.91 ms (1M) and 0.66 ms (50k) at tt, 0.55 and 0.14 ms at fast_hot, and 18.8 and 13.7 ms at slow_cold (``make power-up``, gain core extracted, reference from the end of a 120 ms record, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 1.2 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.4 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
 
-When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 4.2 to 12.3 us at 50k and 71.7 to 90.2 us at 1M over the three corners (``rearm`` bench, schematic). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
+When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 5.1 to 14.3 us at 50k and 56.3 to 84.1 us at 1M over the three corners (``rearm`` bench, schematic, same run as the performance table). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
 
 A shorted electrode raises UNDR. In a short the beta multiplier runs away, the gain stage's output rises to 0.90 V and RAMP stops at 0.70 V below it, so the comparator alone would let the conversion run on to OVR. The short detector compares a sixteenth of the bias current with a fixed sink and raises SHORT once VBP collapses, within 3.1 us of the short and low again within 1.9 us of its release, and the controller then ends pulse 1 at once with UNDR and CODE 0. The detector trips between 5k and 10k at tt and between 10k and 15k at slow_cold and fast_hot, and stays low from 15k up at every corner. Whole conversions from a supply ramp with a 1 ohm and a 1 kOhm sensor end with UNDR and CODE 0 at every corner. It adds 54 nA to the 50k supply at tt and 116 nA at fast_hot (``make short``, gain core extracted and the other blocks schematic).
 

@@ -472,3 +472,8 @@ Power-up record at slow_cold
 ----------------------------
 
 With the shared divider wells and every deck at gmin 1e-16, the 60 ms ``power_up`` record at slow_cold and 1M still moved by 0.070 mV over its last 12 ms, so its end was no settled reference and the bench printed no settle time. V_th was 0.18 mV below the record's end at 20 ms. The record now runs 120 ms, and its last 24 ms serve as the reference. In that record VREF moves by 0.003 mV over the last fifth and is within 0.2 mV of its end after 18.8 ms, inside the 20 ms WAKE (``power_up`` bench, slow_cold and 1M, gain core extracted and the other blocks schematic). At gmin 1e-14 the same corner had settled after 15.1 ms, partly because gmin across the string's picoampere nodes sped its slowest mode. The margin to WAKE is now 1.2 ms, so the datasheet's first-conversion time still holds, with little to spare.
+
+Drift with the well diodes in the benches
+-----------------------------------------
+
+The nominal 100k drift at tt reads 20.2 ppm/C in the sign-off run of this release, against 6.8 ppm/C before the divider's wells were shared and their diodes put in the benches. The width is flat from 0 to 27 C within 0.006 % and rises by 0.146 % from 27 to 70 C (``drift`` bench, gain core extracted with the well diodes, the other blocks schematic). The wells alone raise V_th/V_R by 568 ppm at tt and 70 C (``make wells``), which accounts for about 8 ppm/C of the figure. The rest was not traced to a block in this release. It stays inside the row's 100 ppm/C and the stretch of 40 ppm/C.

@@ -137,15 +137,16 @@ Review of the signed-off converter
 ==== ================================================ ========= ================================================= ============================================
 #    Failing case                                     Severity  Fix                                               Test or run
 ==== ================================================ ========= ================================================= ============================================
-G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP and TOP to VSS for the first 400 ``make power-up`` (gain core extracted): within
-     the end of WAKE and settles only after about               WAKE clocks; ten 3u/1u devices a position cut     0.2 mV after 0.70 / 0.64 ms at tt, 15.14 /
-     10 ms (tt) to 0.3 s (slow_cold)                            r·C to about 2.5 ms at slow_cold; capacitors from 12.53 ms at slow_cold and 0.65 / 0.14 ms at
-                                                                each node to TOP balance the extracted loads, so  fast_hot (1M / 50k), reference from the end of
-                                                                every node starts at its diode share; WAKE of     a 60 ms record; ``make first-conversion``:
-                                                                80000 clocks (20 ms)                              CODE 91 at 100k and tt
+G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP and TOP to VSS for the first 400 ``make power-up`` (gain core extracted, gmin
+     the end of WAKE and settles only after about 10            WAKE clocks; ten 3u/0.5u devices a position carry 1e-16): within 0.2 mV after 0.91 / 0.66 ms
+     ms (tt) to 0.3 s (slow_cold)                               far more than one 3u/3u and cut r·C; capacitors   at tt, 18.79 / 13.67 ms at slow_cold and
+                                                                from each node to TOP balance the extracted       0.55 / 0.14 ms at fast_hot (1M / 50k),
+                                                                loads, so every node starts at its diode share;   reference from the end of a 120 ms record;
+                                                                WAKE of 80000 clocks (20 ms)                      ``make first-conversion``: CODE at 100k and
+                                                                                                                  tt against the settled start
 G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
-     after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 5.6 / 12.3 / 5.0 us at 50k
-     28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 75.0 / 90.2 / 71.7 us at 1M after a 50 ms
+     after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 6.7 / 14.3 / 5.1 us at 50k
+     28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 56.3 / 84.1 / 81.4 us at 1M after a 50 ms
      low again                                                  runs; the controller wakes again after OVR        open (tt / slow_cold / fast_hot, schematic);
                                                                                                                   ``logic`` bench: OVR through the open, CLEAR
                                                                                                                   and the full WAKE before the next conversion

@@ -15,44 +15,44 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
 
 ## Results
 
-The tables below come from the sign-off run made before this release's power-up, electrode and controller changes, and have not been taken again on the present circuit. The figures named with their make targets elsewhere in this document are the present ones.
-
-Every figure in the first table comes from one `signoff run signoff/beard.toml`, whole, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs). The transistor benches simulate the gain core (gain_ota, gain_divider, trim_dac) from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from block runs made the same way at the same corner. The run ends in SIGNOFF PASS, and so does `signoff run signoff/gain_core.toml`. An empty cell is a corner that the row does not name.
+Every figure in the first table comes from one `signoff run signoff/beard.toml`, whole, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap bcs), the run of `.ci/run` on a fresh clone of this release. The transistor benches simulate the gain core (gain_ota, gain_divider, trim_dac) from its extracted layout, with the kit's n-well diode on each drawn divider well, and the other blocks from their schematics with estimated wire loads. The model's figures come from block runs made the same way at the same corner. The run ends in SIGNOFF PASS, and so does `signoff run signoff/gain_core.toml`. An empty cell is a corner that the row does not name.
 
 | row | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| linearity, 50k to 200k | 0.5 % | 0.099 % | | | convert, transistors |
-| ratio_200k_50k | 3.96 to 4.04 | 3.9958 | 3.9971 | 3.9973 | convert, transistors |
-| power_50k | 10 uW | 6.00 uW | | | convert, transistors |
-| drift_100k | 100 ppm/C (stretch 40) | 4.9 ppm/C | | | drift, transistors |
-| offset_trimmed, 30 samples | 0.4 mV | 0.314 mV worst | | | offset, transistors |
-| pm_gain | 55 deg | 87.4 deg | 89.4 deg | 83.0 deg | stability, transistors |
+| linearity, 50k to 200k | 0.5 % | 0.067 % | | | convert, transistors |
+| ratio_200k_50k | 3.96 to 4.04 | 3.9973 | 3.9930 | 4.0042 | convert, transistors |
+| power_50k | 10 uW | 6.07 uW | | | convert, transistors |
+| drift_100k | 100 ppm/C (stretch 40) | 20.2 ppm/C | | | drift, transistors |
+| offset_trimmed, 30 samples | 0.4 mV | 0.293 mV worst | | | offset, transistors |
+| pm_gain | 55 deg | 86.5 deg | 88.6 deg | 88.6 deg | stability, transistors |
 | pm_buffer_idle | 55 deg | 59.5 deg | 60.7 deg | 58.3 deg | stability, transistors |
 | pm_buffer_precharge | 55 deg | 61.0 deg | 60.9 deg | 72.2 deg | stability, transistors |
-| startup_50k | 200 us | 11.2 us | 13.0 us | 11.0 us | startup, transistors (no gain core) |
-| startup_1m | 200 us | 80.0 us | 71.6 us | 78.6 us | startup, transistors (no gain core) |
-| model_inl | 0.25 % FS (stretch 0.1) | 0.097 % FS | 0.080 % FS | 0.104 % FS | model |
-| model_agreement | 0.5 % | 0.42 % | 0.30 % | 0.34 % | model against transistors |
+| startup_50k | 200 us | 11.7 us | 14.1 us | 9.7 us | startup, transistors (no gain core) |
+| startup_1m | 200 us | 52.9 us | 50.7 us | 69.5 us | startup, transistors (no gain core) |
+| rearm, open 50 ms, 50k / 1M | 200 us | 6.7 / 56.3 us | 14.3 / 84.1 us | 5.1 / 81.4 us | rearm, transistors (no gain core) |
+| rearm, attached 5 ms late, 50k / 1M | 200 us | 7.0 / 56.5 us | 6.1 / 77.3 us | 5.1 / 81.2 us | rearm, transistors (no gain core) |
+| model_inl | 0.25 % FS (stretch 0.1) | 0.121 % FS | 0.073 % FS | 0.099 % FS | model |
+| model_agreement | 0.5 % | 0.43 % | 0.32 % | 0.34 % | model against transistors |
 | logic_failures | 0 | 0 | | | logic, RTL around the model |
 | logic_reset_unknowns | 0 | 0 | | | logic, RTL and Yosys netlist |
 | flow_route_violations | 0 | 0 | | | flow, routed layout |
-| flow setup slack, slow / fast | 0 ns | 24.19 / 24.65 ns | | | flow, routed layout, 5 % derate |
-| flow hold slack, slow / fast | 0 ns | 0.338 / 0.113 ns | | | flow, routed layout, 5 % derate |
-| pm_gain_core (drawn core alone) | 55 deg | 87.4 deg | 89.4 deg | 82.7 deg | gain_loop, extracted, `signoff/gain_core.toml` |
+| flow setup slack, slow / fast | 0 ns | 24.17 / 24.65 ns | | | flow, routed layout, 5 % derate |
+| flow hold slack, slow / fast | 0 ns | 0.304 / 0.098 ns | | | flow, routed layout, 5 % derate |
+| pm_gain_core (drawn core alone) | 55 deg | 86.4 deg | 88.6 deg | 88.3 deg | gain_loop, extracted, `signoff/gain_core.toml` |
 
-The stretch INL of 0.1 % FS is missed at fast_hot by 0.004 % FS. The three planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.5 % FS; at tt and slow_cold the same fault leaves the INL at 0.18 and 0.08 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
+The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS, and the stretch drift of 40 ppm/C is met. The four planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), a controller that never reads the short detector (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.4 % FS; at tt and slow_cold the same fault leaves the INL at 0.23 and 0.07 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
 
 The convert bench gives these edge-timed widths and codes (same run):
 
 | sensor | tt width, CODE | slow_cold width, CODE | fast_hot width, CODE |
 |---|---|---|---|
-| 50k | 11.399 us, 46 | 12.559 us, 50 | 10.275 us, 41 |
-| 100k | 22.773 us, 91 | 25.097 us, 100 | 20.525 us, 82 |
-| 200k | 45.547 us, 182 | 50.198 us, 201 | 41.071 us, 164 |
+| 50k | 11.401 us, 46 | 12.554 us, 50 | 10.280 us, 41 |
+| 100k | 22.783 us, 91 | 25.073 us, 100 | 20.553 us, 82 |
+| 200k | 45.573 us, 182 | 50.129 us, 201 | 41.162 us, 165 |
 
-A conversion takes 125 to 181 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole run about 30 minutes on 8 cores. The model gives CODE 916, 1006 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
+A conversion takes 126 to 140 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 27 minutes on 8 cores. The model gives CODE 918, 1007 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 912, 1004 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.70 ms at tt, 0.65 ms at fast_hot and 15.1 ms at slow_cold (`make power-up`, 1M, the slower end), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The crossings, noise and residue records were made before the divider's and the beta multiplier's changes of this release and were not run again.
+Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 913, 1003 and 824 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The crossings, noise and residue records were made before the divider's and the beta multiplier's changes of this release and were not run again.
 
 ## Design
 
@@ -89,7 +89,7 @@ Design failures met on the way are in `doc/design_notes.rst`, and the findings o
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the drift after a trim, the current into a shorted electrode, the divider's well leakage, one test case that is a listed miss, and the beta multiplier, buffer and ramp path that are not drawn yet), which no locked row judges.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the drift after a trim, the current into a shorted electrode, the divider's well leakage at slow_cold, one test case that is a listed miss, and the beta multiplier, buffer and ramp path that are not drawn yet), which no locked row judges.
 
 ## Use
 
