@@ -140,7 +140,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 Power-up and the electrode
 --------------------------
 
-After a supply ramp the threshold is within 0.2 mV of its settled value after 0.91 ms (1M) and 0.66 ms (50k) at tt, 0.55 and 0.14 ms at fast_hot, and 18.8 and 13.7 ms at slow_cold (``make power-up``, gain core extracted, reference from the end of a 120 ms record, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 1.2 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.4 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
+After a supply ramp the threshold is within 0.2 mV of its settled value after 0.91 ms (1M) and 0.66 ms (50k) at tt, 0.55 and 0.14 ms at fast_hot, and 18.8 and 13.7 ms at slow_cold (``make power-up``, gain core extracted, reference from the end of a 120 ms record, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 1.2 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.2 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
 
 When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 5.1 to 14.3 us at 50k and 56.3 to 84.1 us at 1M over the three corners (``rearm`` bench, schematic, same run as the performance table). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
 
@@ -154,7 +154,7 @@ Open items
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
 - Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -559 to +326 ppm/C at 100k, all five over 100 ppm/C, on the divider before its change to shared wells (not run again). The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - Short limit: the supply current into a shorted electrode, above.
 - The divider's well leakage at slow_cold has no figure, because the operating point of the ``wells`` bench falls back to a transient one there. The kit's n-well diode of each drawn divider well is in every bench that holds the divider, solved at gmin 1e-16. With them V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (``make wells``, divider extracted).
 - With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.

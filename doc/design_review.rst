@@ -142,8 +142,9 @@ G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP
      ms (tt) to 0.3 s (slow_cold)                               far more than one 3u/3u and cut r·C; capacitors   at tt, 18.79 / 13.67 ms at slow_cold and
                                                                 from each node to TOP balance the extracted       0.55 / 0.14 ms at fast_hot (1M / 50k),
                                                                 loads, so every node starts at its diode share;   reference from the end of a 120 ms record;
-                                                                WAKE of 80000 clocks (20 ms)                      ``make first-conversion``: CODE at 100k and
-                                                                                                                  tt against the settled start
+                                                                WAKE of 80000 clocks (20 ms)                      ``make first-conversion``: CODE 91 at 100k
+                                                                                                                  and tt, as from the settled start, V_th
+                                                                                                                  0.001 mV apart
 G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
      after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 6.7 / 14.3 / 5.1 us at 50k
      28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 56.3 / 84.1 / 81.4 us at 1M after a 50 ms
