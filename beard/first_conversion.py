@@ -47,6 +47,14 @@ def power_up_deck(vdd, temperature, resistance=RESISTANCE, build=None):
     return text.replace(tran[0], tran[0] + " uic")
 
 
+def start_from_ramp(folder, text, stop):
+    """Set the record's length, write its clock and start the run from the supply ramp."""
+    text = re.sub(r"(^tran \S+ )\S+", lambda match: f"{match.group(1)}{stop:.4e}", text, count=1, flags=re.MULTILINE)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "clock.txt").write_text(convert.clock_edges(stop + 10 * convert.CLOCK_PERIOD))
+    return spice.start(folder, text)
+
+
 def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     temperature = float(spice.environment("SIGNOFF_TEMP"))
@@ -57,12 +65,8 @@ def main():
           f"WAKE of {wake} clocks, record of {stop * 1e3:.2f} ms", flush=True)
 
     # Run the converter from zero beside a conversion from the settled gain stage
-    text = power_up_deck(vdd, temperature)
-    text = re.sub(r"(^tran \S+ )\S+", lambda match: f"{match.group(1)}{stop:.4e}", text, count=1, flags=re.MULTILINE)
     run = folder / "first"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "clock.txt").write_text(convert.clock_edges(stop + 10 * convert.CLOCK_PERIOD))
-    runs = {"first": spice.start(run, text)}
+    runs = {"first": start_from_ramp(run, power_up_deck(vdd, temperature), stop)}
     print("starting the settled 100k conversion", flush=True)
     runs["settled"] = convert.start_conversion(folder / "settled", RESISTANCE, 32, vdd, temperature)
     with spice.stop_on_failure(runs):

@@ -1,6 +1,5 @@
 """Whole conversions with a shorted electrode, read from the controller's flags."""
 import pathlib
-import re
 import sys
 
 from beard import convert, first_conversion, measure, spice
@@ -32,12 +31,7 @@ def main():
         print(f"starting the conversion with a {name} sensor", flush=True)
         text = first_conversion.power_up_deck(vdd, temperature, resistance, convert.controller())
         stop = first_conversion.RESET_RELEASE + convert.stop_time(resistance)
-        text = re.sub(r"(^tran \S+ )\S+", lambda match: f"{match.group(1)}{stop:.4e}", text, count=1,
-                      flags=re.MULTILINE)
-        run = folder / name
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "clock.txt").write_text(convert.clock_edges(stop + 10 * convert.CLOCK_PERIOD))
-        runs[name] = spice.start(run, text)
+        runs[name] = first_conversion.start_from_ramp(folder / name, text, stop)
 
     # Read CODE and the flags
     failed = []
