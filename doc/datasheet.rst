@@ -154,7 +154,7 @@ Open items
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
 - Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C. The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C (``make trimmed-drift``, gain core extracted and the other blocks schematic). The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - Short limit: the supply current into a shorted electrode, above.
 - The divider's well leakage at slow_cold has no figure, because the operating point of the ``wells`` bench falls back to a transient one there. The kit's n-well diode of each drawn divider well is in every bench that holds the divider, solved at gmin 1e-16. With them V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (``make wells``, divider extracted).
 - With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.

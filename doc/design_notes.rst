@@ -477,3 +477,13 @@ Drift with the well diodes in the benches
 -----------------------------------------
 
 The nominal 100k drift at tt reads 20.2 ppm/C in the sign-off run of this release, against 6.8 ppm/C before the divider's wells were shared and their diodes put in the benches. The width is flat from 0 to 27 C within 0.006 % and rises by 0.146 % from 27 to 70 C (``drift`` bench, gain core extracted with the well diodes, the other blocks schematic). The bench splits it into +7.6 ppm/C of V_th/V(SENSE) at the ramp start, which the wells' 568 ppm at tt and 70 C (``make wells``) accounts for, and +12.6 ppm/C from the rest of the path. That rest was not traced to a block in this release. It stays inside the row's 100 ppm/C and the stretch of 40 ppm/C.
+
+A shorted conversion has no operating point
+-------------------------------------------
+
+The conversion deck started from its operating point with a 1 ohm sensor did not converge: Newton, gmin and source stepping failed and ngspice fell back to a transient operating point, which the bench refuses because it leaves the controller's latches wherever it stopped (``short_conversion`` bench at tt, gain core extracted and the other blocks schematic). The shorted conversions now start from a supply ramp with no operating point, as the first conversion after power-up does, with the bench's 64 WAKE clocks.
+
+A planted fault that stopped the model bench
+--------------------------------------------
+
+With the thin-oxide dump switch planted in the steer, the model bench's block runs at slow_cold found no operating point of the front end, even in the relaxed solve, and the bench exited with an error. The sign-off then read the model row as giving no value rather than failing, and the fault counted as not caught (first CI run of this release's start). A circuit whose blocks cannot be solved leaves no model, so the bench now prints a failing INL of 100 % FS with a FAIL line naming the solve, as it does for a flagged conversion. In the next whole run the fault's slow_cold block runs solved and read 0.073 % FS, and the fault was caught at fast_hot (4.4 % FS).

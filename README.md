@@ -52,7 +52,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 126 to 140 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 27 minutes on 8 cores. The model gives CODE 918, 1007 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use). At 1M the transistors give CODE 913, 1003 and 824 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The power-up, first-conversion, convert-1m, short, wells, trimmed-drift, leakage and residue records were run again on the present circuit; the crossings, noise, start-states, trim-unit and betamult-op records were made before the divider's, the beta multiplier's and the short detector's changes of this release and were not run again.
+Longer runs are recorded in `doc/runs/` (see Use). They simulate the gain core from its extracted layout and the other blocks from their schematics, unless a sentence says otherwise. At 1M the transistors give CODE 913, 1003 and 824 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The power-up, first-conversion, convert-1m, short, wells, trimmed-drift, leakage and residue records were run again on the present circuit; the crossings, noise, start-states, trim-unit and betamult-op records were made before the divider's, the beta multiplier's and the short detector's changes of this release and were not run again.
 
 ## Design
 
