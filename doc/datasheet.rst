@@ -21,11 +21,13 @@ START      input     a rising edge starts a conversion; synchronised to CLK by t
 TRIM[5:0]  input     gain-stage offset trim, offset binary, 32 is mid-scale, about 0.5 mV a step
 CODE[11:0] output    N1 - N2, valid while DONE is high; changes on the same clock edge as DONE
 DONE       output    high from the end of a conversion to the next START
-OVR        output    pulse 1 reached 4095 counts (open sensor)
-UNDR       output    pulse 1 ended under 25 counts (sensor under about 25k), or the short detector saw a
-                     shorted electrode (trips between 5k and 15k over the corners)
-ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE clocks, RAMP2 timed out
-                     at 511 clocks, or N2 lies more than 4 counts plus 50 % away from N1/9.93
+OVR        output    pulse 1 reached 4095 counts: a sensor far above 1 MOhm while the bias still runs
+UNDR       output    pulse 1 ended under 25 counts (a sensor under about 25k, or an open electrode, which
+                     stops the bias), or the short detector saw a shorted electrode (trips between 5k and
+                     15k over the corners)
+ERR        output    pulse 2 failed: no low on the comparator within 64 SHARE clocks (an open electrode
+                     raises it with UNDR), RAMP2 timed out at 511 clocks, or N2 lies more than 4 counts
+                     plus 50 % away from N1/9.93
 ========== ========= ============================================================================
 
 Conversion sequence
@@ -60,10 +62,10 @@ supply, VDDA and VDDD            1.08 to 1.32 V
 temperature                      0 to 70 C
 sensor resistance                50 kOhm to 1 MOhm, in parallel with up to 20 pF
 clock                            4 MHz
-trim                             set once at 27 C to the code whose offset is nearest zero
+trim                             set once at 27 C with a 50k sensor to the code whose offset is nearest zero
 ================================ ==================================================
 
-Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts or a shorted electrode, and OVR an open sensor.
+Outside 50k to 1M the converter still counts: UNDR flags a first pulse under 25 counts or a shorted electrode, and OVR a sensor far above 1 MOhm while the bias still runs. An open electrode is neither: it stops the bias, so the comparator's output stays high, pulse 1 ends at count 0 with UNDR, the comparator never falls in SHARE, so ERR is raised too, and CODE reads 0.
 
 Performance
 -----------
@@ -93,7 +95,7 @@ hold slack, slow / fast Liberty        at least 0 ns                   0.304 / 0
 gain-loop margin, drawn core alone     at least 55 deg                 86.4 deg         88.6 deg   88.3 deg   gain_loop, extracted core alone
 ====================================== =============================== ================ ========== ========== ========================================
 
-Every row is met. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
+Every row is met. The linearity, ratio, drift and INL figures, the plots and the widths and codes below are for nominal devices, with the trim at its mid-scale code 32. On a mismatched chip the trim leaves an offset that moves with the sensor current, because the trim DAC's unit follows the bias current while the input pair's gm/I and its own mismatch change with inversion, so after the trim the reading bends between 50k and 200k; the offset row is met because it is read at the trim's own sensor, 50k. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
 
 The edge-timed widths and codes of the convert bench in the same run:
 
@@ -135,14 +137,14 @@ The controller goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 
 Noise
 -----
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparator's input noise is an estimate from ``.noise`` at its trip point. It is 134 to 219 uV rms over the corners and both sensor ends, mostly flicker noise of the input pair. Divided by the ramp slope at each crossing and taken twice, it adds 0.063 to 0.079 % of the width rms, about 0.65 to 0.69 counts rms at 1M (noise bench, schematic, ``doc/runs/noise.txt``). Flicker noise slower than the time between the two crossings is common to both and cancels, so the figure is probably high. The noise of the ramp current is not included, and the threshold sampled on C_h is the same for both crossings.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the comparator's input noise is an estimate from ``.noise`` at its trip point. It is 134 to 219 uV rms over the corners and both sensor ends, mostly flicker noise of the input pair. Divided by the ramp slope at each crossing and taken twice, it adds 0.063 to 0.079 % of the width rms, about 0.65 to 0.69 counts rms at 1M (noise bench, schematic, ``doc/runs/noise.txt``). Flicker noise slower than the time between the two crossings is common to both and cancels, so the figure is probably high. The noise of the ramp current is not included. Nor is the noise sampled onto C_h with the threshold, and it does not cancel: both pulses are proportional to V_th, so it scales the whole width of that conversion.
 
 Power-up and the electrode
 --------------------------
 
 After a supply ramp the threshold is within 0.2 mV of its settled value after 0.91 ms (1M) and 0.66 ms (50k) at tt, 0.55 and 0.14 ms at fast_hot, and 18.8 and 13.7 ms at slow_cold (``make power-up``, gain core extracted, reference from the end of a 120 ms record, ``doc/runs/power_up.txt``). WAKE lasts 20 ms, which covers the slowest of these with 1.2 ms to spare. From a supply ramp at 100k and tt the first conversion gives CODE 91 with a width 0.2 ns from that of a conversion from the settled gain stage (``make first-conversion``, gain core extracted).
 
-When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, the reference current is back within 1 % after 5.1 to 14.3 us at 50k and 56.3 to 84.1 us at 1M over the three corners (``rearm`` bench, schematic, same run as the performance table). A conversion started while the electrode is off ends with OVR, and the next START then runs WAKE again, so the threshold has settled before that conversion counts.
+When the electrode is lifted while the bias runs and put back 50 ms later, or attached 5 ms after the supply ramp, and its 20 pF of pad and cable capacitance leaves and comes back with it, the reference current is back within 1 % after 5.1 to 14.3 us at 50k and 56.3 to 84.1 us at 1M over the three corners (``rearm`` bench, schematic, same run as the performance table; its contact switch sits between SENSE and the sensor with its capacitance). These figures hold only under that condition. The pad and cable capacitance stays on SENSE when only the skin contact is lost, and then the bias can stay off for milliseconds after contact at slow_cold, so a conversion soon after the electrode returns can read low. A conversion started while the electrode is off ends with UNDR, ERR and CODE 0, and the next START then runs WAKE again, 20 ms, before its conversion counts.
 
 A shorted electrode raises UNDR. In a short the beta multiplier runs away, the gain stage's output rises to 0.90 V and RAMP stops at 0.70 V below it, so the comparator alone would let the conversion run on to OVR. The short detector compares a sixteenth of the bias current with a fixed sink and raises SHORT once VBP collapses, within 3.1 us of the short and low again within 1.9 us of its release, and the controller then ends pulse 1 at once with UNDR and CODE 0. The detector trips between 5k and 10k at tt and between 10k and 15k at slow_cold and fast_hot, and stays low from 15k up at every corner. Whole conversions from a supply ramp with a 1 ohm and a 1 kOhm sensor end with UNDR and CODE 0 at every corner. It adds 54 nA to the 50k supply at tt and 116 nA at fast_hot (``make short``, gain core extracted and the other blocks schematic).
 
@@ -163,4 +165,4 @@ These items are not met and stay listed in ``signoff/pending`` with the attempts
 Use
 ---
 
-You set TRIM once at 27 C to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE, which rises about 20.8 ms later with the first valid conversion. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale.
+You set TRIM once at 27 C, with a 50k sensor, to the code whose offset is nearest zero, as the offset bench's search does. Hold RST_N low while the supplies come up, release it, and wait for DONE, which rises about 20.8 ms later with the first valid conversion. A rising edge on START begins a conversion, and START is ignored until DONE. Read CODE while DONE is high, and treat it as valid only with OVR, UNDR and ERR low. CODE converts to resistance as R = CODE·T_clk/(44.96·C_r). Because C_r varies by about ±10 % with process, you will need a one-point calibration against a known resistor to set the scale. That formula and calibration hold for nominal devices. On a mismatched chip the offset left by the trim changes with the sensor current, so the reading bends between 50k and 200k, and a one-point calibration does not remove the bend.

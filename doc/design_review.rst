@@ -148,9 +148,12 @@ G1   After a supply ramp VREF is 250 to 300 mV low at serious   CLEAR clamps TAP
 G2   An electrode lifted and put back, or attached    serious   XSG, a thin-oxide NMOS on the start-up node whose ``rearm`` bench in ``signoff/beard.toml`` (four
      after power-up, leaves the bias off for 6 to               gate leakage pulls the node low once the bias     rows at 200 us): 6.7 / 14.3 / 5.1 us at 50k
      28 ms, because nothing pulls the start-up node             stops, under a quarter of XSA's current while it  and 56.3 / 84.1 / 81.4 us at 1M after a 50 ms
-     low again                                                  runs; the controller wakes again after OVR        open (tt / slow_cold / fast_hot, schematic);
-                                                                                                                  ``logic`` bench: OVR through the open, CLEAR
-                                                                                                                  and the full WAKE before the next conversion
+     low again                                                  runs; the controller wakes again after OVR or     open (tt / slow_cold / fast_hot, schematic),
+                                                                UNDR, and an open electrode ends with UNDR and    with the 20 pF lifted with the electrode; pad
+                                                                ERR                                               capacitance left on SENSE is not covered;
+                                                                                                                  ``logic`` bench: the model's 1 Tohm sensor
+                                                                                                                  gives OVR, then CLEAR and the full WAKE
+                                                                                                                  before the next conversion
 G3   A shorted electrode draws 51 to 75 uA with       serious   a short detector (short_detect: an I/16 bias copy ``make short``: SHORT within 3.1 us of the
      nothing to limit it, and reads as an open one:             against a long lv NMOS sink, two thick-oxide      short and low within 1.9 us of its release,
      V_th rises to 0.90 V above the ramp's reach, so            inverters) raises SHORT when VBP collapses, and   trip between 5k and 15k; short_conversion:

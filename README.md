@@ -29,8 +29,8 @@ Every figure in the first table comes from one `signoff run signoff/beard.toml`,
 | pm_buffer_precharge | 55 deg | 61.0 deg | 60.9 deg | 72.2 deg | stability, transistors |
 | startup_50k | 200 us | 11.7 us | 14.1 us | 9.7 us | startup, transistors (no gain core) |
 | startup_1m | 200 us | 52.9 us | 50.7 us | 69.5 us | startup, transistors (no gain core) |
-| rearm, open 50 ms, 50k / 1M | 200 us | 6.7 / 56.3 us | 14.3 / 84.1 us | 5.1 / 81.4 us | rearm, transistors (no gain core) |
-| rearm, attached 5 ms late, 50k / 1M | 200 us | 7.0 / 56.5 us | 6.1 / 77.3 us | 5.1 / 81.2 us | rearm, transistors (no gain core) |
+| rearm, open 50 ms with its 20 pF, 50k / 1M | 200 us | 6.7 / 56.3 us | 14.3 / 84.1 us | 5.1 / 81.4 us | rearm, transistors (no gain core) |
+| rearm, attached 5 ms late with its 20 pF, 50k / 1M | 200 us | 7.0 / 56.5 us | 6.1 / 77.3 us | 5.1 / 81.2 us | rearm, transistors (no gain core) |
 | model_inl | 0.25 % FS (stretch 0.1) | 0.121 % FS | 0.073 % FS | 0.099 % FS | model |
 | model_agreement | 0.5 % | 0.43 % | 0.32 % | 0.34 % | model against transistors |
 | logic_failures | 0 | 0 | | | logic, RTL around the model |
@@ -40,7 +40,7 @@ Every figure in the first table comes from one `signoff run signoff/beard.toml`,
 | flow hold slack, slow / fast | 0 ns | 0.304 / 0.098 ns | | | flow, routed layout, 5 % derate |
 | pm_gain_core (drawn core alone) | 55 deg | 86.4 deg | 88.6 deg | 88.3 deg | gain_loop, extracted, `signoff/gain_core.toml` |
 
-The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS, and the stretch drift of 40 ppm/C is met. The four planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), a controller that never reads the short detector (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.4 % FS; at tt and slow_cold the same fault leaves the INL at 0.23 and 0.07 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
+The rearm rows are the project's own and hold only when the sensor's 20 pF leaves and comes back with the electrode, as the bench's contact switch does; with the pad and cable capacitance left on SENSE the bias can stay off for milliseconds after contact at slow_cold, so a conversion soon after the electrode returns can read low. The linearity, ratio, drift and model figures are for nominal devices: on a mismatched chip the offset left by the trim (set at 27 C with a 50k sensor) moves with the sensor current, so the reading bends between 50k and 200k and a one-point calibration does not remove the bend. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS, and the stretch drift of 40 ppm/C is met. The four planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), a controller that never reads the short detector (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.4 % FS; at tt and slow_cold the same fault leaves the INL at 0.23 and 0.07 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
 
 The convert bench gives these edge-timed widths and codes (same run):
 
@@ -77,7 +77,7 @@ The gain-stage core (gain_ota, gain_divider and trim_dac) is drawn by `layout/ga
 
 The controller `rtl/beard_ctrl.sv` is synthesisable SystemVerilog. It runs WAKE (80000 clocks, 20 ms, whose first 400 drive CLEAR), TRACK (2048 clocks, whose first 4 open every bootstrapped switch to recharge it), RAMP1, PRECHARGE, SHARE until a synchronised low, RAMP2 and DONE. CLEAR clamps the divider's tap and top to VSS while the bias starts, so that the string starts from its own share and not from the kick of the OTA's tail. The short detector's SHORT passes a two-flop synchroniser too, and a high SHORT in RAMP1 ends the conversion at once with UNDR and CODE 0, because a shorted electrode lifts the threshold above the ramp's reach. A START after a conversion that ended with OVR or UNDR runs WAKE again, because the threshold settles as after power-up once the electrode is back. ERR is raised when N2 differs from N1/9.93 by more than 4 counts plus 50 %. START passes a two-flop synchroniser with an edge detect, the state register keeps its binary encoding and decodes its one illegal value back to WAKE, and every switch control and DONE is the output of a flop, so none of them can glitch. In the transistor benches the controller runs in Icarus through ngspice's d_cosim, and its outputs and the comparator pass through sg13g2_stdcell buffers at transistor level. The benches build it with 64 WAKE clocks and 16 CLEAR clocks, start from an operating point in which the bias and the divider string are already settled, and hold CLEAR low so that the clamp does not undo that start. The `first_conversion` bench (`make first-conversion`) runs the product's WAKE and CLEAR from a supply ramp instead.
 
-TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, open and shorted sensors (the model's short raises SHORT, lifts V_th to 0.90 V and stops RAMP at 0.70 V, as the transistors do) with the WAKE that follows them, a 1 kOhm sensor, CLEAR, START in every state and held through DONE, and RST_N in every state. On the Yosys netlist with the kit's cell models it forces the illegal state and checks the return to WAKE, and it traces every switch control and DONE back to a flop. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
+TRACK is 2048 clocks long because the gain loop, loaded by C_h with a feedback factor of 1/10, recovers from the recharge kick with a time constant of about 110 us at 1M. The controller's own testbench (`tests/rtl/tb_logic.sv`, the `logic` bench) runs it around the real-number model and checks conversions from 50k to 1M against 44.96·C_r·R, comparator offsets of ±15 mV at 1M, a comparator held high into RAMP2, the recharge clocks, a 1 Tohm sensor, which the model keeps biased and so ends with OVR (the transistors stop their bias with an open electrode and end with UNDR and ERR), shorted sensors (the model's short raises SHORT, lifts V_th to 0.90 V and stops RAMP at 0.70 V, as the transistors do), and the WAKE that follows either, a 1 kOhm sensor, CLEAR, START in every state and held through DONE, and RST_N in every state. On the Yosys netlist with the kit's cell models it forces the illegal state and checks the return to WAKE, and it traces every switch control and DONE back to a flop. The reset test (`tests/rtl/tb_reset.sv`) starts every flop unknown and counts unknown outputs after RST_N, on the RTL and on the Yosys netlist with the kit's cell models. `flow/run.sh` takes the controller through the kit's OpenROAD flow at 4 MHz with a 5 % derate and times it at the slow and fast Liberty.
 
 ![routed controller](doc/beard_ctrl_layout.png)
 
