@@ -1,10 +1,15 @@
-"""Loop gain and phase margin from a Tian probe."""
+"""Loop gain and phase margin from a Tian probe.
+
+The bench first runs benches/boost.sp, a transient of the bootstrapped switch onto each closed
+switch's load, and then benches/stability.sp with each closed gate held at the level it gave.
+"""
 import cmath
 import math
 import os
 import pathlib
 import sys
 
+from beard import spice
 from beard.measure import MeasureError, finite_numbers, worst
 
 LOOPS = ("gain", "buffer_idle", "buffer_precharge")
@@ -13,6 +18,10 @@ VOLTAGE_RUN = "tian_voltage.txt"
 CURRENT_RUN = "tian_current.txt"
 RUN_LOG = "run.log"
 FALLBACK = "Transient op started"
+BOOSTS = ("hold_50k", "hold_1m", "precharge_50k", "precharge_1m")
+THRESHOLDS = ("vth_50k", "vth_1m")
+PRINTED = ("sense_50k_mv", "sense_1m_mv", "vref_50k_v", "vref_1m_v", "buffer_idle_offset_50k_mv",
+           "buffer_drive_offset_50k_mv")
 
 
 def tian(v_voltage, i_voltage, v_current, i_current):
@@ -46,6 +55,43 @@ def check_operating_points(path):
     if fallbacks:
         raise MeasureError(f"{fallbacks} of {analyses} operating points fell back to a transient one, see {path}")
     return analyses
+
+
+def logged_value(text, name, path):
+    """The one value that a run's log gives for name, from a line 'name = value'."""
+    values = [line.partition("=")[2].strip() for line in text.splitlines()
+              if line.partition("=")[0].strip() == name]
+    if len(values) != 1:
+        raise MeasureError(f"{path} gives {len(values)} values of {name}, expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{path} gives no number for {name}: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path} gives {name} = {value}")
+    return value
+
+
+def boost_levels(path, cases=BOOSTS):
+    """The threshold at each sensor, and gate minus switched node of each closed bootswitch once boosted.
+
+    The stability deck holds each closed gate at this level, so a missing or implausible level means
+    that the probe runs would read a switch that the product does not have.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    levels = {name: logged_value(text, f"{name}_v", path) for name in THRESHOLDS}
+    for name, level in levels.items():
+        if not 0.2 < level < 0.6:
+            raise MeasureError(f"{name} is {level:.4g} V, outside the threshold's range")
+    for case in cases:
+        level = logged_value(text, f"boost_{case}_v", path)
+        if not 0.5 < level < 2.0:
+            raise MeasureError(f"boost_{case}_v is {level:.4g} V, not a boosted gate")
+        levels[f"boost_{case}"] = level
+    return levels
 
 
 def read_wrdata(path):
@@ -148,11 +194,37 @@ def worst_margin(voltage_run, current_run, loop, sensors=SENSORS):
     return worst(margins)
 
 
-def probe_runs():
-    """Both probe runs of the deck in SIGNOFF_DIR, once its operating points are checked."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
+def run_decks(folder):
+    """The boost transient, then the stability deck at its levels; the stability run's folder."""
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not cells:
+        raise MeasureError("SIGNOFF_NETLIST is not set; run this bench through signoff")
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+
+    # Boost each reference cell at the corner's threshold
+    boost_folder = folder / "boost"
+    text = spice.deck("boost levels", (spice.ROOT / "benches/boost.sp").read_text(), {"vdd": vdd})
+    spice.finish(boost_folder, spice.start(boost_folder, text))
+    levels = boost_levels(boost_folder / RUN_LOG)
+    for name, level in levels.items():
+        print(f"{name}_v = {level:.5f}", flush=True)
+
+    # Probe every loop with the closed gates held there
+    loop_folder = folder / "loops"
+    body = (spice.ROOT / "benches/stability.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    text = spice.deck("loop stability", body, {"vdd": vdd, **{name: f"{level:.6f}" for name, level in levels.items()}})
+    process = spice.start(loop_folder, text)
+    code = spice.wait_for(loop_folder, process)
+    if code != 0:
+        raise MeasureError(f"ngspice exited with {code} in {loop_folder}")
+    log = (loop_folder / RUN_LOG).read_text(errors="replace")
+    for name in PRINTED:
+        print(f"{name} = {logged_value(log, name, loop_folder / RUN_LOG):.6g}", flush=True)
+    return loop_folder
+
+
+def probe_runs(folder):
+    """Both probe runs of the deck in folder, once its operating points are checked."""
     folder = pathlib.Path(folder)
 
     # Check the operating points
@@ -164,8 +236,15 @@ def probe_runs():
     return read_wrdata(folder / VOLTAGE_RUN), read_wrdata(folder / CURRENT_RUN)
 
 
-def main():
-    voltage_run, current_run = probe_runs()
+def main(arguments):
+    """Run both decks in SIGNOFF_DIR and measure; with 'measure', measure the probe runs already there."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set; run this bench through signoff")
+    if arguments not in ([], ["measure"]):
+        raise MeasureError(f"unknown arguments {' '.join(arguments)}; give none, or 'measure'")
+    folder = pathlib.Path(folder)
+    voltage_run, current_run = probe_runs(folder if arguments else run_decks(folder))
 
     # Find each loop's margin
     for loop in LOOPS:
@@ -186,7 +265,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
-    except MeasureError as error:
+        main(sys.argv[1:])
+    except (MeasureError, spice.SimulationError, OSError) as error:
         print(f"loop measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

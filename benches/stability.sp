@@ -1,4 +1,6 @@
 * BEARD loop stability, Tian probe
+* beard.loop runs this deck after benches/boost.sp and gives it, as parameters, the corner's threshold
+* at each sensor (vth_50k, vth_1m) and each closed switch's boost level (boost_hold_50k and so on).
 
 .include $ROOT/spice/divider_wells.sp
 
@@ -54,12 +56,13 @@ ITIAN_gain_1m 0 probe_gain_1m DC 0 AC 0
 
 * buffer idle, 50k
 * V_th comes from a bench source through 1 Meg onto C_h, which leaves C_h alone at the loop's frequencies.
+* The source sits at the corner's threshold at the same sensor.
 RSUP_buffer_idle_50k vsup vdda_buffer_idle_50k 50
 XBIAS_buffer_idle_50k vdda_buffer_idle_50k 0 sense_buffer_idle_50k iramp_buffer_idle_50k vbp_buffer_idle_50k vbpc_buffer_idle_50k betamult
 RSENSE_buffer_idle_50k sense_buffer_idle_50k 0 50k
 CSENSE_buffer_idle_50k sense_buffer_idle_50k 0 20p
 VIRAMP_buffer_idle_50k iramp_buffer_idle_50k 0 0.2
-VTH_buffer_idle_50k vth_source_buffer_idle_50k 0 0.4
+VTH_buffer_idle_50k vth_source_buffer_idle_50k 0 {vth_50k}
 RTH_buffer_idle_50k vth_source_buffer_idle_50k vth_buffer_idle_50k 1meg
 XCH1_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
@@ -90,7 +93,7 @@ XBIAS_buffer_idle_1m vdda_buffer_idle_1m 0 sense_buffer_idle_1m iramp_buffer_idl
 RSENSE_buffer_idle_1m sense_buffer_idle_1m 0 1meg
 CSENSE_buffer_idle_1m sense_buffer_idle_1m 0 20p
 VIRAMP_buffer_idle_1m iramp_buffer_idle_1m 0 0.2
-VTH_buffer_idle_1m vth_source_buffer_idle_1m 0 0.4
+VTH_buffer_idle_1m vth_source_buffer_idle_1m 0 {vth_1m}
 RTH_buffer_idle_1m vth_source_buffer_idle_1m vth_buffer_idle_1m 1meg
 XCH1_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
@@ -116,12 +119,15 @@ VTIAN_buffer_idle_1m probe_buffer_idle_1m out_buffer_idle_1m DC 0 AC 1
 ITIAN_buffer_idle_1m 0 probe_buffer_idle_1m DC 0 AC 0
 
 * buffer driving C_r, 50k
+* The steer takes the ramp current from the beta multiplier and dumps it, its RAMP switch open, the
+* comparator's input sits on RAMP and V_th, and the short detector on VBP, as in beard_afe.
 RSUP_buffer_precharge_50k vsup vdda_buffer_precharge_50k 50
 XBIAS_buffer_precharge_50k vdda_buffer_precharge_50k 0 sense_buffer_precharge_50k iramp_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k betamult
 RSENSE_buffer_precharge_50k sense_buffer_precharge_50k 0 50k
 CSENSE_buffer_precharge_50k sense_buffer_precharge_50k 0 20p
-VIRAMP_buffer_precharge_50k iramp_buffer_precharge_50k 0 0.2
-VTH_buffer_precharge_50k vth_source_buffer_precharge_50k 0 0.4
+XSTEER_buffer_precharge_50k vdda_buffer_precharge_50k 0 iramp_buffer_precharge_50k ramp_buffer_precharge_50k 0 steer
+XSHORT_buffer_precharge_50k vdda_buffer_precharge_50k 0 vbp_buffer_precharge_50k short_buffer_precharge_50k short_detect
+VTH_buffer_precharge_50k vth_source_buffer_precharge_50k 0 {vth_50k}
 RTH_buffer_precharge_50k vth_source_buffer_precharge_50k vth_buffer_precharge_50k 1meg
 XCH1_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
@@ -133,6 +139,8 @@ XCH7_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_50k vdda_buffer_precharge_50k 0 vth_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k vdda_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k buffer
 XPRE_buffer_precharge_50k vdda_buffer_precharge_50k 0 vdda_buffer_precharge_50k out_buffer_precharge_50k ramp_buffer_precharge_50k bootswitch
+XCMP_buffer_precharge_50k vdda_buffer_precharge_50k 0 ramp_buffer_precharge_50k vth_buffer_precharge_50k comp_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k comparator
+CWRAMP_buffer_precharge_50k ramp_buffer_precharge_50k 0 20f
 XCR1_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCR2_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCR3_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
@@ -147,12 +155,15 @@ VTIAN_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k D
 ITIAN_buffer_precharge_50k 0 probe_buffer_precharge_50k DC 0 AC 0
 
 * buffer driving C_r, 1M
+* The steer takes the ramp current from the beta multiplier and dumps it, its RAMP switch open, the
+* comparator's input sits on RAMP and V_th, and the short detector on VBP, as in beard_afe.
 RSUP_buffer_precharge_1m vsup vdda_buffer_precharge_1m 50
 XBIAS_buffer_precharge_1m vdda_buffer_precharge_1m 0 sense_buffer_precharge_1m iramp_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m betamult
 RSENSE_buffer_precharge_1m sense_buffer_precharge_1m 0 1meg
 CSENSE_buffer_precharge_1m sense_buffer_precharge_1m 0 20p
-VIRAMP_buffer_precharge_1m iramp_buffer_precharge_1m 0 0.2
-VTH_buffer_precharge_1m vth_source_buffer_precharge_1m 0 0.4
+XSTEER_buffer_precharge_1m vdda_buffer_precharge_1m 0 iramp_buffer_precharge_1m ramp_buffer_precharge_1m 0 steer
+XSHORT_buffer_precharge_1m vdda_buffer_precharge_1m 0 vbp_buffer_precharge_1m short_buffer_precharge_1m short_detect
+VTH_buffer_precharge_1m vth_source_buffer_precharge_1m 0 {vth_1m}
 RTH_buffer_precharge_1m vth_source_buffer_precharge_1m vth_buffer_precharge_1m 1meg
 XCH1_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH2_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
@@ -164,6 +175,8 @@ XCH7_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_1m vdda_buffer_precharge_1m 0 vth_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m vdda_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m buffer
 XPRE_buffer_precharge_1m vdda_buffer_precharge_1m 0 vdda_buffer_precharge_1m out_buffer_precharge_1m ramp_buffer_precharge_1m bootswitch
+XCMP_buffer_precharge_1m vdda_buffer_precharge_1m 0 ramp_buffer_precharge_1m vth_buffer_precharge_1m comp_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m comparator
+CWRAMP_buffer_precharge_1m ramp_buffer_precharge_1m 0 20f
 XCR1_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCR2_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCR3_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
@@ -197,17 +210,14 @@ VTIAN_betamult_1m probe_betamult_1m ngd_betamult_1m DC 0 AC 1
 ITIAN_betamult_1m 0 probe_betamult_1m DC 0 AC 0
 
 * boost nodes of the closed switches
-* A closed bootswitch leaves its gate and boost capacitor top with no DC path. Tie them through 1 Tohm
-* to 0.93 VDDA above the switched node, where the recharge leaves them. A global rshunt did this before,
-* but it loaded the divider string, which carries only 0.2 pA at slow_cold, and railed VREF.
-VBOOST_gain_50k boost_gain_50k vref_gain_50k {0.93*vdd}
-RBOOST_gain_50k boost_gain_50k xhold_gain_50k.gate 1e12
-VBOOST_gain_1m boost_gain_1m vref_gain_1m {0.93*vdd}
-RBOOST_gain_1m boost_gain_1m xhold_gain_1m.gate 1e12
-VBOOST_buffer_precharge_50k boost_buffer_precharge_50k out_buffer_precharge_50k {0.93*vdd}
-RBOOST_buffer_precharge_50k boost_buffer_precharge_50k xpre_buffer_precharge_50k.gate 1e12
-VBOOST_buffer_precharge_1m boost_buffer_precharge_1m out_buffer_precharge_1m {0.93*vdd}
-RBOOST_buffer_precharge_1m boost_buffer_precharge_1m xpre_buffer_precharge_1m.gate 1e12
+* A closed bootswitch leaves its gate and boost capacitor top with no DC path. A source holds each
+* closed gate above its switched node at the level that benches/boost.sp, a transient of the cell onto
+* the same load, gives once boosted. A tie through 1 Tohm let the gate leak down at 70 C, which read the
+* switch too resistive.
+VBOOST_gain_50k xhold_gain_50k.gate vref_gain_50k {boost_hold_50k}
+VBOOST_gain_1m xhold_gain_1m.gate vref_gain_1m {boost_hold_1m}
+VBOOST_buffer_precharge_50k xpre_buffer_precharge_50k.gate out_buffer_precharge_50k {boost_precharge_50k}
+VBOOST_buffer_precharge_1m xpre_buffer_precharge_1m.gate out_buffer_precharge_1m {boost_precharge_1m}
 
 * nodes behind open switches
 * The idle buffer's RAMP sits behind the open precharge switch, and in drive mode the Miller

@@ -6,8 +6,8 @@ import sys
 
 import pytest
 
-from beard.loop import (CURRENT_RUN, RUN_LOG, VOLTAGE_RUN, MeasureError, check_operating_points, loop_gain,
-                        peak_db, phase_margin, read_wrdata, tian)
+from beard.loop import (CURRENT_RUN, RUN_LOG, VOLTAGE_RUN, MeasureError, boost_levels, check_operating_points,
+                        loop_gain, peak_db, phase_margin, read_wrdata, tian)
 
 FREQUENCIES = [10 ** (index / 20.0) for index in range(0, 181)]
 CONVERGED_LOG = ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
@@ -72,7 +72,7 @@ def default_loops():
 
 def run_module(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "beard.loop"], env=environment,
+    return subprocess.run([sys.executable, "-m", "beard.loop", "measure"], env=environment,
                           capture_output=True, text=True)
 
 
@@ -223,3 +223,33 @@ def test_missing_or_empty_log_fails(tmp_path):
     (tmp_path / RUN_LOG).write_text("")
     with pytest.raises(MeasureError):
         check_operating_points(tmp_path / RUN_LOG)
+
+
+BOOST_LOG = ("vth_50k_v = 0.376081\nvth_1m_v = 0.37473\nboost_hold_50k_v = 1.12842\nboost_hold_1m_v = 1.12845\n"
+             "boost_precharge_50k_v = 1.12842\nboost_precharge_1m_v = 1.12845\n")
+
+
+def test_boost_levels(tmp_path):
+    print("checking the threshold and boost levels that the stability deck takes")
+    path = tmp_path / RUN_LOG
+    path.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + BOOST_LOG)
+    levels = boost_levels(path)
+    assert levels["vth_50k"] == pytest.approx(0.376081)
+    assert levels["boost_precharge_1m"] == pytest.approx(1.12845)
+    assert len(levels) == 6
+
+
+@pytest.mark.parametrize("change", [("boost_hold_1m_v = 1.12845\n", ""),
+                                    ("boost_precharge_50k_v = 1.12842", "boost_precharge_50k_v = "),
+                                    ("boost_precharge_50k_v = 1.12842", "boost_precharge_50k_v = 0.01"),
+                                    ("vth_1m_v = 0.37473", "vth_1m_v = nan"),
+                                    ("vth_50k_v = 0.376081", "vth_50k_v = 0.04"),
+                                    ("boost_hold_50k_v = 1.12842\n", "boost_hold_50k_v = 1.12842\n" * 2)])
+def test_bad_boost_levels_fail(tmp_path, change):
+    print(f"checking that {change[0].strip()!r} made {change[1].strip()!r} fails")
+    path = tmp_path / RUN_LOG
+    path.write_text(BOOST_LOG.replace(*change))
+    with pytest.raises(MeasureError):
+        boost_levels(path)
+    with pytest.raises(MeasureError):
+        boost_levels(tmp_path / "absent.log")
