@@ -73,7 +73,7 @@ def logged_value(text, name, path):
 
 
 def boost_levels(path, cases=BOOSTS):
-    """The threshold at each sensor, and gate minus switched node of each closed bootswitch once boosted.
+    """Gate minus switched node of each closed bootswitch once boosted, from the boost deck's log.
 
     The stability deck holds each closed gate at this level, so a missing or implausible level means
     that the probe runs would read a switch that the product does not have.
@@ -82,15 +82,25 @@ def boost_levels(path, cases=BOOSTS):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     text = path.read_text(errors="replace")
-    levels = {name: logged_value(text, f"{name}_v", path) for name in THRESHOLDS}
-    for name, level in levels.items():
-        if not 0.2 < level < 0.6:
-            raise MeasureError(f"{name} is {level:.4g} V, outside the threshold's range")
+    levels = {}
     for case in cases:
         level = logged_value(text, f"boost_{case}_v", path)
         if not 0.5 < level < 2.0:
             raise MeasureError(f"boost_{case}_v is {level:.4g} V, not a boosted gate")
         levels[f"boost_{case}"] = level
+    return levels
+
+
+def thresholds(path):
+    """The corner's threshold at each sensor, from the gain pieces of the stability deck's first run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    levels = {name: logged_value(text, f"{name}_v", path) for name in THRESHOLDS}
+    for name, level in levels.items():
+        if not 0.2 < level < 0.6:
+            raise MeasureError(f"{name} is {level:.4g} V, outside the threshold's range")
     return levels
 
 
@@ -195,28 +205,41 @@ def worst_margin(voltage_run, current_run, loop, sensors=SENSORS):
 
 
 def run_decks(folder):
-    """The boost transient, then the stability deck at its levels; the stability run's folder."""
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not cells:
+    """The stability deck's operating point, the boost transient at its thresholds, then the probe runs.
+
+    Returns the folder of the probe runs.
+    """
+    if not os.environ.get("SIGNOFF_NETLIST"):
         raise MeasureError("SIGNOFF_NETLIST is not set; run this bench through signoff")
     vdd = float(spice.environment("SIGNOFF_VDD"))
+    body = (spice.ROOT / "benches/stability.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    marker = "* probe runs\n"
+    if body.count(marker) != 1 or body.count(".endc") != 1:
+        raise MeasureError("benches/stability.sp does not hold one probe-run marker and one .endc")
 
-    # Boost each reference cell at the corner's threshold
+    # Find the thresholds with every closed gate 0.93 VDDA above its node
+    start_folder = folder / "operating_point"
+    placeholders = {"vth_50k": 0.4, "vth_1m": 0.4, **{f"boost_{case}": f"{0.93 * vdd:.4f}" for case in BOOSTS}}
+    first = body[:body.index(marker)] + "rusage time\n.endc\n"
+    process = spice.start(start_folder, spice.deck("loop operating point", first, {"vdd": vdd, **placeholders}))
+    if spice.wait_for(start_folder, process) != 0:
+        raise MeasureError(f"ngspice failed in {start_folder}")
+    check_operating_points(start_folder / RUN_LOG)
+    levels = thresholds(start_folder / RUN_LOG)
+
+    # Boost each reference cell at those thresholds
     boost_folder = folder / "boost"
-    text = spice.deck("boost levels", (spice.ROOT / "benches/boost.sp").read_text(), {"vdd": vdd})
+    text = spice.deck("boost levels", (spice.ROOT / "benches/boost.sp").read_text(), {"vdd": vdd, **levels})
     spice.finish(boost_folder, spice.start(boost_folder, text))
-    levels = boost_levels(boost_folder / RUN_LOG)
+    levels.update(boost_levels(boost_folder / RUN_LOG))
     for name, level in levels.items():
         print(f"{name}_v = {level:.5f}", flush=True)
 
     # Probe every loop with the closed gates held there
     loop_folder = folder / "loops"
-    body = (spice.ROOT / "benches/stability.sp").read_text().replace("$ROOT", str(spice.ROOT))
     text = spice.deck("loop stability", body, {"vdd": vdd, **{name: f"{level:.6f}" for name, level in levels.items()}})
-    process = spice.start(loop_folder, text)
-    code = spice.wait_for(loop_folder, process)
-    if code != 0:
-        raise MeasureError(f"ngspice exited with {code} in {loop_folder}")
+    if spice.wait_for(loop_folder, spice.start(loop_folder, text)) != 0:
+        raise MeasureError(f"ngspice failed in {loop_folder}")
     log = (loop_folder / RUN_LOG).read_text(errors="replace")
     for name in PRINTED:
         print(f"{name} = {logged_value(log, name, loop_folder / RUN_LOG):.6g}", flush=True)

@@ -1,27 +1,16 @@
 * BEARD boost levels of the closed bootstrapped switches, run by beard.loop before the stability deck
 * Each reference cell starts open with its boost capacitor recharged, closes at 100 ns onto its own
 * load (C_h for the hold switch, C_r for the precharge switch) with its switched node at the corner's
-* threshold, and the control block reads its gate minus that node 1 us later. The threshold is ten
-* times V(SENSE) of a beta multiplier at the same sensor, within a millivolt of the gain stage's output.
+* threshold at the same sensor (vth_50k, vth_1m, from the stability deck's operating point), and the
+* control block reads its gate minus that node 1 us later. Each load starts at its switched node's level,
+* through 1 Meg, as C_r does at the end of RAMP1 and C_h does from the last TRACK.
 
 * supply
 VSUP vsup 0 {vdd}
 
-* sensor voltage, 50k and 1M
-RSUP_50k vsup vdda_50k 50
-XBIAS_50k vdda_50k 0 sense_50k iramp_50k vbp_50k vbpc_50k betamult
-RSENSE_50k sense_50k 0 50k
-CSENSE_50k sense_50k 0 20p
-VIRAMP_50k iramp_50k 0 0.2
-RSUP_1m vsup vdda_1m 50
-XBIAS_1m vdda_1m 0 sense_1m iramp_1m vbp_1m vbpc_1m betamult
-RSENSE_1m sense_1m 0 1meg
-CSENSE_1m sense_1m 0 20p
-VIRAMP_1m iramp_1m 0 0.2
-
 * reference cells
 VREFEN refen 0 PWL(0 0 100n 0 102n {vdd})
-VREFA_hold_50k refa_hold_50k 0 0.4
+VREFA_hold_50k refa_hold_50k 0 {vth_50k}
 XREF_hold_50k vsup 0 refen refa_hold_50k refb_hold_50k bootswitch
 XREFC1_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC2_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
@@ -31,8 +20,8 @@ XREFC5_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC6_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC7_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC8_hold_50k refb_hold_50k 0 cap_cmim w=19.3u l=19.3u
-RREFB_hold_50k refb_hold_50k 0 1e12
-VREFA_hold_1m refa_hold_1m 0 0.4
+RREFB_hold_50k refb_hold_50k refa_hold_50k 1meg
+VREFA_hold_1m refa_hold_1m 0 {vth_1m}
 XREF_hold_1m vsup 0 refen refa_hold_1m refb_hold_1m bootswitch
 XREFC1_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC2_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
@@ -42,8 +31,8 @@ XREFC5_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC6_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC7_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC8_hold_1m refb_hold_1m 0 cap_cmim w=19.3u l=19.3u
-RREFB_hold_1m refb_hold_1m 0 1e12
-VREFA_precharge_50k refa_precharge_50k 0 0.4
+RREFB_hold_1m refb_hold_1m refa_hold_1m 1meg
+VREFA_precharge_50k refa_precharge_50k 0 {vth_50k}
 XREF_precharge_50k vsup 0 refen refa_precharge_50k refb_precharge_50k bootswitch
 XREFC1_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC2_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
@@ -54,8 +43,8 @@ XREFC6_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC7_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC8_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XREFC9_precharge_50k refb_precharge_50k 0 cap_cmim w=19.3u l=19.3u
-RREFB_precharge_50k refb_precharge_50k 0 1e12
-VREFA_precharge_1m refa_precharge_1m 0 0.4
+RREFB_precharge_50k refb_precharge_50k refa_precharge_50k 1meg
+VREFA_precharge_1m refa_precharge_1m 0 {vth_1m}
 XREF_precharge_1m vsup 0 refen refa_precharge_1m refb_precharge_1m bootswitch
 XREFC1_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC2_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
@@ -66,22 +55,12 @@ XREFC6_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC7_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC8_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XREFC9_precharge_1m refb_precharge_1m 0 cap_cmim w=19.3u l=19.3u
-RREFB_precharge_1m refb_precharge_1m 0 1e12
+RREFB_precharge_1m refb_precharge_1m refa_precharge_1m 1meg
 
 .control
 set num_threads=1
 
-* find the operating point with the stability deck's own options
-option reltol=1e-3 vntol=1e-6 gmin=1e-16 abstol=1e-13 itl1=1000
-op
-let vth_50k = 10*v(sense_50k)
-let vth_1m = 10*v(sense_1m)
-echo "vth_50k_v = $&vth_50k"
-echo "vth_1m_v = $&vth_1m"
-alter vrefa_hold_50k dc = $&vth_50k
-alter vrefa_hold_1m dc = $&vth_1m
-alter vrefa_precharge_50k dc = $&vth_50k
-alter vrefa_precharge_1m dc = $&vth_1m
+* boost every reference cell
 tran 1n 1.1u
 meas tran gate_hold_50k find v(xref_hold_50k.gate) at=1.1u
 meas tran node_hold_50k find v(refa_hold_50k) at=1.1u

@@ -1,6 +1,8 @@
 * BEARD loop stability, Tian probe
-* beard.loop runs this deck after benches/boost.sp and gives it, as parameters, the corner's threshold
-* at each sensor (vth_50k, vth_1m) and each closed switch's boost level (boost_hold_50k and so on).
+* beard.loop runs this deck twice. The first run stops after the operating point, with every closed
+* gate 0.93 VDDA above its node, and gives the corner's threshold at each sensor (vth_50k, vth_1m).
+* benches/boost.sp then boosts the switch at that level, and the second run takes the thresholds and
+* each closed switch's boost level (boost_hold_50k and so on) as parameters and probes every loop.
 
 .include $ROOT/spice/divider_wells.sp
 
@@ -246,7 +248,11 @@ let vref_50k_v = v(vref_gain_50k)
 let vref_1m_v = v(vref_gain_1m)
 let buffer_idle_offset_50k_mv = 1000*(v(out_buffer_idle_50k)-v(vth_buffer_idle_50k))
 let buffer_drive_offset_50k_mv = 1000*(v(out_buffer_precharge_50k)-v(vth_buffer_precharge_50k))
-print sense_50k_mv sense_1m_mv vref_50k_v vref_1m_v buffer_idle_offset_50k_mv buffer_drive_offset_50k_mv
+let vth_50k_v = v(vth_gain_50k)
+let vth_1m_v = v(vth_gain_1m)
+print sense_50k_mv sense_1m_mv vref_50k_v vref_1m_v vth_50k_v vth_1m_v buffer_idle_offset_50k_mv buffer_drive_offset_50k_mv
+
+* probe runs
 
 * inject voltage
 ac dec 20 0.01 1g

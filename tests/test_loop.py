@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from beard.loop import (CURRENT_RUN, RUN_LOG, VOLTAGE_RUN, MeasureError, boost_levels, check_operating_points,
-                        loop_gain, peak_db, phase_margin, read_wrdata, tian)
+                        loop_gain, peak_db, phase_margin, read_wrdata, thresholds, tian)
 
 FREQUENCIES = [10 ** (index / 20.0) for index in range(0, 181)]
 CONVERGED_LOG = ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
@@ -225,25 +225,35 @@ def test_missing_or_empty_log_fails(tmp_path):
         check_operating_points(tmp_path / RUN_LOG)
 
 
-BOOST_LOG = ("vth_50k_v = 0.376081\nvth_1m_v = 0.37473\nboost_hold_50k_v = 1.12842\nboost_hold_1m_v = 1.12845\n"
+BOOST_LOG = ("boost_hold_50k_v = 1.12842\nboost_hold_1m_v = 1.12845\n"
              "boost_precharge_50k_v = 1.12842\nboost_precharge_1m_v = 1.12845\n")
+THRESHOLD_LOG = "vth_50k_v = 3.7608e-01\nvth_1m_v = 3.7473e-01\n"
 
 
 def test_boost_levels(tmp_path):
-    print("checking the threshold and boost levels that the stability deck takes")
+    print("checking the boost levels that the stability deck takes")
     path = tmp_path / RUN_LOG
     path.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + BOOST_LOG)
     levels = boost_levels(path)
-    assert levels["vth_50k"] == pytest.approx(0.376081)
     assert levels["boost_precharge_1m"] == pytest.approx(1.12845)
-    assert len(levels) == 6
+    assert len(levels) == 4
+
+
+def test_thresholds(tmp_path):
+    print("checking the thresholds of the stability deck's first run")
+    path = tmp_path / RUN_LOG
+    path.write_text("sense_50k_mv = 3.7541e+01\n" + THRESHOLD_LOG)
+    assert thresholds(path) == {"vth_50k": pytest.approx(0.37608), "vth_1m": pytest.approx(0.37473)}
+    for bad in ("vth_1m_v = nan\n", "vth_1m_v = 0.04\n", "vth_1m_v = \n", ""):
+        path.write_text(THRESHOLD_LOG.replace("vth_1m_v = 3.7473e-01\n", bad))
+        with pytest.raises(MeasureError):
+            thresholds(path)
 
 
 @pytest.mark.parametrize("change", [("boost_hold_1m_v = 1.12845\n", ""),
                                     ("boost_precharge_50k_v = 1.12842", "boost_precharge_50k_v = "),
                                     ("boost_precharge_50k_v = 1.12842", "boost_precharge_50k_v = 0.01"),
-                                    ("vth_1m_v = 0.37473", "vth_1m_v = nan"),
-                                    ("vth_50k_v = 0.376081", "vth_50k_v = 0.04"),
+                                    ("boost_hold_50k_v = 1.12842", "boost_hold_50k_v = inf"),
                                     ("boost_hold_50k_v = 1.12842\n", "boost_hold_50k_v = 1.12842\n" * 2)])
 def test_bad_boost_levels_fail(tmp_path, change):
     print(f"checking that {change[0].strip()!r} made {change[1].strip()!r} fails")
