@@ -222,7 +222,8 @@ def buffer_deck(resistance, vdd, threshold, relaxed):
 * buffer in its drive mode onto C_r
 Vthreshold threshold 0 {threshold:.6f}
 Xbuffer vdda 0 threshold bufout bufout vdda vbp vbpc buffer
-Xprecharge vdda 0 vdda bufout ramp bootswitch
+Xprecharge vdda 0 vdda bufout preb bootswitch
+Xisolation preb ramp 0 rppd w=0.5u l=23u
 {units}
 
 * gate of the closed switch and the plate behind the open Miller switch

@@ -55,7 +55,8 @@ XRESET vdda vss vss reset_a vss bootswitch
 VSHAREA ramp share_a 0
 XSHARE vdda vss vss share_a cs bootswitch
 VPREB ramp precharge_b 0
-XPRE vdda vss vss bufout precharge_b bootswitch
+XPRE vdda vss vss bufout precharge_s bootswitch
+XRISO precharge_s precharge_b vss rppd w=0.5u l=23u
 
 * closed switches whose boost capacitors float, one at VREF and one at ground
 VBOOSTEN boost_en vss PWL(0 0 50u 0 50.01u {vdd})

@@ -49,7 +49,8 @@ XCSRESET vdda vss share_reset cs vss bootswitch
 
 * precharge buffer and switch
 XBUF vdda vss vth bufout bufout drive vbp vbpc buffer
-XPRE vdda vss precharge bufout ramp bootswitch
+XPRE vdda vss precharge bufout preb bootswitch
+XRISO preb ramp vss rppd w=0.5u l=23u $ as in beard_afe
 
 * comparator
 XCMP vdda vss ramp vth comp vbp vbpc comparator
@@ -59,6 +60,7 @@ CWRAMP ramp vss 20f
 CWVTH vth vss 10f
 CWCS cs vss 5f
 CWBUF bufout vss 5f
+CWPREB preb vss 2f
 CWIRAMP iramp vss 5f
 CWVBP vbp vss 20f
 CWVBPC vbpc vss 20f

@@ -75,7 +75,9 @@ XCH6_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH7_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_idle_50k vth_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_idle_50k vdda_buffer_idle_50k 0 vth_buffer_idle_50k probe_buffer_idle_50k out_buffer_idle_50k low vbp_buffer_idle_50k vbpc_buffer_idle_50k buffer
-XPRE_buffer_idle_50k vdda_buffer_idle_50k 0 low out_buffer_idle_50k ramp_buffer_idle_50k bootswitch
+XPRE_buffer_idle_50k vdda_buffer_idle_50k 0 low out_buffer_idle_50k preb_buffer_idle_50k bootswitch
+XRISO_buffer_idle_50k preb_buffer_idle_50k ramp_buffer_idle_50k 0 rppd w=0.5u l=23u
+CWPREB_buffer_idle_50k preb_buffer_idle_50k 0 2f
 XCR1_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCR2_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
 XCR3_buffer_idle_50k ramp_buffer_idle_50k 0 cap_cmim w=19.3u l=19.3u
@@ -106,7 +108,9 @@ XCH6_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH7_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_idle_1m vth_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_idle_1m vdda_buffer_idle_1m 0 vth_buffer_idle_1m probe_buffer_idle_1m out_buffer_idle_1m low vbp_buffer_idle_1m vbpc_buffer_idle_1m buffer
-XPRE_buffer_idle_1m vdda_buffer_idle_1m 0 low out_buffer_idle_1m ramp_buffer_idle_1m bootswitch
+XPRE_buffer_idle_1m vdda_buffer_idle_1m 0 low out_buffer_idle_1m preb_buffer_idle_1m bootswitch
+XRISO_buffer_idle_1m preb_buffer_idle_1m ramp_buffer_idle_1m 0 rppd w=0.5u l=23u
+CWPREB_buffer_idle_1m preb_buffer_idle_1m 0 2f
 XCR1_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCR2_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
 XCR3_buffer_idle_1m ramp_buffer_idle_1m 0 cap_cmim w=19.3u l=19.3u
@@ -122,7 +126,8 @@ ITIAN_buffer_idle_1m 0 probe_buffer_idle_1m DC 0 AC 0
 
 * buffer driving C_r, 50k
 * The steer takes the ramp current from the beta multiplier and dumps it, its RAMP switch open, the
-* comparator's input sits on RAMP and V_th, and the short detector on VBP, as in beard_afe.
+* comparator's input sits on RAMP and V_th, the short detector on VBP, and XRISO between the precharge
+* switch and RAMP, as in beard_afe.
 RSUP_buffer_precharge_50k vsup vdda_buffer_precharge_50k 50
 XBIAS_buffer_precharge_50k vdda_buffer_precharge_50k 0 sense_buffer_precharge_50k iramp_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k betamult
 RSENSE_buffer_precharge_50k sense_buffer_precharge_50k 0 50k
@@ -140,7 +145,9 @@ XCH6_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH7_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_precharge_50k vth_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_50k vdda_buffer_precharge_50k 0 vth_buffer_precharge_50k probe_buffer_precharge_50k out_buffer_precharge_50k vdda_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k buffer
-XPRE_buffer_precharge_50k vdda_buffer_precharge_50k 0 vdda_buffer_precharge_50k out_buffer_precharge_50k ramp_buffer_precharge_50k bootswitch
+XPRE_buffer_precharge_50k vdda_buffer_precharge_50k 0 vdda_buffer_precharge_50k out_buffer_precharge_50k preb_buffer_precharge_50k bootswitch
+XRISO_buffer_precharge_50k preb_buffer_precharge_50k ramp_buffer_precharge_50k 0 rppd w=0.5u l=23u
+CWPREB_buffer_precharge_50k preb_buffer_precharge_50k 0 2f
 XCMP_buffer_precharge_50k vdda_buffer_precharge_50k 0 ramp_buffer_precharge_50k vth_buffer_precharge_50k comp_buffer_precharge_50k vbp_buffer_precharge_50k vbpc_buffer_precharge_50k comparator
 CWRAMP_buffer_precharge_50k ramp_buffer_precharge_50k 0 20f
 XCR1_buffer_precharge_50k ramp_buffer_precharge_50k 0 cap_cmim w=19.3u l=19.3u
@@ -158,7 +165,8 @@ ITIAN_buffer_precharge_50k 0 probe_buffer_precharge_50k DC 0 AC 0
 
 * buffer driving C_r, 1M
 * The steer takes the ramp current from the beta multiplier and dumps it, its RAMP switch open, the
-* comparator's input sits on RAMP and V_th, and the short detector on VBP, as in beard_afe.
+* comparator's input sits on RAMP and V_th, the short detector on VBP, and XRISO between the precharge
+* switch and RAMP, as in beard_afe.
 RSUP_buffer_precharge_1m vsup vdda_buffer_precharge_1m 50
 XBIAS_buffer_precharge_1m vdda_buffer_precharge_1m 0 sense_buffer_precharge_1m iramp_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m betamult
 RSENSE_buffer_precharge_1m sense_buffer_precharge_1m 0 1meg
@@ -176,7 +184,9 @@ XCH6_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH7_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XCH8_buffer_precharge_1m vth_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u
 XBUF_buffer_precharge_1m vdda_buffer_precharge_1m 0 vth_buffer_precharge_1m probe_buffer_precharge_1m out_buffer_precharge_1m vdda_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m buffer
-XPRE_buffer_precharge_1m vdda_buffer_precharge_1m 0 vdda_buffer_precharge_1m out_buffer_precharge_1m ramp_buffer_precharge_1m bootswitch
+XPRE_buffer_precharge_1m vdda_buffer_precharge_1m 0 vdda_buffer_precharge_1m out_buffer_precharge_1m preb_buffer_precharge_1m bootswitch
+XRISO_buffer_precharge_1m preb_buffer_precharge_1m ramp_buffer_precharge_1m 0 rppd w=0.5u l=23u
+CWPREB_buffer_precharge_1m preb_buffer_precharge_1m 0 2f
 XCMP_buffer_precharge_1m vdda_buffer_precharge_1m 0 ramp_buffer_precharge_1m vth_buffer_precharge_1m comp_buffer_precharge_1m vbp_buffer_precharge_1m vbpc_buffer_precharge_1m comparator
 CWRAMP_buffer_precharge_1m ramp_buffer_precharge_1m 0 20f
 XCR1_buffer_precharge_1m ramp_buffer_precharge_1m 0 cap_cmim w=19.3u l=19.3u

@@ -95,7 +95,7 @@ hold slack, slow / fast Liberty        at least 0 ns                   0.304 / 0
 gain-loop margin, drawn core alone     at least 55 deg                 86.4 deg         88.6 deg   88.3 deg   gain_loop, extracted core alone
 ====================================== =============================== ================ ========== ========== ========================================
 
-Every row is met. The linearity, ratio, drift and INL figures, the plots and the widths and codes below are for nominal devices, with the trim at its mid-scale code 32. On a mismatched chip the trim leaves an offset that moves with the sensor current, because the trim DAC's unit follows the bias current while the input pair's gm/I and its own mismatch change with inversion, so after the trim the reading bends between 50k and 200k; the offset row is met because it is read at the trim's own sensor, 50k. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
+Every row is met. The linearity, ratio, drift and INL figures, the plots and the widths and codes below are for nominal devices, with the trim at its mid-scale code 32. On a mismatched chip the trim leaves an offset that moves with the sensor current, because the trim DAC's unit follows the bias current while the input pair's gm/I and its own mismatch change with inversion, so after the trim the reading bends between 50k and 200k; the offset row is met because it is read at the trim's own sensor, 50k. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The stability bench holds each closed bootstrapped switch's gate at the level that a transient of the cell gives once boosted, and runs the buffer at the corner's own threshold. At every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff, with passives of the same corner, it gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (``make margins``, gain core extracted and the other blocks schematic, ``doc/runs/margins.txt``). The margin while precharging comes from XRISO, a 12 kOhm resistor between the precharge switch and C_r, which keeps the zero of the loaded output at or below 2.7 MHz whatever the switch's boosted resistance. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
 
 The edge-timed widths and codes of the convert bench in the same run:
 
@@ -155,8 +155,8 @@ Open items
 
 These items are not met and stay listed in ``signoff/pending`` with the attempts made on each:
 
-- Precharge residue: the buffer leaves C_r +0.046 and +0.011 mV off V_th at tt, +0.114 and +0.109 mV at slow_cold and -0.819 and -0.118 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
-- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C (``make trimmed-drift``, gain core extracted and the other blocks schematic). The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
+- Precharge residue: the buffer leaves C_r -0.013 and -0.027 mV off V_th at tt, +0.076 and +0.072 mV at slow_cold and -0.861 and -0.132 mV at fast_hot (1M, then 50k), against 50 uV (``make residue``, schematic, ideal V_th). At fast_hot and 1M the buffer is still moving at the end of the precharge. The model carries the buffer's offset at each sensor, so the INL above includes it.
+- Drift after a 27 C trim: five mismatch samples trimmed at 27 C drift by -431 to +116 ppm/C at 100k, four of them over 100 ppm/C (``make trimmed-drift``, gain core extracted and the other blocks schematic). The trim DAC's step is proportional to temperature while the input pair's offset is not, so a sample drifts by about 70 ppm/C for each millivolt its trim removes (``doc/runs/trimmed_drift.txt``).
 - Short limit: the supply current into a shorted electrode, above.
 - The divider's well leakage at slow_cold has no figure, because the operating point of the ``wells`` bench falls back to a transient one there. The kit's n-well diode of each drawn divider well is in every bench that holds the divider, solved at gmin 1e-16. With them V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (``make wells``, divider extracted).
 - With every analog error at zero the model's INL is 0.088 % FS at tt, not under 0.01 %, because of pulse 2's own rounding.

@@ -88,6 +88,7 @@ Buffer drive-mode offset from device geometry
 ---------------------------------------------
 
 A 10 um long load diode and a short second-stage NMOS gave the buffer 25 mV of offset in its drive mode. Devices of different length sit at different V_GS for the same current density. The second stage and the load diode are now copies of the 0.5u/2u mirror device, four in parallel and four in series, and the precharge residue is +0.46 mV at 50k and -0.69 mV at 1M (scratch deck, tt, with a stand-in switch). This is still far over the 50 uV budget.
+
 Buffer drive mode isolated from C_r by an unboosted switch
 ----------------------------------------------------------
 
@@ -487,3 +488,14 @@ A planted fault that stopped the model bench
 --------------------------------------------
 
 With the thin-oxide dump switch planted in the steer, the model bench's block runs at slow_cold found no operating point of the front end, even in the relaxed solve, and the bench exited with an error. The sign-off then read the model row as giving no value rather than failing, and the fault counted as not caught (first CI run of this release's start). A circuit whose blocks cannot be solved leaves no model, so the bench now prints a failing INL of 100 % FS with a FAIL line naming the solve, as it does for a flagged conversion. In the next whole run the fault's slow_cold block runs solved and read 0.073 % FS, and the fault was caught at fast_hot (4.4 % FS).
+
+Buffer precharge margin at high supply and cold
+-----------------------------------------------
+
+The stability bench ran at tt, slow_cold and fast_hot only, and held each closed switch's gate through 1 Tohm at 0.93 VDDA above its node. At 70 C that tie let the precharge switch's gate leak from its boosted level to about 1.30 V, which read the switch too resistive and gave 72.2 degrees at fast_hot. The bench now holds each closed gate with a source at the level that ``benches/boost.sp``, a transient of the cell onto its own load, gives once boosted, sets the buffer pieces at the corner's own threshold, and carries the steer, the comparator's input and the short detector on their nodes. ``make margins`` runs it at every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff. On the buffer as it was, the precharge margin at 50k read 49.3 degrees at ss, 1.32 V, 0 C, 51.8 at ss, 1.32 V, 27 C and at tt, 1.32 V, 0 C, 53.1 at tt, 1.32 V, 27 C and 56.5 at fast_hot (``make margins`` on the commit that added the bench, gain core extracted and the other blocks schematic; at tt, 1.2 V, 0 C its first operating point fell back and gave no value).
+
+Cause: with the Miller capacitor out, C_r behind the closed switch is the output pole, and the series resistance ahead of C_r sets the zero that holds the margin. A higher VDDA boosts the switch's gate higher and cold transistors turn it on harder, so the zero moved up, further above the 2.4 MHz crossing at 50k, and gave less phase there. A scratch deck with the gate boosted by 1.0 V in place of 1.25 V gave 68.5 degrees at ss, 1.32 V, 0 C.
+
+Attempts: (1) a 12 kOhm rppd inside the buffer, between its output and the precharge switch, with the feedback taken ahead of it. The margin rose to at least 78 degrees at 50k and 63 degrees at 1M over the 27 crossings (scratch deck), but the switch's opening step on C_r grew, and the precharge residue at fast_hot and 1M went from -0.819 to -1.061 mV (``residue`` bench, schematic), worse by more than a tenth, so it was not kept. (2) The same resistor between the switch and RAMP, XRISO in ``beard_afe``. The residue at fast_hot and 1M reads -0.861 mV, 5 % worse, at 50k -0.132 against -0.118 mV, and it fell at tt and slow_cold (``make residue``, schematic). The precharge margin is at least 63.2 degrees over the 27 crossings and 59.6 degrees with ss transistors and fast passives (``make margins``). Kept. A scratch sweep of the resistor over seven crossings gave 66 to 78 degrees at 5k, 76 to 83 at 10k, 75 to 89 at 20k and 64 to 78 at 40k, where the 50k crossing rose to 10 MHz.
+
+The boost levels first came from a transient inside the stability deck, whose operating point then failed at every 70 C corner. A boost deck of its own that carried beta multipliers, or whose loads started at ground, still fell back to a transient operating point at tt, 1.32 V, 70 C. The thresholds now come from the stability deck's own first operating point, and the boost deck's loads start at their switched node through 1 Meg, as C_r does at the end of RAMP1; each of the three runs has one operating point.

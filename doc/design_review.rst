@@ -16,13 +16,14 @@ R2   Model INL as a mean over clock phases        serious   INL from code transi
                                                                                                                 the INL code on a known bow, in both orders, with bad levels (``tests/test_model.py``);
                                                                                                                 with every analog error at zero the INL is 0.074 % FS at tt, not under 0.01 %, because
                                                                                                                 pulse 2's own count rounding stays in the levels (listed miss, see M3)
-R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 61.0, 60.9 and 72.2 degrees at tt,
-                                                                                                                slow_cold and fast_hot; ``make residue``: residue at the three corners (listed)
+R3   Buffer margin of 5 degrees with Miller out   serious   drive mode drops the first stage's gain to about 5  ``stability`` bench, pm_buffer_precharge at 50k and 1M: 79.3, 64.8 and 81.4 degrees at tt,
+                                                                                                                slow_cold and fast_hot; ``make margins``: every crossing (G10); ``make residue``: residue
+                                                                                                                at the three corners (listed)
 R4   RAMP2 ends on an unrecovered comparator      serious   SHARE waits for a synchronised low, ERR flag        ``logic`` bench: comparator held high 0 to 8 clocks past the start of RAMP2 at 50k and 1M
                                                                                                                 gives the right code without ERR, past the SHARE timeout ERR; planted fault
                                                                                                                 ``share_ignores_comparator`` is caught there; ``make convert-1m``:
                                                                                                                 the comparator falls 218, 240 and 231 ns after SHARE starts at tt, slow_cold and fast_hot,
-                                                                                                                CODE 912, 1003 and 824 without ERR (``doc/runs/convert_1m.txt``)
+                                                                                                                CODE 914, 1003 and 825 without ERR (``doc/runs/convert_1m.txt``)
 R5   Hold capacitor floats between conversions    serious   hold switch closed in DONE and TRACK; TRACK of      ``logic`` bench checks the hold switch through DONE; ``make start-states``: a 100k
                                                                                                                 conversion entered with C_h 50 mV high gives CODE 91, as the settled one does (tt,
                                                             2048 clocks from the gain loop's time constant at   ``doc/runs/start_states.txt``); TRACK length: see M1
@@ -185,6 +186,8 @@ G8   Trimmed mismatch samples drift by up to 667      serious   none yet; the ch
 G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own unit gates, ``startup`` bench at tt: 11.7 us at 50k and
      gates and VBPC with 3 against 38 and 10                    38 on VBP and 10 on VBPC, and the short           52.9 us at 1M (schematic);
                                                                 detector's sixteen                                ``signoff/beard.toml`` at every corner
+G10  Precharge margin 49.3 deg at ss, 1.32 V, 0 C;    minor     12 kOhm rppd between precharge switch and RAMP;   ``make margins``: at least 63.2 deg over 27
+     a 1 Tohm gate tie read fast_hot high                       gates held at their boosted level                 crossings
 ==== ================================================ ========= ================================================= ============================================
 
 Smaller points of the same review, each fixed: the ngspice runs print their own user and system time instead of ngspice's elapsed analysis time; the model's fallback front-end solve says in its figure line that VREF is held by an ideal source; the model takes V(SENSE) for both the ramp current and the threshold from the front-end solve; the comments of the buffer's XM3/XM4 and of the trim DAC's units give their measured margin over their own off current; the gain-stage solves live in ``beard/gain_stage.py``; ``make convert`` and ``make test`` build the layout, the controller and the Python packages they need.

@@ -46,8 +46,14 @@ XCS CS VSS cap_cmim w=19.3u l=19.3u $ C_s unit
 XCSRESET VDDA VSS SHARE_RESET CS VSS bootswitch
 
 * precharge buffer
+* With the Miller capacitor out, C_r behind the closed precharge switch is the buffer's output pole,
+* and the series resistance ahead of C_r sets the zero that keeps the loop's margin. The switch's
+* boosted resistance falls with a higher VDDA and with cold transistors, so XRISO keeps that zero at
+* or below 2.7 MHz, by the 50k crossing, at every corner. It carries no current once C_r has settled,
+* and on the RAMP side of the switch it adds little to the switch's opening step on C_r.
 XBUF VDDA VSS VTH BUFOUT BUFOUT DRIVE VBP VBPC buffer
-XPRE VDDA VSS PRECHARGE BUFOUT RAMP bootswitch
+XPRE VDDA VSS PRECHARGE BUFOUT PREB bootswitch
+XRISO PREB RAMP VSS rppd w=0.5u l=23u $ about 12 kOhm; 10k to 20k gave the widest margin, 40k let the crossing reach 10 MHz
 
 * comparator
 XCMP VDDA VSS RAMP VTH COMP VBP VBPC comparator
@@ -61,6 +67,7 @@ CWVTH VTH VSS 10f
 CWVREF VREF VSS 10f
 CWCS CS VSS 5f
 CWBUF BUFOUT VSS 5f
+CWPREB PREB VSS 2f
 CWIRAMP IRAMP VSS 5f
 CWVBP VBP VSS 20f
 CWVBPC VBPC VSS 20f

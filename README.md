@@ -8,7 +8,7 @@ BEARD is a resistance-to-digital converter for a wearable skin-patch chip in IHP
    |        |  start-up  dump            |   C_r 5 pF    |    |     C_h     |   |
   R||20p    +--bias copies--+            +--[reset sw]   +-(+)[comparator]-(-)-+  |
                             |            +--[share sw]--C_s 0.56 pF              |
- V_R --(+)[gain_ota + trim_dac]--+--V_ref+--[precharge sw]--[buffer]--(+)--------+
+ V_R --(+)[gain_ota + trim_dac]--+--V_ref+-[12k]-[precharge sw]-[buffer]-(+)-----+
           (-)<--tap--[gain_divider]--+                      Miller and load switch
  TRIM[5:0]       CLK, RST_N, START --[beard_ctrl: FSM, sync, 12-bit up/down]-- CODE, DONE, OVR, UNDR, ERR
 ```
@@ -52,11 +52,11 @@ The convert bench gives these edge-timed widths and codes (same run):
 
 A conversion takes 126 to 140 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 27 minutes on 8 cores. The model gives CODE 918, 1007 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
-Longer runs are recorded in `doc/runs/` (see Use). They simulate the gain core from its extracted layout and the other blocks from their schematics, unless a sentence says otherwise. At 1M the transistors give CODE 913, 1003 and 824 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +115 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.82 mV at fast_hot and 1M and +0.11 mV at slow_cold, against 50 uV (`make residue`, schematic). These and the listed miss of the zero-error INL stand in `signoff/pending`. The power-up, first-conversion, convert-1m, short, wells, trimmed-drift, leakage and residue records were run again on the present circuit; the crossings, noise, start-states, trim-unit and betamult-op records were made before the divider's, the beta multiplier's and the short detector's changes of this release and were not run again.
+Longer runs are recorded in `doc/runs/` (see Use). They simulate the gain core from its extracted layout and the other blocks from their schematics, unless a sentence says otherwise. At 1M the transistors give CODE 914, 1003 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +116 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.86 mV at fast_hot and 1M and +0.08 mV at slow_cold, against 50 uV (`make residue`, schematic). The stability bench at every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (`make margins`, each closed switch's gate held at its boosted level). These and the listed miss of the zero-error INL stand in `signoff/pending`. The convert-1m, trimmed-drift, residue and margins records were run on the present circuit. The power-up, first-conversion, short, wells and leakage records were made before XRISO was added between the precharge switch and RAMP and were not run again: power-up, short and leakage hold that switch open, where XRISO adds only its few femtofarads to RAMP, wells holds no RAMP, and first-conversion runs a whole conversion through it. The crossings, noise, start-states, trim-unit and betamult-op records are older still, made before the divider's, the beta multiplier's and the short detector's changes, and were not run again.
 
 ## Design
 
-The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each device size beside it. `spice/beard_afe.sp` joins them with the kit's cap_cmim capacitors: C_r is nine 0.56 pF units, C_s one unit and C_h eight units.
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each device size beside it. `spice/beard_afe.sp` joins them with the kit's cap_cmim capacitors (C_r is nine 0.56 pF units, C_s one unit and C_h eight units) and with XRISO, a 12 kOhm rppd between the precharge switch and RAMP. With the Miller capacitor out, C_r is the buffer's output pole, and XRISO sets the zero that holds the buffer's margin while it precharges C_r, which the switch's boosted resistance alone lost at a high supply with cold transistors.
 
 | block | circuit | view in the benches |
 |---|---|---|
@@ -125,4 +125,5 @@ Longer runs stay out of CI. Each is a make target that records its output, failu
 | `make first-conversion` | the whole converter from a supply ramp at 100k and tt with the product's WAKE and CLEAR, against a conversion from the settled gain stage | `doc/runs/first_conversion.txt` |
 | `make short` | analog supply current and the short detector's output with the sensor shorted by 1 ohm and 1 kOhm in TRACK, the bias after the short goes, the detector's trip resistance, and whole conversions with a short from a supply ramp, at each corner | `doc/runs/short.txt` |
 | `make wells` | V_th/V_R with and without the kit's n-well diodes on the divider nodes, 0 to 70 C | `doc/runs/wells.txt` |
+| `make margins` | the stability bench at every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff, and at the two crossings of passives | `doc/runs/margins.txt` |
 | `make trim-unit` | a trim DAC unit against a V_GS = 0 copy at 1M and fast_hot | `doc/runs/trim_unit.txt` |
