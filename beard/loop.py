@@ -42,12 +42,17 @@ def tian(v_voltage, i_voltage, v_current, i_current):
     return gains
 
 
-def check_operating_points(path):
-    """Fail when the deck's log is missing or any operating point fell back to a transient one."""
+def read_log(path):
+    """The text of a run's log, which must be there."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
+    return path.read_text(errors="replace")
+
+
+def check_operating_points(path):
+    """Fail when the deck's log is missing or any operating point fell back to a transient one."""
+    text = read_log(path)
     analyses = text.count("Doing analysis at TEMP")
     if analyses == 0:
         raise MeasureError(f"{path} shows no analysis")
@@ -78,10 +83,7 @@ def boost_levels(path, cases=BOOSTS):
     The stability deck holds each closed gate at this level, so a missing or implausible level means
     that the probe runs would read a switch that the product does not have.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
+    text = read_log(path)
     levels = {}
     for case in cases:
         level = logged_value(text, f"boost_{case}_v", path)
@@ -93,10 +95,7 @@ def boost_levels(path, cases=BOOSTS):
 
 def thresholds(path):
     """The corner's threshold at each sensor, from the gain pieces of the stability deck's first run."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
+    text = read_log(path)
     levels = {name: logged_value(text, f"{name}_v", path) for name in THRESHOLDS}
     for name, level in levels.items():
         if not 0.2 < level < 0.6:
