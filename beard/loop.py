@@ -258,14 +258,19 @@ def probe_runs(folder):
     return read_wrdata(folder / VOLTAGE_RUN), read_wrdata(folder / CURRENT_RUN)
 
 
-def main(arguments):
-    """Run both decks in SIGNOFF_DIR and measure; with 'measure', measure the probe runs already there."""
+def signoff_dir():
+    """The bench's run folder that signoff names in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set; run this bench through signoff")
+    return pathlib.Path(folder)
+
+
+def main(arguments):
+    """Run the decks in SIGNOFF_DIR and measure; with 'measure', measure the probe runs already there."""
     if arguments not in ([], ["measure"]):
         raise MeasureError(f"unknown arguments {' '.join(arguments)}; give none, or 'measure'")
-    folder = pathlib.Path(folder)
+    folder = signoff_dir()
     voltage_run, current_run = probe_runs(folder if arguments else run_decks(folder))
 
     # Find each loop's margin

@@ -263,3 +263,15 @@ def test_bad_boost_levels_fail(tmp_path, change):
         boost_levels(path)
     with pytest.raises(MeasureError):
         boost_levels(tmp_path / "absent.log")
+
+
+def test_gain_core_post(tmp_path):
+    print("checking the drawn gain core's post on probe runs of a known margin")
+    loop = two_pole(1000.0, 10.0, 2e4)
+    write_runs(tmp_path, {case: loop for case in CASES})
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "beard.gain_loop"], env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["pm_gain_deg"] == pytest.approx(exact_margin(loop), abs=0.5)
+    (tmp_path / CURRENT_RUN).unlink()
+    assert subprocess.run([sys.executable, "-m", "beard.gain_loop"], env=environment).returncode != 0
