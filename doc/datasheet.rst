@@ -75,18 +75,18 @@ Every figure below comes from one ``signoff run signoff/beard.toml`` of the proj
 ====================================== =============================== ================ ========== ========== ========================================
 Row                                    Limit                           tt               slow_cold  fast_hot   Bench and view
 ====================================== =============================== ================ ========== ========== ========================================
-linearity, 50k to 200k                 at most 0.5 %                   0.067 %                                convert, transistors
-ratio 200k/50k                         3.96 to 4.04                    3.9973           3.9930     4.0042     convert, transistors
+linearity, 50k to 200k                 at most 0.5 %                   0.070 %                                convert, transistors
+ratio 200k/50k                         3.96 to 4.04                    3.9972           3.9930     4.0041     convert, transistors
 power at 50k                           at most 10 uW                   6.07 uW                                convert, transistors
-drift at 100k                          at most 100 ppm/C (stretch 40)  20.2 ppm/C                              drift, transistors
+drift at 100k                          at most 100 ppm/C (stretch 40)  20.5 ppm/C                              drift, transistors
 offset after trim, worst of 30 samples at most 0.4 mV                  0.293 mV                               offset, transistors, 30 mismatch samples
-gain-loop margin                       at least 55 deg                 86.5 deg         88.6 deg   88.6 deg   stability, transistors
-buffer margin, idle                    at least 55 deg                 59.5 deg         60.7 deg   58.3 deg   stability, transistors
-buffer margin, precharge               at least 55 deg                 61.0 deg         60.9 deg   72.2 deg   stability, transistors
+gain-loop margin                       at least 55 deg                 86.4 deg         88.6 deg   88.3 deg   stability, transistors
+buffer margin, idle                    at least 55 deg                 59.5 deg         59.8 deg   58.2 deg   stability, transistors
+buffer margin, precharge               at least 55 deg                 79.3 deg         64.8 deg   81.4 deg   stability, transistors
 start-up at 50k                        at most 200 us                  11.7 us          14.1 us    9.7 us     startup, transistors (no gain core)
 start-up at 1M                         at most 200 us                  52.9 us          50.7 us    69.5 us    startup, transistors (no gain core)
-INL, 50k to 1M                         at most 0.25 % FS (stretch 0.1) 0.121 % FS       0.073 % FS 0.099 % FS model
-50k width, model against transistors   at most 0.5 %                   0.43 %           0.32 %     0.34 %     model and transistors
+INL, 50k to 1M                         at most 0.25 % FS (stretch 0.1) 0.121 % FS       0.073 % FS 0.115 % FS model
+50k width, model against transistors   at most 0.5 %                   0.44 %           0.33 %     0.34 %     model and transistors
 controller bench                       0 failures                      0                                      logic, RTL around the model
 reset test                             0 unknown outputs               0                                      logic, RTL and Yosys netlist
 routing                                0 violations                    0                                      flow, routed layout
@@ -95,29 +95,29 @@ hold slack, slow / fast Liberty        at least 0 ns                   0.304 / 0
 gain-loop margin, drawn core alone     at least 55 deg                 86.4 deg         88.6 deg   88.3 deg   gain_loop, extracted core alone
 ====================================== =============================== ================ ========== ========== ========================================
 
-Every row is met. The linearity, ratio, drift and INL figures, the plots and the widths and codes below are for nominal devices, with the trim at its mid-scale code 32. On a mismatched chip the trim leaves an offset that moves with the sensor current, because the trim DAC's unit follows the bias current while the input pair's gm/I and its own mismatch change with inversion, so after the trim the reading bends between 50k and 200k; the offset row is met because it is read at the trim's own sensor, 50k. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS. The stability bench holds each closed bootstrapped switch's gate at the level that a transient of the cell gives once boosted, and runs the buffer at the corner's own threshold. At every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff, with passives of the same corner, it gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (``make margins``, gain core extracted and the other blocks schematic, ``doc/runs/margins.txt``). The margin while precharging comes from XRISO, a 12 kOhm resistor between the precharge switch and C_r, which keeps the zero of the loaded output at or below 2.7 MHz whatever the switch's boosted resistance. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
+Every row is met. The linearity, ratio, drift and INL figures, the plots and the widths and codes below are for nominal devices, with the trim at its mid-scale code 32. On a mismatched chip the trim leaves an offset that moves with the sensor current, because the trim DAC's unit follows the bias current while the input pair's gm/I and its own mismatch change with inversion, so after the trim the reading bends between 50k and 200k; the offset row is met because it is read at the trim's own sensor, 50k. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS and at fast_hot by 0.015 % FS. The stability bench holds each closed bootstrapped switch's gate at the level that a transient of the cell gives once boosted, and runs the buffer at the corner's own threshold. At every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff, with passives of the same corner, it gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (``make margins``, gain core extracted and the other blocks schematic, ``doc/runs/margins.txt``). The margin while precharging comes from XRISO, a 12 kOhm resistor between the precharge switch and C_r, which keeps the zero of the loaded output at or below 2.7 MHz whatever the switch's boosted resistance. The last row comes from ``signoff run signoff/gain_core.toml``, which also finds the drawn core free of DRC errors and its LVS clean. The flow's slack is one figure for each Liberty corner, so it stands in the tt column.
 
 The edge-timed widths and codes of the convert bench in the same run:
 
 ====== ==================== ==================== ====================
 Sensor tt                   slow_cold            fast_hot
 ====== ==================== ==================== ====================
-50k    11.401 us, CODE 46   12.554 us, CODE 50   10.280 us, CODE 41
-100k   22.783 us, CODE 91   25.073 us, CODE 100  20.553 us, CODE 82
-200k   45.573 us, CODE 182  50.129 us, CODE 201  41.162 us, CODE 165
+50k    11.410 us, CODE 46   12.563 us, CODE 50   10.290 us, CODE 41
+100k   22.802 us, CODE 91   25.091 us, CODE 100  20.573 us, CODE 82
+200k   45.609 us, CODE 182  50.165 us, CODE 201  41.201 us, CODE 165
 ====== ==================== ==================== ====================
 
 .. image:: transfer.png
 
-The model's CODE at 1M is 918, 1007 and 827 at tt, slow_cold and fast_hot. The scale of the result follows C_r at each corner, because the code counts 44.96·C_r·R in clock periods.
+The model's CODE at 1M is 918, 1007 and 828 at tt, slow_cold and fast_hot. The scale of the result follows C_r at each corner, because the code counts 44.96·C_r·R in clock periods.
 
 .. image:: inl.png
 
-The model's INL is a sawtooth of about 0.07 % FS with a small bow. The sawtooth is the rounding of pulse 2, which is counted on its own clock grid, so it remains in every code transition level even with every analog error at zero. The bow is what is left of the analog errors that grow with R. The same rounding lets CODE step back by one as R rises. On an even sweep a quarter of a code apart the model's CODE stepped back 78 times in 3489 conversions at tt, 86 times in 3829 at slow_cold and 66 times in 3145 at fast_hot, about once in every eleven codes (``model`` bench, same run).
+The model's INL is a sawtooth of about 0.07 % FS with a small bow. The sawtooth is the rounding of pulse 2, which is counted on its own clock grid, so it remains in every code transition level even with every analog error at zero. The bow is what is left of the analog errors that grow with R. The same rounding lets CODE step back by one as R rises. On an even sweep a quarter of a code apart the model's CODE stepped back 73 times in 3489 conversions at tt, 86 times in 3829 at slow_cold and 62 times in 3149 at fast_hot, about once in every 11 to 13 codes (``model`` bench, same run).
 
 .. image:: drift.png
 
-The 100k width moves by 20.2 ppm/C from 0 to 70 C on nominal devices, with the divider's well diodes in the benches. After a trim at 27 C, mismatch samples drift by far more, and that is listed below.
+The 100k width moves by 20.5 ppm/C from 0 to 70 C on nominal devices, with the divider's well diodes in the benches. After a trim at 27 C, mismatch samples drift by far more, and that is listed below.
 
 .. image:: startup.png
 

@@ -477,7 +477,7 @@ With the shared divider wells and every deck at gmin 1e-16, the 60 ms ``power_up
 Drift with the well diodes in the benches
 -----------------------------------------
 
-The nominal 100k drift at tt reads 20.2 ppm/C in the sign-off run of this release, against 6.8 ppm/C before the divider's wells were shared and their diodes put in the benches. The width is flat from 0 to 27 C within 0.006 % and rises by 0.146 % from 27 to 70 C (``drift`` bench, gain core extracted with the well diodes, the other blocks schematic). The bench splits it into +7.6 ppm/C of V_th/V(SENSE) at the ramp start, which the wells' 568 ppm at tt and 70 C (``make wells``) accounts for, and +12.6 ppm/C from the rest of the path. That rest was not traced to a block in this release. It stays inside the row's 100 ppm/C and the stretch of 40 ppm/C.
+The nominal 100k drift at tt read 20.2 ppm/C in the first sign-off run with the well diodes (20.5 ppm/C since XRISO), against 6.8 ppm/C before the divider's wells were shared and their diodes put in the benches. The width is flat from 0 to 27 C within 0.006 % and rises by 0.146 % from 27 to 70 C (``drift`` bench, gain core extracted with the well diodes, the other blocks schematic). The bench splits it into +7.6 ppm/C of V_th/V(SENSE) at the ramp start, which the wells' 568 ppm at tt and 70 C (``make wells``) accounts for, and +12.6 ppm/C from the rest of the path. That rest was not traced to a block in this release. It stays inside the row's 100 ppm/C and the stretch of 40 ppm/C.
 
 A shorted conversion has no operating point
 -------------------------------------------

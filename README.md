@@ -19,20 +19,20 @@ Every figure in the first table comes from one `signoff run signoff/beard.toml`,
 
 | row | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| linearity, 50k to 200k | 0.5 % | 0.067 % | | | convert, transistors |
-| ratio_200k_50k | 3.96 to 4.04 | 3.9973 | 3.9930 | 4.0042 | convert, transistors |
+| linearity, 50k to 200k | 0.5 % | 0.070 % | | | convert, transistors |
+| ratio_200k_50k | 3.96 to 4.04 | 3.9972 | 3.9930 | 4.0041 | convert, transistors |
 | power_50k | 10 uW | 6.07 uW | | | convert, transistors |
-| drift_100k | 100 ppm/C (stretch 40) | 20.2 ppm/C | | | drift, transistors |
+| drift_100k | 100 ppm/C (stretch 40) | 20.5 ppm/C | | | drift, transistors |
 | offset_trimmed, 30 samples | 0.4 mV | 0.293 mV worst | | | offset, transistors |
-| pm_gain | 55 deg | 86.5 deg | 88.6 deg | 88.6 deg | stability, transistors |
-| pm_buffer_idle | 55 deg | 59.5 deg | 60.7 deg | 58.3 deg | stability, transistors |
-| pm_buffer_precharge | 55 deg | 61.0 deg | 60.9 deg | 72.2 deg | stability, transistors |
+| pm_gain | 55 deg | 86.4 deg | 88.6 deg | 88.3 deg | stability, transistors |
+| pm_buffer_idle | 55 deg | 59.5 deg | 59.8 deg | 58.2 deg | stability, transistors |
+| pm_buffer_precharge | 55 deg | 79.3 deg | 64.8 deg | 81.4 deg | stability, transistors |
 | startup_50k | 200 us | 11.7 us | 14.1 us | 9.7 us | startup, transistors (no gain core) |
 | startup_1m | 200 us | 52.9 us | 50.7 us | 69.5 us | startup, transistors (no gain core) |
 | rearm, open 50 ms with its 20 pF, 50k / 1M | 200 us | 6.7 / 56.3 us | 14.3 / 84.1 us | 5.1 / 81.4 us | rearm, transistors (no gain core) |
 | rearm, attached 5 ms late with its 20 pF, 50k / 1M | 200 us | 7.0 / 56.5 us | 6.1 / 77.3 us | 5.1 / 81.2 us | rearm, transistors (no gain core) |
-| model_inl | 0.25 % FS (stretch 0.1) | 0.121 % FS | 0.073 % FS | 0.099 % FS | model |
-| model_agreement | 0.5 % | 0.43 % | 0.32 % | 0.34 % | model against transistors |
+| model_inl | 0.25 % FS (stretch 0.1) | 0.121 % FS | 0.073 % FS | 0.115 % FS | model |
+| model_agreement | 0.5 % | 0.44 % | 0.33 % | 0.34 % | model against transistors |
 | logic_failures | 0 | 0 | | | logic, RTL around the model |
 | logic_reset_unknowns | 0 | 0 | | | logic, RTL and Yosys netlist |
 | flow_route_violations | 0 | 0 | | | flow, routed layout |
@@ -40,17 +40,17 @@ Every figure in the first table comes from one `signoff run signoff/beard.toml`,
 | flow hold slack, slow / fast | 0 ns | 0.304 / 0.098 ns | | | flow, routed layout, 5 % derate |
 | pm_gain_core (drawn core alone) | 55 deg | 86.4 deg | 88.6 deg | 88.3 deg | gain_loop, extracted, `signoff/gain_core.toml` |
 
-The rearm rows are the project's own and hold only when the sensor's 20 pF leaves and comes back with the electrode, as the bench's contact switch does; with the pad and cable capacitance left on SENSE the bias can stay off for milliseconds after contact at slow_cold, so a conversion soon after the electrode returns can read low. The linearity, ratio, drift and model figures are for nominal devices: on a mismatched chip the offset left by the trim (set at 27 C with a 50k sensor) moves with the sensor current, so the reading bends between 50k and 200k and a one-point calibration does not remove the bend. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS, and the stretch drift of 40 ppm/C is met. The four planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), a controller that never reads the short detector (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.4 % FS; at tt and slow_cold the same fault leaves the INL at 0.23 and 0.07 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
+The rearm rows are the project's own and hold only when the sensor's 20 pF leaves and comes back with the electrode, as the bench's contact switch does; with the pad and cable capacitance left on SENSE the bias can stay off for milliseconds after contact at slow_cold, so a conversion soon after the electrode returns can read low. The linearity, ratio, drift and model figures are for nominal devices: on a mismatched chip the offset left by the trim (set at 27 C with a 50k sensor) moves with the sensor current, so the reading bends between 50k and 200k and a one-point calibration does not remove the bend. The stretch INL of 0.1 % FS is missed at tt by 0.021 % FS and at fast_hot by 0.015 % FS, most of it the rounding of pulse 2 (see the model's listed miss), and the stretch drift of 40 ppm/C is met. The four planted faults are caught: a start-up capacitor tied to the supply (startup_1m), SHARE that ignores the comparator (logic_failures), a controller that never reads the short detector (logic_failures), and a thin-oxide dump switch in the steer (model_inl at fast_hot, where it reads 4.4 % FS; at tt and slow_cold the same fault leaves the INL at 0.20 and 0.08 % FS). The layout fault of `signoff/gain_core.toml`, a divider well tied to the drain, is caught by LVS. The drawn core passes DRC and LVS, and its cells take 4974 um² (gain_ota), 10786 um² (gain_divider) and 18441 um² (trim_dac) (`signoff run signoff/gain_core.toml`).
 
 The convert bench gives these edge-timed widths and codes (same run):
 
 | sensor | tt width, CODE | slow_cold width, CODE | fast_hot width, CODE |
 |---|---|---|---|
-| 50k | 11.401 us, 46 | 12.554 us, 50 | 10.280 us, 41 |
-| 100k | 22.783 us, 91 | 25.073 us, 100 | 20.553 us, 82 |
-| 200k | 45.573 us, 182 | 50.129 us, 201 | 41.162 us, 165 |
+| 50k | 11.410 us, 46 | 12.563 us, 50 | 10.290 us, 41 |
+| 100k | 22.802 us, 91 | 25.091 us, 100 | 20.573 us, 82 |
+| 200k | 45.609 us, 182 | 50.165 us, 201 | 41.201 us, 165 |
 
-A conversion takes 126 to 140 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 27 minutes on 8 cores. The model gives CODE 918, 1007 and 827 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
+A conversion takes 141 to 154 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 28 minutes on 8 cores. The model gives CODE 918, 1007 and 828 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
 Longer runs are recorded in `doc/runs/` (see Use). They simulate the gain core from its extracted layout and the other blocks from their schematics, unless a sentence says otherwise. At 1M the transistors give CODE 914, 1003 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +116 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.86 mV at fast_hot and 1M and +0.08 mV at slow_cold, against 50 uV (`make residue`, schematic). The stability bench at every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (`make margins`, each closed switch's gate held at its boosted level). These and the listed miss of the zero-error INL stand in `signoff/pending`. The convert-1m, trimmed-drift, residue and margins records were run on the present circuit. The power-up, first-conversion, short, wells and leakage records were made before XRISO was added between the precharge switch and RAMP and were not run again: power-up, short and leakage hold that switch open, where XRISO adds only its few femtofarads to RAMP, wells holds no RAMP, and first-conversion runs a whole conversion through it. The crossings, noise, start-states, trim-unit and betamult-op records are older still, made before the divider's, the beta multiplier's and the short detector's changes, and were not run again.
 
