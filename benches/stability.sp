@@ -224,8 +224,8 @@ ITIAN_betamult_1m 0 probe_betamult_1m DC 0 AC 0
 * boost nodes of the closed switches
 * A closed bootswitch leaves its gate and boost capacitor top with no DC path. A source holds each
 * closed gate above its switched node at the level that benches/boost.sp, a transient of the cell onto
-* the same load, gives once boosted. A tie through 1 Tohm let the gate leak down at 70 C, which read the
-* switch too resistive.
+* the same load, gives once boosted. A tie through 1 Tohm would let the gate leak down at 70 C and read
+* the switch too resistive.
 VBOOST_gain_50k xhold_gain_50k.gate vref_gain_50k {boost_hold_50k}
 VBOOST_gain_1m xhold_gain_1m.gate vref_gain_1m {boost_hold_1m}
 VBOOST_buffer_precharge_50k xpre_buffer_precharge_50k.gate out_buffer_precharge_50k {boost_precharge_50k}

@@ -92,12 +92,12 @@ A 10 um long load diode and a short second-stage NMOS gave the buffer 25 mV of o
 Buffer drive mode isolated from C_r by an unboosted switch
 ----------------------------------------------------------
 
-The stability deck once gave the buffer 14.9 degrees in drive mode at 50k, with the crossover at 36 MHz. The deck's operating point left the closed precharge switch unboosted, at about 457 kOhm, which isolated C_r (see "Unboosted switches in a combined loop deck"). The deck now holds each closed switch's gate 0.93·VDDA above its switched node, and the margin is 63.5 degrees at tt (``stability`` bench, gain core extracted).
+The stability deck once gave the buffer 14.9 degrees in drive mode at 50k, with the crossover at 36 MHz. The deck's operating point left the closed precharge switch unboosted, at about 457 kOhm, which isolated C_r (see "Unboosted switches in a combined loop deck"). The deck then held each closed switch's gate 0.93·VDDA above its switched node, and the margin was 63.5 degrees at tt (``stability`` bench, gain core extracted). The gates are now held at the level a transient of the cell gives (see "Buffer precharge margin at high supply and cold").
 
 Stability deck operating point
 ------------------------------
 
-A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one. The deck first set ``option rshunt=1e12``, which loads each divider node with about as much current as the string carries when cold. At slow_cold it railed VREF to 0.91 V in a gain-loop deck, and at tt the fallback had left the 1M beta multiplier at V(SENSE) = 46.1 mV, so the first recorded margins came from a wrong operating point. The deck now ties only the closed switches' gate nets, the idle RAMP and the drive-mode Miller plate through 1 Tohm, solves its operating point at ``reltol=1e-3``, and the post fails the run on any fallback to a transient operating point (``tests/test_loop.py``; ``stability`` bench, gain core extracted).
+A closed bootstrapped switch leaves its boost nodes with no DC path, so every operating point fell back to a transient one. The deck first set ``option rshunt=1e12``, which loads each divider node with about as much current as the string carries when cold. At slow_cold it railed VREF to 0.91 V in a gain-loop deck, and at tt the fallback had left the 1M beta multiplier at V(SENSE) = 46.1 mV, so the first recorded margins came from a wrong operating point. The deck then tied only the closed switches' gate nets, the idle RAMP and the drive-mode Miller plate through 1 Tohm (the closed gates are now held by sources), solves its operating point at ``reltol=1e-3``, and the post fails the run on any fallback to a transient operating point (``tests/test_loop.py``; ``stability`` bench, gain core extracted).
 
 Divider string stops Newton at slow_cold
 ----------------------------------------

@@ -186,8 +186,8 @@ G8   Trimmed mismatch samples drift by up to 667      serious   none yet; the ch
 G9   The ``startup`` bench loads VBP with 3 unit      minor     the bench carries the converter's own unit gates, ``startup`` bench at tt: 11.7 us at 50k and
      gates and VBPC with 3 against 38 and 10                    38 on VBP and 10 on VBPC, and the short           52.9 us at 1M (schematic);
                                                                 detector's sixteen                                ``signoff/beard.toml`` at every corner
-G10  Precharge margin 49.3 deg at ss, 1.32 V, 0 C;    minor     12 kOhm rppd between precharge switch and RAMP;   ``make margins``: at least 63.2 deg over 27
-     a 1 Tohm gate tie read fast_hot high                       gates held at their boosted level                 crossings
+G10  Precharge margin 49.3 deg at ss, 1.32 V, 0 C;    minor     12 kOhm rppd between precharge switch and RAMP;   ``make margins``: 63.2 deg or more, 27
+     1 Tohm gate tie read fast_hot high                         gates held at boosted level                       crossings
 ==== ================================================ ========= ================================================= ============================================
 
 Smaller points of the same review, each fixed: the ngspice runs print their own user and system time instead of ngspice's elapsed analysis time; the model's fallback front-end solve says in its figure line that VREF is held by an ideal source; the model takes V(SENSE) for both the ramp current and the threshold from the front-end solve; the comments of the buffer's XM3/XM4 and of the trim DAC's units give their measured margin over their own off current; the gain-stage solves live in ``beard/gain_stage.py``; ``make convert`` and ``make test`` build the layout, the controller and the Python packages they need.
