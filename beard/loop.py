@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 from beard import spice
-from beard.measure import MeasureError, finite_numbers, worst
+from beard.measure import MeasureError, finite_numbers, printed_once, worst
 
 LOOPS = ("gain", "buffer_idle", "buffer_precharge")
 SENSORS = ("50k", "1m")
@@ -62,31 +62,16 @@ def check_operating_points(path):
     return analyses
 
 
-def logged_value(text, name, path):
-    """The one value that a run's log gives for name, from a line 'name = value'."""
-    values = [line.partition("=")[2].strip() for line in text.splitlines()
-              if line.partition("=")[0].strip() == name]
-    if len(values) != 1:
-        raise MeasureError(f"{path} gives {len(values)} values of {name}, expected one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise MeasureError(f"{path} gives no number for {name}: {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path} gives {name} = {value}")
-    return value
-
-
 def boost_levels(path, cases=BOOSTS):
     """Gate minus switched node of each closed bootswitch once boosted, from the boost deck's log.
 
     The stability deck holds each closed gate at this level, so a missing or implausible level means
     that the probe runs would read a switch that the product does not have.
     """
-    text = read_log(path)
+    printed = printed_once(read_log(path), [f"boost_{case}_v" for case in cases], str(path))
     levels = {}
     for case in cases:
-        level = logged_value(text, f"boost_{case}_v", path)
+        level = printed[f"boost_{case}_v"]
         if not 0.5 < level < 2.0:
             raise MeasureError(f"boost_{case}_v is {level:.4g} V, not a boosted gate")
         levels[f"boost_{case}"] = level
@@ -95,8 +80,8 @@ def boost_levels(path, cases=BOOSTS):
 
 def thresholds(path):
     """The corner's threshold at each sensor, from the gain pieces of the stability deck's first run."""
-    text = read_log(path)
-    levels = {name: logged_value(text, f"{name}_v", path) for name in THRESHOLDS}
+    printed = printed_once(read_log(path), [f"{name}_v" for name in THRESHOLDS], str(path))
+    levels = {name: printed[f"{name}_v"] for name in THRESHOLDS}
     for name, level in levels.items():
         if not 0.2 < level < 0.6:
             raise MeasureError(f"{name} is {level:.4g} V, outside the threshold's range")
@@ -239,9 +224,8 @@ def run_decks(folder):
     text = spice.deck("loop stability", body, {"vdd": vdd, **{name: f"{level:.6f}" for name, level in levels.items()}})
     if spice.wait_for(loop_folder, spice.start(loop_folder, text)) != 0:
         raise MeasureError(f"ngspice failed in {loop_folder}")
-    log = (loop_folder / RUN_LOG).read_text(errors="replace")
-    for name in PRINTED:
-        print(f"{name} = {logged_value(log, name, loop_folder / RUN_LOG):.6g}", flush=True)
+    for name, value in printed_once(read_log(loop_folder / RUN_LOG), PRINTED, str(loop_folder / RUN_LOG)).items():
+        print(f"{name} = {value:.6g}", flush=True)
     return loop_folder
 
 
