@@ -499,3 +499,8 @@ Cause: with the Miller capacitor out, C_r behind the closed switch is the output
 Attempts: (1) a 12 kOhm rppd inside the buffer, between its output and the precharge switch, with the feedback taken ahead of it. The margin rose to at least 78 degrees at 50k and 63 degrees at 1M over the 27 crossings (scratch deck), but the switch's opening step on C_r grew, and the precharge residue at fast_hot and 1M went from -0.819 to -1.061 mV (``residue`` bench, schematic), worse by more than a tenth, so it was not kept. (2) The same resistor between the switch and RAMP, XRISO in ``beard_afe``. The residue at fast_hot and 1M reads -0.861 mV, 5 % worse, at 50k -0.132 against -0.118 mV, and it fell at tt and slow_cold (``make residue``, schematic). The precharge margin is at least 63.2 degrees over the 27 crossings and 59.6 degrees with ss transistors and fast passives (``make margins``). Kept. A scratch sweep of the resistor over seven crossings gave 66 to 78 degrees at 5k, 76 to 83 at 10k, 75 to 89 at 20k and 64 to 78 at 40k, where the 50k crossing rose to 10 MHz.
 
 The boost levels first came from a transient inside the stability deck, whose operating point then failed at every 70 C corner. A boost deck of its own that carried beta multipliers, or whose loads started at ground, still fell back to a transient operating point at tt, 1.32 V, 70 C. The thresholds now come from the stability deck's own first operating point, and the boost deck's loads start at their switched node through 1 Meg, as C_r does at the end of RAMP1; each of the three runs has one operating point.
+
+The drawn gain core's post lost its run folder
+----------------------------------------------
+
+When the stability bench became a command bench, its probe reader began to take the run folder as an argument, but ``beard.gain_loop``, the post of ``signoff/gain_core.toml``, still called it without one. The first fresh-clone CI run of the precharge fix signed ``signoff/beard.toml`` off and stopped the gain_loop bench with a TypeError at every corner, so that configuration failed. The post now passes the folder from SIGNOFF_DIR, and ``tests/test_loop.py`` runs that post on probe data of a known margin and on a missing probe file; ``signoff run signoff/gain_core.toml`` then passed.
