@@ -89,7 +89,7 @@ Design failures met on the way are in `doc/design_notes.rst`, and the findings o
 
 ## Tools
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the drift after a trim, the current into a shorted electrode, the divider's well leakage at slow_cold, one test case that is a listed miss, and the beta multiplier, buffer and ramp path that are not drawn yet), which no locked row judges.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with KLayout, Python 3 with pytest and gdstk (the klayout module for `make layout-png` and `make flow-png`, and matplotlib for `scripts/plots.py`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Both `signoff/beard.toml` and `signoff/gain_core.toml` end in SIGNOFF PASS today. `signoff/pending` still lists the project's own open items (the precharge residue, the drift after a trim, the current into a shorted electrode, the divider's well leakage at slow_cold, the stretch INL, one test case that is a listed miss, and the beta multiplier, buffer and ramp path that are not drawn yet), which no locked row judges.
 
 ## Use
 
