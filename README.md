@@ -50,7 +50,7 @@ The convert bench gives these edge-timed widths and codes (same run):
 | 100k | 22.802 us, 91 | 25.091 us, 100 | 20.573 us, 82 |
 | 200k | 45.609 us, 182 | 50.165 us, 201 | 41.201 us, 165 |
 
-A conversion takes 165 to 189 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 29 minutes on 8 cores. The model gives CODE 918, 1007 and 828 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
+A conversion takes 177 to 193 CPU seconds in that run, most of it the 2048 clocks of TRACK, and the whole of `.ci/run` took 28 minutes on 8 cores. The model gives CODE 918, 1007 and 828 at 1M. The datasheet, `doc/datasheet.rst`, has the plots and the comparator's noise.
 
 Longer runs are recorded in `doc/runs/` (see Use). They simulate the gain core from its extracted layout and the other blocks from their schematics, unless a sentence says otherwise. At 1M the transistors give CODE 914, 1003 and 825 at tt, slow_cold and fast_hot without ERR, and the comparator falls 218 to 240 ns after SHARE starts (`make convert-1m`). After a supply ramp the threshold settles within 0.2 mV after 0.91 ms at tt, 0.55 ms at fast_hot and 18.8 ms at slow_cold (`make power-up`, 1M, the slower end, reference from the end of a 120 ms record), inside the 20 ms WAKE. The first conversion after a supply ramp at 100k and tt gives CODE 91, as a settled one does, with V_th 0.001 mV from the settled start (`make first-conversion`). A shorted electrode of 1 ohm or 1 kOhm ends the conversion with UNDR and CODE 0 at every corner, because the short detector raises SHORT within 3.1 us, and the detector trips between 5k and 15k (`make short`). The short still draws 51 uA at tt, 33 uA at slow_cold and 75 uA at fast_hot, against twice the 50k figure of 10.1, 8.9 and 11.9 uA. With the kit's n-well diode of each drawn divider well, now in every bench that holds the divider, V_th/V_R rises by 568 ppm at tt and 70 C, about 8 ppm/C on the drift, and by 144 ppm at fast_hot (`make wells`, divider extracted); the slow_cold operating point of that bench still fails. Five mismatch samples trimmed at 27 C drift by -431 to +116 ppm/C at 100k, four of them over 100 ppm/C (`make trimmed-drift`). The buffer's precharge residue reaches -0.86 mV at fast_hot and 1M and +0.08 mV at slow_cold, against 50 uV (`make residue`, schematic). The stability bench at every crossing of 1.08, 1.2 and 1.32 V with 0, 27 and 70 C for tt, ss and ff gives the buffer at least 63.2 degrees while it precharges C_r and 57.8 degrees idle, and the gain loop at least 82.1 degrees; with ss transistors and fast passives the buffer has 59.6 and 57.1 degrees (`make margins`, each closed switch's gate held at its boosted level). These and the listed miss of the zero-error INL stand in `signoff/pending`. The convert-1m, trimmed-drift, residue and margins records were run on the present circuit. The power-up, first-conversion, short, wells and leakage records were made before XRISO was added between the precharge switch and RAMP and were not run again: power-up, short and leakage hold that switch open, where XRISO adds only its few femtofarads to RAMP, wells holds no RAMP, and first-conversion runs a whole conversion through it. The crossings, noise, start-states, trim-unit and betamult-op records are older still, made before the divider's, the beta multiplier's and the short detector's changes, and were not run again.
 
